@@ -1,0 +1,28 @@
+# Ossira make targets
+
+PYTHON ?= python3
+CONFIG := signoff/ossira.toml
+TYPICAL_BENCHES := whole supply ratio psrr noise loop
+
+.PHONY: sim test pytest signoff pending clean
+
+# Run the whole reference at typical and print its figures
+sim:
+	@for bench in $(TYPICAL_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# Run the unit tests, then sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

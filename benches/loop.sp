@@ -1,0 +1,60 @@
+* Loop gain of both bootstrap cores
+.include cells/ossira.spice
+.include benches/lane.inc
+
+* Probe currents into the kick nets
+* A current i pushed into kick returns around the loop as i T/(1-T)
+* through R1 (or R2), so T = H/(1+H) with H the returned current over i.
+.param ac_ptat=1 ac_ctat=0
+IPROBE_P 0 xdut.kick_p DC 0 AC {ac_ptat}
+IPROBE_C 0 xdut.kick_c DC 0 AC {ac_ctat}
+
+* Replica of the core resistor unit, to read R1 and R2 at this corner
+VREPLICA replica 0 1
+XREPLICA replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=19.5
+
+.control
+set num_threads=1
+
+* Seed the operating point from a ramp transient
+optran 0 0 0 100n 100u 10u
+
+* PTAT loop, R1 of two units
+reset
+op
+let iop = i(vlane)
+set iop = "$&iop"
+let unit = -1/i(vreplica)
+set unit = "$&unit"
+ac dec 20 1 1g
+let returned = (v(xdut.xptat.r1_top) - v(xdut.xptat.r1_bottom))/(2*$unit)
+let gain = returned/(1 + returned)
+let ptat_peak = vecmax(db(gain))
+set ptat_peak = "$&ptat_peak"
+
+* CTAT loop, R2 of 32 units
+alterparam ac_ptat=0
+alterparam ac_ctat=1
+reset
+ac dec 20 1 1g
+let returned = v(xdut.xctat.r2_top)/(32*$unit)
+let gain = returned/(1 + returned)
+let ctat_peak = vecmax(db(gain))
+set ctat_peak = "$&ctat_peak"
+
+* Compare with the ramp transient
+tran 100n 60u
+meas tran itran avg i(vlane) from=55u to=60u
+let differ = 100*abs($iop/itran - 1)
+echo "iout_op = $iop"
+echo "iout_tran = $&itran"
+echo "op_differ_pct = $&differ"
+echo "r_unit_ohm = $unit"
+echo "ptat_peak_db = $ptat_peak"
+echo "ctat_peak_db = $ctat_peak"
+if differ > 0.1
+  echo "error: the operating point differs from the ramp transient"
+  print the_operating_point_differs_from_the_ramp
+end
+.endc
+.end

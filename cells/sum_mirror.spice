@@ -1,0 +1,99 @@
+* Summing and output mirror
+.subckt sum_mirror VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range range_n IOUT
+
+* PTAT weight a1, in quarters of a core device
+XMP1 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP3 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP5 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP6 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP7 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC1 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC2 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC3 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC4 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC5 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC6 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC7 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* CTAT weight a2, in quarters of a core device
+XMC1 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC2 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC3 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC4 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC5 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC6 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC7 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC8 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC1 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC2 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC3 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC4 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC5 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC6 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC7 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC8 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* nsum diode, self-biased cascode
+* The DAC's NMOS unit (W=1 L=16) is exactly 1/100 of this device, so a step is 1% of Isum.
+XRN1 nsum_c nsum_bias VSSA sky130_fd_pr__res_high_po w=1.41 l=20
+XRN2 nsum_bias nsum VSSA sky130_fd_pr__res_high_po w=1.41 l=20
+XMNC nsum nsum_c nsum_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=100 L=2 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XMN nsum_mid nsum VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=100 L=16 ad=29.0 as=29.0 pd=200.58 ps=200.58
+
+* nsum leg into the pout diode
+XMLC pout_c nsum_c leg_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=100 L=2 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XML leg_mid nsum VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=100 L=16 ad=29.0 as=29.0 pd=200.58 ps=200.58
+
+* pout diode, four output units wide
+* The DAC legs join at pout, above the bias resistors, so the cascode bias sees Isum alone.
+XMD1 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMD2 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMD3 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMD4 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMDC1 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMDC2 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMDC3 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMDC4 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XRP1 pout pout_bias1 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
+XRP2 pout_bias1 pout_bias2 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
+XRP3 pout_bias2 pout_bias3 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
+XRP4 pout_bias3 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
+
+
+* Output gate filter
+* tau = Rf (Cf + Cgs of the units) is about 0.55 us, under 0.7 us for the ramp
+* rows, and the 300 kHz corner holds the gates to VDDA at 1 MHz.
+XRF pout gate VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+
+* Output units, 5 uA each
+XMO1 unit1 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMO2 unit2 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMO3 unit3 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMO4 unit4 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMOC1 steer1 pout_c unit1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMOC2 steer2 pout_c unit2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMOC3 steer3 pout_c unit3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMOC4 steer4 pout_c unit4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* Range steering, a second cascode
+* Unit 1 always feeds IOUT, and its dummy keeps the four stacks alike.
+XMS1 IOUT VSSA steer1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD1 VSSA VDDA steer1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 IOUT range steer2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD2 VSSA range_n steer2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 IOUT range steer3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD3 VSSA range_n steer3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4 IOUT range steer4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD4 VSSA range_n steer4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Estimated wire loads (core copies 100 um, gate line 150 um, IOUT 80 um)
+CW1 nsum_c VSSA 10f
+CW2 nsum VSSA 10f
+CW3 pout VSSA 8f
+CW4 pout_c VSSA 15f
+CW5 gate VSSA 15f
+CW6 IOUT VSSA 8f
+.ends sum_mirror

@@ -1,0 +1,1 @@
+# Ossira support code

@@ -1,0 +1,111 @@
+# Whole-reference runs for the command benches
+
+import os
+import pathlib
+import sys
+
+from ossira.measure import error_pct
+from ossira.spice import Session, SimulationError
+from ossira.trim import OutOfSpanError, trim_code
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+TARGET_20U = 20e-6
+SETTLE_END = 50e-6
+AVERAGE = 5e-6
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"error: {missing} is not set; run this bench through signoff")
+
+
+def write_deck(settings, title):
+    """Write the lane deck of the whole reference for this corner."""
+    deck = settings["folder"] / "lane.sp"
+    deck.write_text(
+        f"* {title}\n"
+        f".include {settings['header']}\n"
+        f".include {settings['netlist']}\n"
+        f".include {ROOT / 'cells' / 'ossira.spice'}\n"
+        f".include {ROOT / 'benches' / 'lane.inc'}\n"
+        ".end\n"
+    )
+    return deck
+
+
+def pin_commands(code, rng):
+    """alterparam lines for the TRIM and RANGE pins."""
+    lines = [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(6)]
+    lines.append(f"alterparam rng={rng}")
+    return lines
+
+
+class Reference(Session):
+    """The whole reference in one ngspice session, driven pin by pin."""
+
+    def prepare(self, code, rng, temp, vdd):
+        lines = pin_commands(code, rng)
+        lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+        self.command("\n".join(lines))
+
+    def settled_current(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD):
+        """IOUT at the end of a 10 us supply ramp and 40 us of settling."""
+        self.prepare(code, rng, temp, vdd)
+        start = SETTLE_END - AVERAGE
+        figures = self.figures(
+            f"tran 100n {SETTLE_END}\n"
+            f"meas tran iout_settled avg i(vlane) from={start} to={SETTLE_END}\n"
+            'echo "iout_settled = $&iout_settled"'
+        )
+        if "iout_settled" not in figures:
+            raise SimulationError("the settled output current was not measured")
+        return figures["iout_settled"]
+
+
+def trim_part(reference, report=print):
+    """Measure the untrimmed current at 27 C and 3.3 V and choose its code.
+
+    A part outside the span gets the nearest end of the span, so that its
+    error is still measured and reported.
+    """
+    untrimmed = reference.settled_current()
+    steps = 100.0 * (TARGET_20U / untrimmed - 1.0)
+    try:
+        result = trim_code(untrimmed)
+        code = result.code_int
+    except OutOfSpanError:
+        code = 31 if steps > 0 else 32 + 31
+        report(f"note: part outside the span, trimmed with code {code}")
+    report(f"untrimmed_ua = {untrimmed * 1e6:.4f}")
+    report(f"steps_needed = {steps:.3f}")
+    report(f"code = {code}")
+    return untrimmed, code
+
+
+def run(bench, title):
+    """Run a bench body with a fresh session, turning failures into exit 1."""
+    settings = corner()
+    deck = write_deck(settings, title)
+    log = settings["folder"] / "ngspice.log"
+    try:
+        with Reference(deck, log=log) as reference:
+            bench(reference, settings)
+    except (SimulationError, ValueError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        sys.exit(1)
+    sys.stdout.flush()
+
+
+__all__ = ["Reference", "TARGET_20U", "error_pct", "run", "trim_part"]
