@@ -5,7 +5,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from ossira.bench import TARGET_20U, error_pct, run, trim_part  # noqa: E402
+from ossira.bench import TARGET_20U, run, trim_part  # noqa: E402
+from ossira.measure import error_pct  # noqa: E402
 
 
 def bench(reference, settings):

@@ -63,8 +63,8 @@ XRP4 pout_bias3 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 
 
 * Output gate filter
-* tau = Rf (Cf + Cgs of the units) is about 0.65 us, under 0.7 us for the ramp
-* rows, and the 240 kHz corner holds the gates to VDDA at 1 MHz.
+* tau = Rf (Cf + Cgs of the units) is about 0.49 us at tt (pole at 330 kHz),
+* under 0.7 us for the ramp rows, and the gates still follow VDDA at 1 MHz.
 XRF pout gate VSSA sky130_fd_pr__res_high_po w=0.69 l=200
 XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5
 

@@ -53,7 +53,7 @@ the zero-slope point stays near 30 C.
 False operating point after a transient
 ---------------------------------------
 
-A ``dc temp`` sweep issued in the same ngspice session after a ramp
+A ``dc temp`` sweep issued in the same ngspice run after a ramp
 transient converged, at -40 C, to a point with the PTAT current 40% high.
 Issued after ``reset`` the same sweep lands on the state that the ramp
 reaches. Every bench now resets before a sweep.
@@ -63,7 +63,7 @@ Core NMOS drain-voltage error at slow
 
 The NMOS pair of each core has no cascode, and at slow its drain voltages
 differ by about 0.7 V (PTAT) and 0.85 V (CTAT), which moves the core current
-by 0.6% and 0.9% against the 0.3% that the plan allows. Two series devices of
+by 0.6% and 0.9% against the 0.3% that the architecture budgets. Two series devices of
 W = 200 um, L = 20 um only halve it. This is open. It moves the untrimmed
 current and the supply sensitivity at slow, and the trim takes out the part
 that is present at 3.3 V.

@@ -4,8 +4,7 @@ import os
 import pathlib
 import sys
 
-from ossira.measure import error_pct
-from ossira.spice import Session, SimulationError
+from ossira.spice import Ngspice, SimulationError
 from ossira.trim import OutOfSpanError, trim_code
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -52,8 +51,8 @@ def pin_commands(code, rng):
     return lines
 
 
-class Reference(Session):
-    """The whole reference in one ngspice session, driven pin by pin."""
+class Reference(Ngspice):
+    """The whole reference in one ngspice process, driven pin by pin."""
 
     def prepare(self, code, rng, temp, vdd):
         lines = pin_commands(code, rng)
@@ -95,7 +94,7 @@ def trim_part(reference, report=print):
 
 
 def run(bench, title):
-    """Run a bench body with a fresh session, turning failures into exit 1."""
+    """Run a bench body with a fresh ngspice process, turning failures into exit 1."""
     settings = corner()
     deck = write_deck(settings, title)
     log = settings["folder"] / "ngspice.log"
@@ -107,5 +106,3 @@ def run(bench, title):
         sys.exit(1)
     sys.stdout.flush()
 
-
-__all__ = ["Reference", "TARGET_20U", "error_pct", "run", "trim_part"]

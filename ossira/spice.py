@@ -1,4 +1,4 @@
-# ngspice session and figure parsing
+# ngspice process and figure parsing
 
 import math
 import re
@@ -37,7 +37,7 @@ def parse_figures(text):
     return figures
 
 
-class Session:
+class Ngspice:
     """One interactive ngspice process, kept open across reset and alterparam.
 
     Commands go in through a pipe, and each answer ends at an echoed marker,
