@@ -5,12 +5,12 @@ import pathlib
 import sys
 
 from ossira.spice import Ngspice, SimulationError
-from ossira.trim import OutOfSpanError, trim_code
+from ossira.trim import TARGET as TARGET_20U
+from ossira.trim import OutOfSpanError, steps_needed, trim_code
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
-TARGET_20U = 20e-6
 SETTLE_END = 50e-6
 AVERAGE = 5e-6
 
@@ -80,7 +80,7 @@ def trim_part(reference, report=print):
     error is still measured and reported.
     """
     untrimmed = reference.settled_current()
-    steps = 100.0 * (TARGET_20U / untrimmed - 1.0)
+    steps = steps_needed(untrimmed)
     try:
         result = trim_code(untrimmed)
         code = result.code_int
@@ -105,4 +105,3 @@ def run(bench, title):
         print(f"error: {failure}", file=sys.stderr)
         sys.exit(1)
     sys.stdout.flush()
-

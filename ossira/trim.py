@@ -109,6 +109,11 @@ def nearest_step(steps):
     return magnitude if steps >= 0 else -magnitude
 
 
+def steps_needed(amperes):
+    """Unrounded step count k = 100 * (20 uA / I - 1) for a current in amperes."""
+    return 100 * (TARGET / amperes - 1)
+
+
 def trim_code(current):
     """Return the trim code for an untrimmed 20 uA-range current at 27 C and 3.3 V.
 
@@ -124,7 +129,7 @@ def trim_code(current):
     negative k gives sign 1. A magnitude of 0 always gives code 000000.
     """
     amperes = parse_current(current)
-    steps = 100 * (TARGET / amperes - 1)
+    steps = steps_needed(amperes)
 
     # Reject on the unrounded count
     if not -STEP_LIMIT <= steps <= STEP_LIMIT:
