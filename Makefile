@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/ossira.toml
 TYPICAL_BENCHES := whole supply ratio psrr noise loop
 
-.PHONY: sim test pytest signoff pending clean trim-corners
+.PHONY: sim test pytest signoff pending clean
 
 # Run the whole reference at typical and print its figures
 sim:
@@ -26,8 +26,3 @@ pending:
 
 clean:
 	rm -rf build spec
-
-# Run the trim bench on 30 mismatch samples at slow and fast
-trim-corners:
-	signoff sim $(CONFIG) trim --corner slow
-	signoff sim $(CONFIG) trim --corner fast

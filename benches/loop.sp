@@ -6,8 +6,8 @@
 * A current i pushed into kick returns around the loop as i T/(1-T)
 * through R1 (or R2), so T = H/(1+H) with H the returned current over i.
 .param ac_ptat=1 ac_ctat=0
-IPROBE_P 0 xdut.kick_p DC 0 AC {ac_ptat}
-IPROBE_C 0 xdut.kick_c DC 0 AC {ac_ctat}
+IPROBE_P 0 xdut.xcore.kick_p DC 0 AC {ac_ptat}
+IPROBE_C 0 xdut.xcore.kick_c DC 0 AC {ac_ctat}
 
 * Replica of the core resistor unit, to read R1 and R2 at this corner
 VREPLICA replica 0 1
@@ -27,7 +27,7 @@ set iop = "$&iop"
 let unit = -1/i(vreplica)
 set unit = "$&unit"
 ac dec 20 1 1g
-let returned = (v(xdut.xptat.r1_top) - v(xdut.xptat.r1_bottom))/(2*$unit)
+let returned = (v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom))/(2*$unit)
 let gain = returned/(1 + returned)
 let ptat_peak = vecmax(db(gain))
 set ptat_peak = "$&ptat_peak"
@@ -37,7 +37,7 @@ alterparam ac_ptat=0
 alterparam ac_ctat=1
 reset
 ac dec 20 1 1g
-let returned = v(xdut.xctat.r2_top)/(32*$unit)
+let returned = v(xdut.xcore.xctat.r2_top)/(32*$unit)
 let gain = returned/(1 + returned)
 let ctat_peak = vecmax(db(gain))
 set ctat_peak = "$&ctat_peak"

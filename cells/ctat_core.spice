@@ -85,12 +85,4 @@ XMCO4 kick pc so VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16
 * 1 MHz flows through Rb and shows up on pg and in every copy of the core.
 XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* Estimated wire loads (routes of about 50 um, kick and pg about 100 um)
-CW1 pg VSSA 10f
-CW2 pc VSSA 5f
-CW3 kick VSSA 10f
-CW4 sd VSSA 5f
-CW5 so VSSA 5f
-CW6 r2_top VSSA 5f
-CW7 q3 VSSA 5f
 .ends ctat_core

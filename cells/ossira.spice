@@ -1,10 +1,8 @@
 * Ossira bias current reference
 .subckt ossira VDDA VSSA VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-* Bias cores and start-up
-XPTAT VDDA VSSA pg_p pc_p kick_p ptat_core
-XCTAT VDDA VSSA pg_c pc_c kick_c ctat_core
-XSTART VDDA VSSA pg_p pg_c kick_p kick_c startup
+* Bias cores and start-up, one drawn cell
+XCORE VDDA VSSA pg_p pc_p pg_c pc_c bias_core
 
 * Weighted sum and output
 XSUM VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range range_n IOUT sum_mirror

@@ -123,13 +123,4 @@ XMIN_c inj_c gate_c VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.
 * Injection into kick
 XMJ_c kick_c inj_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Estimated wire loads (routes of about 100 um to each core)
-CW1 kick_p VSSA 10f
-CW2 kick_c VSSA 10f
-CW3 pg_p VSSA 10f
-CW4 pg_c VSSA 10f
-CW5 gate_p VSSA 2f
-CW6 gate_c VSSA 2f
-CW7 inj_p VSSA 2f
-CW8 inj_c VSSA 2f
 .ends startup
