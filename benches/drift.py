@@ -6,30 +6,13 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from ossira.bench import run, trim_part  # noqa: E402
-from ossira.measure import agreement_pct, box_ppm  # noqa: E402
+from ossira.measure import agreement_pct, box_ppm, read_temperature_sweep  # noqa: E402
 from ossira.spice import SimulationError  # noqa: E402
 
 COLD = -40.0
 HOT = 105.0
 STEP = 5.0
 SWEEP_AGREEMENT_PCT = 0.1
-
-
-def read_sweep(path):
-    """Read the temperature sweep that ngspice wrote with wrdata."""
-    temperatures, currents = [], []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise SimulationError(f"unexpected sweep line: {line!r}")
-        temperatures.append(float(fields[0]))
-        currents.append(float(fields[1]))
-    expected = int(round((HOT - COLD) / STEP)) + 1
-    if len(currents) != expected:
-        raise SimulationError(f"sweep has {len(currents)} points, not {expected}")
-    return temperatures, currents
 
 
 def bench(reference, settings):
@@ -47,7 +30,7 @@ def bench(reference, settings):
         sweep = settings["folder"] / f"sweep_{label}.txt"
         reference.prepare(code, rng, COLD, vdd)
         reference.command(f"dc temp {COLD} {HOT} {STEP}\nwrdata {sweep} i(vlane)")
-        temperatures, currents = read_sweep(sweep)
+        temperatures, currents = read_temperature_sweep(sweep, COLD, HOT, STEP)
 
         # Hold the sweep to the transient starts
         agreement = agreement_pct([currents[0], currents[-1]], ends)

@@ -17,41 +17,56 @@ XREPLICA replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=19.5
 set num_threads=1
 
 * Seed the operating point from a ramp transient
-optran 0 0 0 100n 100u 10u
+* optran 0 0 0 skips the Newton, gmin and source stepping attempts, so each
+* operating point until the next reset is the end of a 10 us supply ramp held
+* to 40 us, and the log shows "Transient op finished successfully". Gear
+* integration is needed there, because trapezoidal ringing leaves the last
+* step of that transient 0.2% to 0.7% off the settled current. reset clears
+* both settings, so they are given again after each reset.
+alterparam held=1
+reset
+option method=gear
+optran 0 0 0 100n 40u 10u
+op
+let iout_op = i(vlane)
+let unit = -1/i(vreplica)
+set seeded = $curplot
 
 * PTAT loop, R1 of two units
-reset
-op
-let iop = i(vlane)
-set iop = "$&iop"
-let unit = -1/i(vreplica)
-set unit = "$&unit"
 ac dec 20 1 1g
-let returned = (v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom))/(2*$unit)
+let returned = (v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom))/(2*{$seeded}.unit)
 let gain = returned/(1 + returned)
 let ptat_peak = vecmax(db(gain))
-set ptat_peak = "$&ptat_peak"
+set ptat_plot = $curplot
 
 * CTAT loop, R2 of 32 units
 alterparam ac_ptat=0
 alterparam ac_ctat=1
 reset
+option method=gear
+optran 0 0 0 100n 40u 10u
 ac dec 20 1 1g
-let returned = v(xdut.xcore.xctat.r2_top)/(32*$unit)
+let returned = v(xdut.xcore.xctat.r2_top)/(32*{$seeded}.unit)
 let gain = returned/(1 + returned)
 let ctat_peak = vecmax(db(gain))
-set ctat_peak = "$&ctat_peak"
+set ctat_plot = $curplot
 
-* Compare with the ramp transient
+* Compare with a ramp transient from zero
+alterparam held=0
+reset
 tran 100n 60u
 meas tran itran avg i(vlane) from=55u to=60u
-let differ = 100*abs($iop/itran - 1)
-echo "iout_op = $iop"
+let iout_op = {$seeded}.iout_op
+let r_unit = {$seeded}.unit
+let ptat_peak = {$ptat_plot}.ptat_peak
+let ctat_peak = {$ctat_plot}.ctat_peak
+let differ = 100*abs(iout_op/itran - 1)
+echo "iout_op = $&iout_op"
 echo "iout_tran = $&itran"
 echo "op_differ_pct = $&differ"
-echo "r_unit_ohm = $unit"
-echo "ptat_peak_db = $ptat_peak"
-echo "ctat_peak_db = $ctat_peak"
+echo "r_unit_ohm = $&r_unit"
+echo "ptat_peak_db = $&ptat_peak"
+echo "ctat_peak_db = $&ctat_peak"
 if differ > 0.1
   echo "error: the operating point differs from the ramp transient"
   print the_operating_point_differs_from_the_ramp

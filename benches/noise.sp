@@ -9,13 +9,22 @@ HSENSE inoise 0 VLANE 1
 set num_threads=1
 
 * Seed the operating point from a ramp transient
-optran 0 0 0 100n 100u 10u
+* optran 0 0 0 skips the Newton, gmin and source stepping attempts, so each
+* operating point until the next reset is the end of a 10 us supply ramp held
+* to 40 us, and the log shows "Transient op finished successfully". Gear
+* integration is needed there, because trapezoidal ringing leaves the last
+* step of that transient 0.2% to 0.7% off the settled current. reset clears
+* both settings.
+alterparam held=1
 reset
+option method=gear
+optran 0 0 0 100n 40u 10u
 op
-let iop = i(vlane)
-set iop_20 = "$&iop"
+let iout_op = i(vlane)
+set seeded = $curplot
 
 * Integrate the output noise
+* noise finds its operating point by the same seeded transient.
 noise v(inoise) VDDA dec 20 10k 10meg
 setplot
 let total = onoise_total
@@ -24,11 +33,14 @@ let rms_na = total*1e9
 set rms_pct = "$&rms_pct"
 set rms_na = "$&rms_na"
 
-* Compare with the ramp transient
+* Compare with a ramp transient from zero
+alterparam held=0
+reset
 tran 100n 60u
 meas tran itran avg i(vlane) from=55u to=60u
-let differ = 100*abs($iop_20/itran - 1)
-echo "iout_op = $iop_20"
+let iout_op = {$seeded}.iout_op
+let differ = 100*abs(iout_op/itran - 1)
+echo "iout_op = $&iout_op"
 echo "iout_tran = $&itran"
 echo "op_differ_pct = $&differ"
 echo "rms_na = $rms_na"

@@ -11,24 +11,17 @@ alterparam tpin=1m
 reset
 tran 500n 1.06m
 let iout = i(vlane)
-let iptat = v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom)
-let ictat = v(xdut.xcore.xctat.r2_top)
+let vr1 = v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom)
+let vr2 = v(xdut.xcore.xctat.r2_top)
 meas tran iout_end avg iout from=1.055m to=1.06m
-meas tran iptat_end avg iptat from=1.055m to=1.06m
-meas tran ictat_end avg ictat from=1.055m to=1.06m
+meas tran vr1_end_v avg vr1 from=1.055m to=1.06m
+meas tran vr2_end_v avg vr2 from=1.055m to=1.06m
+set ramp = $curplot
 
-* Find the last exit from the 1% band after the ramp
-let iout_error = abs(iout/iout_end - 1)
-meas tran t_out when iout_error=0.01 cross=last
-let settle = t_out*1e6 - 1000
-if settle < 0
-  let settle = 0
-end
-echo "settle_us = $&settle"
-
-set iout_end = "$&iout_end"
-set iptat_end = "$&iptat_end"
-set ictat_end = "$&ictat_end"
+* Write the output for the settling figure
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt iout
 
 * Compare with the temperature sweep at this corner
 * A core that failed to start would still settle, so its end state is held
@@ -41,11 +34,14 @@ if at <> floor(at)
 end
 set at = "$&at"
 let sweep_iout = i(vlane)[$at]
-let sweep_iptat = v(xdut.xcore.xptat.r1_top)[$at] - v(xdut.xcore.xptat.r1_bottom)[$at]
-let sweep_ictat = v(xdut.xcore.xctat.r2_top)[$at]
-let differ_out = 100*abs($iout_end/sweep_iout - 1)
-let differ_ptat = 100*abs($iptat_end/sweep_iptat - 1)
-let differ_ctat = 100*abs($ictat_end/sweep_ictat - 1)
+let sweep_vr1 = v(xdut.xcore.xptat.r1_top)[$at] - v(xdut.xcore.xptat.r1_bottom)[$at]
+let sweep_vr2 = v(xdut.xcore.xctat.r2_top)[$at]
+let iout_end = {$ramp}.iout_end
+let vr1_end = {$ramp}.vr1_end_v
+let vr2_end = {$ramp}.vr2_end_v
+let differ_out = 100*abs(iout_end/sweep_iout - 1)
+let differ_ptat = 100*abs(vr1_end/sweep_vr1 - 1)
+let differ_ctat = 100*abs(vr2_end/sweep_vr2 - 1)
 echo "sweep_differ_out_pct = $&differ_out"
 echo "sweep_differ_ptat_pct = $&differ_ptat"
 echo "sweep_differ_ctat_pct = $&differ_ctat"

@@ -1,24 +1,33 @@
-* Range ratio at code 0
+* Range ratio at code +16
 .include cells/ossira.spice
 .include benches/lane.inc
 
 .control
 set num_threads=1
 
+* Raise the output by 16 steps
+* A non-zero code puts the DAC legs into pout, so the ratio is taken where
+* the output units carry more than the bare sum.
+alterparam b4=1
+
 * Settle in the 20 uA range
+reset
 tran 100n 60u
 meas tran i20 avg i(vlane) from=55u to=60u
-set i20 = "$&i20"
+set range_20u = $curplot
 
-* Settle in the 5 uA range
+* Settle in the 5 uA range, same sample
 alterparam rng=1
 reset
 tran 100n 60u
 meas tran i5 avg i(vlane) from=55u to=60u
 
-let i20_ua = $i20*1e6
+* Compare the ranges
+* Both currents stay vectors, because a string keeps only six digits.
+let i20 = {$range_20u}.i20
+let i20_ua = i20*1e6
 let i5_ua = i5*1e6
-let error = 100*(4*i5/$i20 - 1)
+let error = 100*(4*i5/i20 - 1)
 echo "i20_ua = $&i20_ua"
 echo "i5_ua = $&i5_ua"
 echo "error_pct = $&error"

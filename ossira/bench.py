@@ -4,6 +4,7 @@ import os
 import pathlib
 import sys
 
+from ossira.measure import MeasurementError
 from ossira.spice import Ngspice, SimulationError
 from ossira.trim import TARGET as TARGET_20U
 from ossira.trim import OutOfSpanError, steps_needed, trim_code
@@ -102,6 +103,19 @@ def run(bench, title):
         with Reference(deck, log=log) as reference:
             bench(reference, settings)
     except (SimulationError, ValueError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        sys.exit(1)
+    sys.stdout.flush()
+
+
+def post(body, argv=None):
+    """Run a post script body on the run folder of a deck, turning failures into exit 1."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("error: SIGNOFF_DIR is not set; run this script through signoff")
+    try:
+        body(pathlib.Path(folder), sys.argv[1:] if argv is None else argv)
+    except MeasurementError as failure:
         print(f"error: {failure}", file=sys.stderr)
         sys.exit(1)
     sys.stdout.flush()

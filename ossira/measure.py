@@ -1,6 +1,8 @@
 # Figures taken from simulated currents
 
+import bisect
 import math
+import pathlib
 
 
 class MeasurementError(ValueError):
@@ -45,29 +47,193 @@ def box_ppm(temperatures, currents):
     return 1e6 * (max(currents) - min(currents)) / (mean * span)
 
 
-def settle_time(times, values, final, tolerance=0.01, start=0.0):
-    """Time after start from which values stay within tolerance of final.
-
-    Returns zero where the values never leave the band after start.
-    """
+def _record(times, values):
     times = _finite(times, "times")
     values = _finite(values, "values")
-    final = _finite([final], "final values")[0]
     if len(times) != len(values):
         raise MeasurementError("times and values differ in length")
+    if len(times) < 2:
+        raise MeasurementError("a record needs two points or more")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("times must rise")
+    return times, values
+
+
+def _window(times, start, end):
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasurementError(f"the window {start:g} to {end:g} s lies outside the record")
+
+
+def _interpolate(times, values, time):
+    index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def _points(times, values, start, end):
+    """The record between start and end, with both ends interpolated."""
+    inner = [(time, value) for time, value in zip(times, values) if start < time < end]
+    return [(start, _interpolate(times, values, start)), *inner, (end, _interpolate(times, values, end))]
+
+
+def value_at(times, values, time):
+    """Value of a piecewise-linear record at one time."""
+    times, values = _record(times, values)
+    if not times[0] <= time <= times[-1]:
+        raise MeasurementError(f"{time:g} s lies outside the record")
+    return _interpolate(times, values, time)
+
+
+def window_mean(times, values, start, end):
+    """Time-weighted mean of a piecewise-linear record from start to end."""
+    times, values = _record(times, values)
+    _window(times, start, end)
+    points = _points(times, values, start, end)
+    area = sum(0.5 * (first + second) * (later - earlier) for (earlier, first), (later, second) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def crossings(times, values, level):
+    """Every crossing of a level, as (time, rising) pairs in time order."""
+    times, values = _record(times, values)
+    found = []
+    for index in range(1, len(times)):
+        first, second = values[index - 1], values[index]
+        if first < level <= second or first > level >= second:
+            time = times[index - 1] + (level - first) / (second - first) * (times[index] - times[index - 1])
+            found.append((time, second > first))
+    return found
+
+
+def crossing_time(times, values, level, rising, after=None):
+    """First crossing of a level in one direction, at or after a given time."""
+    after = -math.inf if after is None else after
+    for time, upward in crossings(times, values, level):
+        if upward == rising and time >= after:
+            return time
+    direction = "rise" if rising else "fall"
+    raise MeasurementError(f"the record does not {direction} through {level:g} after {after:g} s")
+
+
+def settle_time(times, values, final, tolerance=0.01, start=0.0, end=None):
+    """Time after start from which values stay within tolerance of final.
+
+    The record is read up to end (its last point by default). The last exit
+    from the band is interpolated between the last point outside it and the
+    next, and a record that is still outside the band at end fails. Returns
+    zero where the values never leave the band after start.
+    """
+    times, values = _record(times, values)
+    final = _finite([final], "final values")[0]
     if final == 0:
         raise MeasurementError("the final value is zero")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasurementError("times must not fall")
-    if times[-1] < start:
-        raise MeasurementError("the record ends before the start time")
-    last_outside = None
-    for time, value in zip(times, values):
-        if abs(value / final - 1.0) > tolerance:
-            last_outside = time
-    if last_outside is None or last_outside <= start:
+    end = times[-1] if end is None else end
+    _window(times, start, end)
+    inside = [index for index, time in enumerate(times) if time <= end]
+    errors = [values[index] / final - 1.0 for index in inside]
+    outside = [index for index in inside if abs(errors[index]) > tolerance]
+    if not outside:
         return 0.0
-    return last_outside - start
+    last = outside[-1]
+    if last == inside[-1]:
+        raise MeasurementError(f"the record is not within {100 * tolerance:g}% of its final value at {end:g} s")
+    edge = math.copysign(tolerance, errors[last])
+    share = (edge - errors[last]) / (errors[last + 1] - errors[last])
+    exit_time = times[last] + share * (times[last + 1] - times[last])
+    return max(0.0, exit_time - start)
+
+
+def overshoot_pct(times, values, final, start, end):
+    """Largest excursion of a step response past its final value, in percent.
+
+    The step direction is taken from the value at start against final, and
+    only an excursion beyond final in that direction counts.
+    """
+    times, values = _record(times, values)
+    final = _finite([final], "final values")[0]
+    if final == 0:
+        raise MeasurementError("the final value is zero")
+    _window(times, start, end)
+    points = _points(times, values, start, end)
+    direction = 1.0 if points[0][1] < final else -1.0
+    return max(0.0, *(100.0 * direction * (value / final - 1.0) for _, value in points))
+
+
+def read_waveforms(path, names, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The header must hold the scale (time, or v-sweep for a DC sweep of vsweep)
+    and then exactly the given vectors, in order. The scale must rise. Returns
+    the scale and a dictionary of the columns by name.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise MeasurementError(f"{path} is empty")
+
+    # Check the header
+    (_, header), *rows = rows
+    expected = [scale, *names]
+    if [word.lower() for word in header] != [name.lower() for name in expected]:
+        raise MeasurementError(f"{path} holds {' '.join(header)}, not {' '.join(expected)}")
+
+    # Read every row as numbers
+    columns = [[] for _ in expected]
+    for number, fields in rows:
+        if len(fields) != len(expected):
+            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, not {len(expected)}")
+        for column, field in zip(columns, fields):
+            try:
+                column.append(float(field))
+            except ValueError:
+                raise MeasurementError(f"{path} line {number}: {field!r} is not a number") from None
+    for column in columns:
+        _record(columns[0], column)
+    return columns[0], dict(zip(names, columns[1:]))
+
+
+def read_temperature_sweep(path, cold, hot, step):
+    """Temperatures and currents of a DC temperature sweep written by wrdata.
+
+    Each line holds a temperature and a current, and the temperatures must run
+    from cold to hot in the given step, ends included.
+    """
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    temperatures, currents = [], []
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"unexpected sweep line in {path}: {line!r}")
+        try:
+            temperature, current = (float(field) for field in fields)
+        except ValueError:
+            raise MeasurementError(f"unexpected sweep line in {path}: {line!r}") from None
+        temperatures.append(temperature)
+        currents.append(current)
+    if not temperatures:
+        raise MeasurementError(f"{path} holds no sweep")
+
+    # Check both ends, then every step between them
+    if abs(temperatures[0] - cold) > 1e-6:
+        raise MeasurementError(f"the sweep starts at {temperatures[0]:g} C, not {cold:g} C")
+    if abs(temperatures[-1] - hot) > 1e-6:
+        raise MeasurementError(f"the sweep ends at {temperatures[-1]:g} C, not {hot:g} C")
+    expected = int(round((hot - cold) / step)) + 1
+    if len(temperatures) != expected or any(
+        abs(temperature - (cold + index * step)) > 1e-6 for index, temperature in enumerate(temperatures)
+    ):
+        raise MeasurementError(f"the sweep is not {expected} points from {cold:g} to {hot:g} C in steps of {step:g} C")
+    return temperatures, _finite(currents, "currents")
 
 
 def agreement_pct(first, second):

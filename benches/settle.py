@@ -1,0 +1,36 @@
+# Ramp settling figures
+
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from ossira.bench import post  # noqa: E402
+from ossira.measure import read_waveforms, settle_time, window_mean  # noqa: E402
+
+RECORD = "settle.txt"
+FIGURES = {"iout": "settle_us", "vr1": "ptat_settle_us", "vr2": "ctat_settle_us"}
+AVERAGE = 5e-6
+TOLERANCE = 0.01
+
+
+def body(folder, argv):
+    parser = argparse.ArgumentParser(description="Settling times from the waveforms of a ramp deck")
+    parser.add_argument("--after", type=float, required=True, help="time in s from which settling counts")
+    parser.add_argument("signals", nargs="+", choices=list(FIGURES))
+    options = parser.parse_args(argv)
+
+    # Read the waveforms that the deck wrote
+    times, signals = read_waveforms(folder / RECORD, options.signals)
+    print(f"settle: {len(times)} points to {times[-1] * 1e6:g} us in {RECORD}")
+
+    # Take each final value over the last 5 us, then the last exit from 1%
+    end = times[-1]
+    for name in options.signals:
+        final = window_mean(times, signals[name], end - AVERAGE, end)
+        settled = settle_time(times, signals[name], final, TOLERANCE, start=options.after)
+        print(f"{FIGURES[name]} = {settled * 1e6:.4f}")
+
+
+post(body)

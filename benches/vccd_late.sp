@@ -1,0 +1,32 @@
+* Late logic supply
+.include cells/ossira.spice
+.include benches/lane.inc
+
+.control
+set num_threads=1
+
+* Settle with both supplies together
+tran 100n 60u
+meas tran normal avg i(vlane) from=55u to=60u
+set together = $curplot
+
+* Hold VCCD at 0 V for 50 us after VDDA, then ramp it
+alterparam tvccd=60u
+reset
+tran 100n 110u
+meas tran before avg i(vlane) from=55u to=60u
+meas tran after avg i(vlane) from=105u to=110u
+meas tran vccd_before_v avg v(vccd) from=55u to=60u
+
+* Compare both with the normal code-0 current
+* The pins sit at 0 V throughout, so a shifter that rests at 1 without VCCD
+* shows here as a trim step or a range change.
+let normal = {$together}.normal
+let normal_ua = normal*1e6
+let before_pct = 100*(before/normal - 1)
+let after_pct = 100*(after/normal - 1)
+echo "normal_ua = $&normal_ua"
+echo "before_pct = $&before_pct"
+echo "after_pct = $&after_pct"
+.endc
+.end
