@@ -6,8 +6,8 @@
 set num_threads=1
 
 * Raise the output by 16 steps
-* A non-zero code puts the DAC legs into pout, so the ratio is taken where
-* the output units carry more than the bare sum.
+* The ratio must hold at a trimmed code, where the DAC legs join pout ahead
+* of the output units.
 alterparam b4=1
 
 * Settle in the 20 uA range

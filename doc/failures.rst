@@ -67,3 +67,52 @@ by 0.6% and 0.9% against the 0.3% that the architecture budgets. Two series devi
 W = 200 um, L = 20 um only halve it. This is open. It moves the untrimmed
 current and the supply sensitivity at slow, and the trim takes out the part
 that is present at 3.3 V.
+
+Operating point not seeded by optran
+------------------------------------
+
+The noise and loop benches issued ``optran`` and then ``reset``, which
+clears it, so every operating point came from gmin stepping. Issued after
+the reset, ``optran`` alone still gave no usable point, because it reads
+each source at time zero, where the lane's supply ramps start at 0 V. With
+the sources held at their final levels (``held=1`` in ``benches/lane.inc``)
+the transient ran, but its last step sat 0.17% (100 ns steps) to 0.66%
+(10 ns steps) off the settled current, so the 0.1% check against the ramp
+transient failed. The cause is trapezoidal ringing that does not die out in
+the held part of the transient. Both benches now set ``held=1``, then after
+each reset ``option method=gear`` and ``optran 0 0 0 100n 40u 10u``, and the
+operating point agrees with the ramp transient within 0.0001% at typical.
+
+RANGE pin shorted to the range shifter's output
+-----------------------------------------------
+
+In ``cells/ossira.spice`` the port ``RANGE`` and the internal net ``range``
+(the level shifter's output and the steering gates' line) are one node,
+because SPICE names ignore case. The shifter therefore drives the pin
+itself. With RANGE at 1.8 V through 1 kOhm, the pin sits at 1.832 V,
+31.8 uA flows from VDDA back into the RANGE driver, the steering gates see
+1.83 V in place of VDDA, and the VDDA current rises from 95.3 uA to
+133.6 uA in the 5 uA range at typical. The range toggle bench showed it.
+The fix is to rename the internal pair (for example ``range_hv`` and
+``range_hv_n``). This is open, and the range toggle figures stand for the
+circuit as it is.
+
+Trapezoidal ringing in the short benches
+----------------------------------------
+
+In the range toggle and start-up release transients, trapezoidal
+integration left IOUT alternating by 0.2% from one point to the next in the
+5 uA range, and a current of 0.19 uA alternating in sign through the 0 V
+source ahead of a large NMOS load. Neither decays. The range toggle deck now
+uses Gear integration, and the release bench takes its legs from a DC sweep.
+
+Start-up release read from a swept transient
+--------------------------------------------
+
+Sweeping the start-up legs in a transient at 20 mV/us gave a PTAT release
+ratio of 54.9% at slow and -40 C, and 54.0% at 10 mV/us, against 52.3%
+from a DC sweep, because the sense node and the release stage lag the
+ramp. A DC sweep with the cores in the netlist costs about 6 ms a step and
+can land the cores in a false state. The bench now reads the cores from a
+ramp transient, then switches their supply off and sweeps the legs in DC,
+first in 10 mV steps and then in 0.2 mV steps across the releases.
