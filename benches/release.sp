@@ -49,8 +49,8 @@ meas dc rough_p when i(vinj_p)=$&half_p fall=1
 meas dc rough_c when i(vinj_c)=$&half_c fall=1
 
 * Sweep again finely across both releases
-* A DC step costs about 6 ms with the cores in the netlist, so only 30 mV
-* around the releases is swept at 0.2 mV.
+* A DC step costs about 6 ms with the cores in the netlist, so the fine sweep
+* runs only from 20 mV below the first release to 10 mV above the last.
 let low = rough_p
 let high = rough_c
 if rough_c < rough_p

@@ -5,12 +5,16 @@
 .control
 set num_threads=1
 
-* Flip RANGE to 5 uA at 40 us and back at 70 us
-alterparam ttoggle=40u
-alterparam treturn=70u
+* Flip RANGE to 5 uA at 30 us and back at 50 us
+alterparam ttoggle=30u
+alterparam treturn=50u
 reset
+
+* Integrate with Gear
+* Trapezoidal ringing leaves IOUT alternating by 0.2% from point to point in
+* the 5 uA range, and it does not die out.
 option method=gear
-tran 50n 100u
+tran 100n 70u
 
 * Write the pin and the output for the figures
 let pin = v(range)

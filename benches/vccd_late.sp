@@ -6,16 +6,16 @@
 set num_threads=1
 
 * Settle with both supplies together
-tran 100n 60u
-meas tran normal avg i(vlane) from=55u to=60u
+tran 200n 40u
+meas tran normal avg i(vlane) from=35u to=40u
 set together = $curplot
 
 * Hold VCCD at 0 V for 50 us after VDDA, then ramp it
 alterparam tvccd=60u
 reset
-tran 100n 110u
+tran 200n 90u
 meas tran before avg i(vlane) from=55u to=60u
-meas tran after avg i(vlane) from=105u to=110u
+meas tran after avg i(vlane) from=85u to=90u
 meas tran vccd_before_v avg v(vccd) from=55u to=60u
 
 * Compare both with the normal code-0 current

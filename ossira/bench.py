@@ -108,13 +108,13 @@ def run(bench, title):
     sys.stdout.flush()
 
 
-def post(body, argv=None):
+def post(body):
     """Run a post script body on the run folder of a deck, turning failures into exit 1."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("error: SIGNOFF_DIR is not set; run this script through signoff")
     try:
-        body(pathlib.Path(folder), sys.argv[1:] if argv is None else argv)
+        body(pathlib.Path(folder), sys.argv[1:])
     except MeasurementError as failure:
         print(f"error: {failure}", file=sys.stderr)
         sys.exit(1)
