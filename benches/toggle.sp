@@ -1,0 +1,26 @@
+* Range toggle while running
+.include cells/ossira.spice
+.include benches/lane.inc
+
+.control
+set num_threads=1
+
+* Flip RANGE to 5 uA at 30 us and back at 50 us
+alterparam ttoggle=30u
+alterparam treturn=50u
+reset
+
+* Integrate with Gear
+* Trapezoidal ringing leaves IOUT alternating by 0.2% from point to point in
+* the 5 uA range, and it does not die out.
+option method=gear
+tran 100n 70u
+
+* Write the pin and the output for the figures
+let pin = v(range)
+let iout = i(vlane)
+set wr_singlescale
+set wr_vecnames
+wrdata toggle.txt pin iout
+.endc
+.end
