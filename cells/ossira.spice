@@ -5,7 +5,7 @@
 XCORE VDDA VSSA pg_p pc_p pg_c pc_c bias_core
 
 * Weighted sum and output
-XSUM VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range range_n IOUT sum_mirror
+XSUM VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range_hv range_hv_n IOUT sum_mirror
 
 * Trim DAC
 XDAC VDDA VSSA nsum nsum_c pout t4 t3 t2 t1 t0 t4_n t3_n t2_n t1_n t0_n s s_n trim_dac
@@ -17,7 +17,8 @@ XLS3 VDDA VCCD VSSA TRIM3 t3 t3_n level_shifter
 XLS2 VDDA VCCD VSSA TRIM2 t2 t2_n level_shifter
 XLS1 VDDA VCCD VSSA TRIM1 t1 t1_n level_shifter
 XLS0 VDDA VCCD VSSA TRIM0 t0 t0_n level_shifter
-XLSR VDDA VCCD VSSA RANGE range range_n level_shifter
+* SPICE names ignore case, so the shifted pair must not be called range.
+XLSR VDDA VCCD VSSA RANGE range_hv range_hv_n level_shifter
 
 * Estimated wire loads (trim and range lines of 200 um each)
 CW1 s VSSA 20f
@@ -32,6 +33,6 @@ CW9 t1 VSSA 20f
 CW10 t1_n VSSA 20f
 CW11 t0 VSSA 20f
 CW12 t0_n VSSA 20f
-CW13 range VSSA 20f
-CW14 range_n VSSA 20f
+CW13 range_hv VSSA 20f
+CW14 range_hv_n VSSA 20f
 .ends ossira

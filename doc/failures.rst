@@ -93,9 +93,11 @@ itself. With RANGE at 1.8 V through 1 kOhm, the pin sits at 1.832 V,
 31.8 uA flows from VDDA back into the RANGE driver, the steering gates see
 1.83 V in place of VDDA, and the VDDA current rises from 95.3 uA to
 133.6 uA in the 5 uA range at typical. The range toggle bench showed it.
-The fix is to rename the internal pair (for example ``range_hv`` and
-``range_hv_n``). This is open, and the range toggle figures stand for the
-circuit as it is.
+The internal pair is now ``range_hv`` and ``range_hv_n``. After the fix the
+range toggle bench at typical gives 0.034 us back within 1% and a 0.64%
+peak, the range ratio at code +16 is 0.0002% without mismatch, and the
+VDDA current in the 5 uA range is 95.3 uA, as in the 20 uA range (supply
+bench at typical with rng = 1).
 
 Trapezoidal ringing in the short benches
 ----------------------------------------
