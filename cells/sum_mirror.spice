@@ -1,14 +1,23 @@
 * Summing and output mirror
 .subckt sum_mirror VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range range_n IOUT
 
+* Core gate line filters
+* Each core's gate line reaches its copies through 400 kOhm, and the copies'
+* own Cgs (about 0.9 pF, to VDDA) holds the far end to VDDA at 1 MHz. A MIM
+* there slowed the PTAT start-up by 4 us at slow, so none is added.
+* The body terminals go to VDDA because the resistors sit over an n-well
+* tied to VDDA, which keeps their parasitic capacitance off VSSA.
+XRGP pg_p pg_p_filtered VDDA sky130_fd_pr__res_high_po w=0.35 l=400
+XRGC pg_c pg_c_filtered VDDA sky130_fd_pr__res_high_po w=0.35 l=400
+
 * PTAT weight a1, in quarters of a core device
-XMP1 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP2 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP3 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP4 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP5 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP6 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP7 ptat_mid pg_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1 ptat_mid pg_p_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 ptat_mid pg_p_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP3 ptat_mid pg_p_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4 ptat_mid pg_p_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP5 ptat_mid pg_p_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP6 ptat_mid pg_p_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP7 ptat_mid pg_p_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPC1 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPC2 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPC3 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -18,14 +27,14 @@ XMPC6 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=
 XMPC7 nsum_c pc_p ptat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CTAT weight a2, in quarters of a core device
-XMC1 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC2 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC3 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC4 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC5 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC6 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC7 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC8 ctat_mid pg_c VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC1 ctat_mid pg_c_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC2 ctat_mid pg_c_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC3 ctat_mid pg_c_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC4 ctat_mid pg_c_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC5 ctat_mid pg_c_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC6 ctat_mid pg_c_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC7 ctat_mid pg_c_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC8 ctat_mid pg_c_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCC1 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCC2 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCC3 nsum_c pc_c ctat_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -65,7 +74,8 @@ XRP4 pout_bias3 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 * Output gate filter
 * tau = Rf (Cf + Cgs of the units) is about 0.49 us at tt (pole at 330 kHz),
 * under 0.7 us for the ramp rows, and the gates still follow VDDA at 1 MHz.
-XRF pout gate VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+* Rf sits over an n-well tied to VDDA, like the line filters.
+XRF pout gate VDDA sky130_fd_pr__res_high_po w=0.69 l=200
 XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5
 
 * Output units, 5 uA each

@@ -109,17 +109,18 @@ XNREF15 nref_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as
 
 * Source leg, bit 0
 * W=2 L=8 cascode, because a W=1 PMOS shows the impact-ionisation loss even at L=4
+* Source switches are W=1, the least gate held at 0 V next to pout.
 XSRC0_00 src0_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC0C src0_cas pref_c src0_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSRC0T src0_sw t0_n src0_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSRC0S pout s_n src0_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRC0T src0_sw t0_n src0_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRC0S pout s_n src0_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Source leg, bit 1
 XSRC1_00 src1_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC1_01 src1_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC1C src1_cas pref_c src1_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSRC1T src1_sw t1_n src1_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSRC1S pout s_n src1_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRC1T src1_sw t1_n src1_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRC1S pout s_n src1_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Source leg, bit 2
 XSRC2_00 src2_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -127,8 +128,8 @@ XSRC2_01 src2_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 a
 XSRC2_02 src2_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC2_03 src2_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC2C src2_cas pref_c src2_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSRC2T src2_sw t2_n src2_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSRC2S pout s_n src2_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRC2T src2_sw t2_n src2_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRC2S pout s_n src2_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Source leg, bit 3
 XSRC3_00 src3_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,8 +141,8 @@ XSRC3_05 src3_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 a
 XSRC3_06 src3_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC3_07 src3_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC3C src3_cas pref_c src3_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSRC3T src3_sw t3_n src3_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSRC3S pout s_n src3_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRC3T src3_sw t3_n src3_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRC3S pout s_n src3_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Source leg, bit 4
 XSRC4_00 src4_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -161,22 +162,24 @@ XSRC4_13 src4_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 a
 XSRC4_14 src4_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC4_15 src4_mid pref VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRC4C src4_cas pref_c src4_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSRC4T src4_sw t4_n src4_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSRC4S pout s_n src4_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRC4T src4_sw t4_n src4_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRC4S pout s_n src4_sw VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sink leg, bit 0
-* Sink switches sit in n-wells tied to pout. With the wells at VDDA, body effect lifts their threshold to about 1.47 V, and at slow (3.0 V, -40 C) pout sits near 1.5 V, so the legs stopped below about 1.45 V.
+* Sink switches are NMOS, driven to VDDA when on, so their channel charge is tied to VDDA and not to VSSA.
+* PMOS switches held at 0 V tied their gate capacitance from pout to VSSA, which cost 6 dB of rejection at code +31.
+* The legs carry at most 16% of Isum, so W=4 leaves them fully on at slow (pout near 1.5 V, 3.0 V, -40 C).
 XSNK0_00 snk0_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK0C snk0_cas nsum_c snk0_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNK0S snk0_cas s snk0_sw pout sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSNK0T snk0_sw t0_n pout pout sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNK0S snk0_cas s_n snk0_sw VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNK0T snk0_sw t0 pout VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sink leg, bit 1
 XSNK1_00 snk1_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK1_01 snk1_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK1C snk1_cas nsum_c snk1_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSNK1S snk1_cas s snk1_sw pout sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSNK1T snk1_sw t1_n pout pout sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSNK1S snk1_cas s_n snk1_sw VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNK1T snk1_sw t1 pout VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sink leg, bit 2
 XSNK2_00 snk2_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -184,8 +187,8 @@ XSNK2_01 snk2_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 a
 XSNK2_02 snk2_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK2_03 snk2_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK2C snk2_cas nsum_c snk2_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSNK2S snk2_cas s snk2_sw pout sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSNK2T snk2_sw t2_n pout pout sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSNK2S snk2_cas s_n snk2_sw VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNK2T snk2_sw t2 pout VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sink leg, bit 3
 XSNK3_00 snk3_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -197,8 +200,8 @@ XSNK3_05 snk3_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 a
 XSNK3_06 snk3_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK3_07 snk3_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK3C snk3_cas nsum_c snk3_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSNK3S snk3_cas s snk3_sw pout sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XSNK3T snk3_sw t3_n pout pout sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSNK3S snk3_cas s_n snk3_sw VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNK3T snk3_sw t3 pout VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sink leg, bit 4
 XSNK4_00 snk4_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -218,8 +221,8 @@ XSNK4_13 snk4_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 a
 XSNK4_14 snk4_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK4_15 snk4_mid nref VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNK4C snk4_cas nsum_c snk4_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSNK4S snk4_cas s snk4_sw pout sky130_fd_pr__pfet_g5v0d10v5 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XSNK4T snk4_sw t4_n pout pout sky130_fd_pr__pfet_g5v0d10v5 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XSNK4S snk4_cas s_n snk4_sw VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNK4T snk4_sw t4 pout VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Estimated wire loads (routes of about 200 um on bias lines, 100 um on pout and switch gates)
 CWPREF pref VSSA 20f

@@ -30,8 +30,9 @@ Sink legs stopped at the slow corner
 With their n-wells at VDDA, the PMOS switches of the sink legs had a
 body-affected threshold of about 1.47 V, and at slow ``pout`` sits near
 1.5 V, so the sink legs stopped below about 1.45 V. A sink code is exactly
-what the slow corner needs. The sink-leg switches now sit in n-wells tied to
-``pout``.
+what the slow corner needs. The sink-leg switches were then moved into
+n-wells tied to ``pout``. They are NMOS switches now, for supply rejection
+(see "Supply rejection at full code" below).
 
 Supply rejection short with the first gate filter
 -------------------------------------------------
@@ -67,3 +68,100 @@ by 0.6% and 0.9% against the 0.3% that the architecture budgets. Two series devi
 W = 200 um, L = 20 um only halve it. This is open. It moves the untrimmed
 current and the supply sensitivity at slow, and the trim takes out the part
 that is present at 3.3 V.
+
+Operating point not taken from the transient
+--------------------------------------------
+
+The psrr bench issued ``optran`` once and then ``reset`` before each
+operating point. In this ngspice, ``reset`` reloads the circuit and restores
+the default ladder of Newton iteration, gmin stepping and source stepping, so
+every operating point came from gmin stepping and the seed was never used.
+Issuing ``optran`` after ``reset`` exposed two more traps:
+
+- The transient op evaluates PWL sources at time zero, where the lane bench
+  holds the supplies and pins at 0 V, so the reference stayed off.
+- With trapezoidal integration the last point carries a ringing capacitor
+  current. IOUT read at the operating point missed the ramp transient's by
+  0.08% to 0.85% at slow_lowres, while every node voltage agreed within 1 uV.
+
+The psrr bench now sets ``optran 0 0 0`` and gear integration after each
+``reset`` and holds every source at its DC level with ``alter``. Its post
+script fails the run unless the log shows 18 operating points from a
+transient and no gmin or source stepping. The noise and loop benches still
+issue ``optran`` before ``reset``, so their operating points still come from
+the Newton ladder, checked only against the ramp transient to 0.1%.
+
+Supply rejection at slow_lowres
+-------------------------------
+
+With slow transistors and low-resistance passives (ss, 3.0 V, -40 C, low R
+and C) the 20 uA range at code 0 reached 38.7 dB against 40 dB. The CTAT
+gate line carried about 6.6% of the supply ripple, and Rf Cf of the gate
+filter was 0.39 us there against 0.66 us at slow. Ideal filters on the core gate
+lines at the sum mirror brought it to 45.6 dB, and ideal filters on the
+cascode gate lines added only 0.2 dB. The attempts below were run with the
+lowest of codes 0, +31 and -31 at slow_lowres and ``ramp_fast`` at slow,
+where the first cut settled in 15.0 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 15 25
+
+   * - Attempt
+     - Rejection, code 0 / +31 / -31 (dB)
+     - Settling at slow (us)
+     - Result
+   * - Cf doubled to 11.5 pF
+     - 44.3 / 43.4 / 43.1
+     - 20.0
+     - dropped, no settling margin
+   * - 200 kOhm from each core gate line to its copies, whose Cgs (about
+       0.9 pF) ties the far end to VDDA
+     - 43.7 / 42.8 / 42.0
+     - 15.2
+     - dropped for the longer resistor
+   * - 400 kOhm, as above
+     - 46.7 / 44.8 / 44.0
+     - 15.5
+     - kept
+   * - 400 kOhm, and the body terminals of the line filters and of Rf on an
+       n-well at VDDA instead of VSSA
+     - 49.9 / 47.0 / 46.2
+     - 15.6
+     - kept
+   * - as above, and a 1.8 pF MIM from each filtered line to VDDA
+     - 50.5 / 46.1 / 45.9
+     - 19.7
+     - dropped, the PTAT start-up took 15.9 us instead of 11.3 us
+   * - 800 kOhm, with the n-well
+     - 51.0 / 46.6 / 46.2
+     - 16.4
+     - dropped, no gain at full code
+
+The noise row moved from 0.025% to 0.031% of 20 uA at typical with the
+400 kOhm filters.
+
+Supply rejection at full code
+-----------------------------
+
+With the line filters in place, the fast corner (ff, 3.6 V, 105 C, low R and
+C) still gave 43.0 dB at code +31 and 42.4 dB at code -31 against 47.7 dB at
+code 0, because ``pout`` carried twice the ripple at full code. Ideal
+filters on ``pref``, ``pref_c`` and ``nref`` moved these cases by 0.3 dB at
+most, so the DAC's reference lines were not the cause. The PMOS switches of
+the sink legs were. Held at 0 V when on, they tied the gate capacitance of
+124 um of switch width from ``pout`` to VSSA at code +31, and the T
+switches, on at code -31 as well, did the same with the sink legs idle. Gates that follow VDDA gave 49.7 dB
+and 46.0 dB in an ideal test.
+
+The sink switches are now NMOS, W = 4 um, L = 0.5 um, driven by ``s_n`` and
+``t`` to VDDA when on, so their channel charge follows the supply. They carry
+16% of Isum at most and stay fully on at slow, where ``pout`` sits near 1.5 V
+and codes +31 and -31 still give 1.310 and 0.690 of the code-0 current. The
+source switches went from W = 4 um to W = 1 um, the least gate at 0 V next to
+``pout``. Fast went to 49.3 / 49.1 / 47.3 dB.
+
+With an ideal output gate, code -31 at fast still reaches only 51.8 dB. The
+rest comes through the output cascodes and the junctions on IOUT, and it is
+largest at code -31, where the lane diode carries the least current. The 50 dB
+stretch goal is not met at tt and fast.
