@@ -27,7 +27,7 @@ set iop = "$&iop"
 let unit = -1/i(vreplica)
 set unit = "$&unit"
 ac dec 20 1 1g
-let returned = (v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom))/(2*$unit)
+let returned = (v(xdut.xcore.r1_top) - v(xdut.xcore.r1_bottom))/(2*$unit)
 let gain = returned/(1 + returned)
 let ptat_peak = vecmax(db(gain))
 set ptat_peak = "$&ptat_peak"
@@ -37,7 +37,7 @@ alterparam ac_ptat=0
 alterparam ac_ctat=1
 reset
 ac dec 20 1 1g
-let returned = v(xdut.xcore.xctat.r2_top)/(32*$unit)
+let returned = v(xdut.xcore.r2_top)/(32*$unit)
 let gain = returned/(1 + returned)
 let ctat_peak = vecmax(db(gain))
 set ctat_peak = "$&ctat_peak"

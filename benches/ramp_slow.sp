@@ -11,8 +11,8 @@ alterparam tpin=1m
 reset
 tran 500n 1.06m
 let iout = i(vlane)
-let iptat = v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom)
-let ictat = v(xdut.xcore.xctat.r2_top)
+let iptat = v(xdut.xcore.r1_top) - v(xdut.xcore.r1_bottom)
+let ictat = v(xdut.xcore.r2_top)
 meas tran iout_end avg iout from=1.055m to=1.06m
 meas tran iptat_end avg iptat from=1.055m to=1.06m
 meas tran ictat_end avg ictat from=1.055m to=1.06m
@@ -41,8 +41,8 @@ if at <> floor(at)
 end
 set at = "$&at"
 let sweep_iout = i(vlane)[$at]
-let sweep_iptat = v(xdut.xcore.xptat.r1_top)[$at] - v(xdut.xcore.xptat.r1_bottom)[$at]
-let sweep_ictat = v(xdut.xcore.xctat.r2_top)[$at]
+let sweep_iptat = v(xdut.xcore.r1_top)[$at] - v(xdut.xcore.r1_bottom)[$at]
+let sweep_ictat = v(xdut.xcore.r2_top)[$at]
 let differ_out = 100*abs($iout_end/sweep_iout - 1)
 let differ_ptat = 100*abs($iptat_end/sweep_iptat - 1)
 let differ_ctat = 100*abs($ictat_end/sweep_ictat - 1)

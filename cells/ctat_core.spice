@@ -1,5 +1,7 @@
 * CTAT bootstrap core
-.subckt ctat_core VDDA VSSA pg pc kick
+* The top of R2 is a port so that a bench reaches it by the same name on the
+* schematic and on the extracted bias_core.
+.subckt ctat_core VDDA VSSA pg pc kick r2_top
 
 * Diode side main units, L = 8 for copy matching and output resistance
 XMPD1 sd pg VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,5 +1,7 @@
 * PTAT bootstrap core
-.subckt ptat_core VDDA VSSA pg pc kick
+* R1's ends are ports so that a bench reaches them by the same name on the
+* schematic and on the extracted bias_core.
+.subckt ptat_core VDDA VSSA pg pc kick r1_top r1_bottom
 
 * Diode side main units, L = 8 for copy matching and output resistance
 XMPD1 sd pg VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
