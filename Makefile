@@ -8,7 +8,7 @@ TYPICAL_BENCHES := whole supply ratio psrr noise loop
 .PHONY: sim test pytest signoff pending clean layout
 
 # Run the whole reference at typical and print its figures
-sim:
+sim: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -23,8 +23,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Sign off the drawn core, then the whole reference on its extraction
+signoff: layout
+	@status=0; for config in signoff/bias_core.toml $(CONFIG); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending
