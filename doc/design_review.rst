@@ -117,5 +117,5 @@ then.
      - moderate
      - Run ``drift`` and ``psrr`` on the whole reference with the extracted
        bias_core in place of its three cells.
-     - Not covered yet: bias_core is not drawn. It stands in
-       ``signoff/pending``.
+     - ``drift`` and ``psrr`` at every corner, with bias_core extracted
+       through its layout key in ``signoff/ossira.toml``.

@@ -67,3 +67,50 @@ by 0.6% and 0.9% against the 0.3% that the architecture budgets. Two series devi
 W = 200 um, L = 20 um only halve it. This is open. It moves the untrimmed
 current and the supply sensitivity at slow, and the trim takes out the part
 that is present at 3.3 V.
+
+Latch-up tap distance in the first layout
+-----------------------------------------
+
+The first draw of bias_core had one substrate tap beside the NMOS rows and
+one well tap above the PMOS band. Magic's full rules flagged 42 N-diffusion
+places more than 15 um from a P-tap (LU.2) and 56 P-diffusion places more
+than 15 um from an N-tap (LU.3), because the NMOS rows are about 100 um long
+and the PMOS cascode row sat 21 um below its tap. Tap strips now run below,
+between and above the NMOS rows, and a well tap runs under the PMOS rows.
+They are contacted in li only, so the met1 stubs of the channels cross them.
+
+Substrate tap too close to the NMOS row
+---------------------------------------
+
+The tap strip under the lower NMOS row was drawn 0.3 um from its diffusion,
+and Magic requires 0.37 um from a high-voltage N diffusion to a P-tap
+(diff/tap.15b). The strip now sits 0.5 um away.
+
+Contacts where tap strips meet
+------------------------------
+
+The horizontal tap strips began their contact rows inside the vertical tap
+beside the NMOS rows, so licon, li and met1 shapes of the two overlapped
+(licon.1, licon.2, li.3, met1.2). The horizontal rows now start clear of the
+vertical strip, which the shared tap and li still join.
+
+Probes lost on the extracted core
+---------------------------------
+
+On the extracted bias_core, ngspice could not find
+``v(xdut.xcore.xptat.r1_top)``. signoff renames ``x1.n`` to ``x1_n`` only
+where the extracted cell's instance is at the top of the deck, and bias_core
+sits inside ``xdut``. The ends of R1 and the top of R2 are now ports of
+ptat_core and ctat_core, so the benches probe ``xdut.xcore.r1_top``,
+``xdut.xcore.r1_bottom`` and ``xdut.xcore.r2_top`` on the schematic and on
+the extraction alike.
+
+Supply rejection at slow_lowres
+-------------------------------
+
+At slow_lowres (ss, 3.0 V, -40 C, low R and C) the ``psrr`` bench gives
+38.7 dB on the schematic and 37.9 dB with the extracted bias_core, against
+40 dB. At tt the extraction costs about 1 dB (45.3 to 44.2 dB). The
+extraction adds about 25 fF from each core's ``pc`` line to VSSA, which is
+the path for supply ripple that the cascode bypass capacitor in each core
+works against. This is open.

@@ -32,8 +32,8 @@ four units to VSSA, which gives the 4:1 ratio.
 
 ## Results
 
-Every figure below is from transistors on the schematic, because no layout is
-drawn yet. They come from one `signoff run signoff/ossira.toml`, whose trim
+Every figure below is from transistors on the schematic, from runs made
+before bias_core was drawn. They come from one `signoff run signoff/ossira.toml`, whose trim
 rows use signoff's 30 mismatch samples at tt, and from `make trim-corners` for
 the trim rows at slow and fast.
 Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, res and cap high) and
@@ -59,8 +59,58 @@ fast (ff, 3.6 V, 105 C, res and cap low).
 The rejection row takes the lower of the two ranges. The ratio of the ranges
 holds within 0.0002% at every corner without mismatch (`ratio`), which is not
 yet a test of the unit matching.
-The Verilog-A model, the trim register with its flow, the drawn and extracted
-core and the planted faults are not built yet. `signoff/pending` lists them.
+The Verilog-A model, the trim register with its flow and the planted circuit
+and logic faults are not built yet. `signoff/pending` lists them.
+
+## Layout
+
+bias_core, the two cores with their start-up, is the one drawn cell.
+`layout/bias_core.py` draws it with klayout.db, and `make layout` writes
+`build/gds/bias_core.gds`, which is never committed. The PTAT PNPs form a
+3 x 3 common-centroid array with Q1 in the centre of the eight Q2 units, and
+Q3 sits in the centre of a second array of eight dummies whose emitters are
+tied to VSSA. R1 and R2 are interdigitated in one row of 36 res_high_po units
+(w = 1.41 um, l = 19.5 um) with a dummy at each end, and the Sooch strings Rb
+share a second row of the same unit. Each core's NMOS pair is two rows of
+four W = 25 um fingers, ABBA over BAAB, and its PMOS mirror is one row of
+main and cascode stacks, diode and output side as DOODDOOD. Devices are
+wired by met1 stubs to met2 tracks in channels between the rows, and met3
+lines join the channels.
+
+![bias_core layout](doc/plots/bias_core_layout.png)
+
+`layout/plot.py` draws the picture. `signoff run signoff/bias_core.toml`
+finds no DRC error in the kit's KLayout deck or Magic's full rules, matches
+197 devices and the 6 ports in LVS, and extracts 1538 fF of wiring.
+`signoff/ossira.toml` carries bias_core's layout key, so every bench of the
+whole reference simulates the extracted core with the other blocks as
+schematics. The start-up row of bias_core (10 us ramp, later of the two core
+currents within 1%) gives, on the extraction:
+
+| Corner | -40 C (us) | 105 C (us) | Limit (us) |
+|---|---|---|---|
+| tt | 11.02 | 10.46 | 20 |
+| slow | 11.94 | 10.61 | 20 |
+| fast | 10.62 | 10.39 | 20 |
+
+At tt the whole reference gives these figures on the schematic and with the
+extracted core (`signoff sim signoff/ossira.toml BENCH --corner tt`, with and
+without `--schematic`):
+
+| Figure | Schematic | Extracted core | Bench |
+|---|---|---|---|
+| Supply current (uA) | 95.27 | 95.27 | `supply` |
+| Settling, 10 us ramp, -40 / 105 C (us) | 12.85 / 12.78 | 12.89 / 12.83 | `ramp_fast` |
+| PTAT start-up, -40 / 105 C (us) | 10.71 / 8.95 | 11.02 / 10.46 | `ramp_fast` |
+| CTAT start-up, -40 / 105 C (us) | 8.95 / 7.99 | 8.90 / 8.49 | `ramp_fast` |
+| PTAT / CTAT loop gain peak (dB) | -4.09 / -19.14 | -4.09 / -19.13 | `loop` |
+| Rejection at 1 MHz (dB) | 45.30 | 44.24 | `psrr` |
+| Box drift, 20 uA range (ppm/C) | 67.28 | 67.27 | `drift` |
+
+Rejection at 1 MHz was also run at fast (44.06 dB schematic, 42.79 dB
+extracted) and at slow_lowres, where it misses the 40 dB limit on both
+(38.71 dB schematic, 37.89 dB extracted). The other corners of these
+benches were not run by hand.
 
 ## Ports
 
@@ -96,7 +146,9 @@ the pending list.
     python3 -m pip install pytest
     make test
 
-`make test` runs the unit tests and `signoff run signoff/ossira.toml`.
+`make test` runs the unit tests, `make layout`, and then `signoff run` on
+`signoff/bias_core.toml` and `signoff/ossira.toml`. The layout script needs a
+Python with the klayout module, given as `PYTHON_EXE`.
 `make sim` prints the whole reference's figures at typical, and
 `make trim-corners` runs the trim bench on 30 mismatch samples at slow and
 fast.
@@ -106,6 +158,7 @@ fast.
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit per block, and ossira.spice, the top level |
+| layout/ | the bias_core layout script and its picture script |
 | benches/ | ngspice decks and command benches |
 | ossira/ | the trim procedure and the measurements it needs |
 | signoff/ | ossira.toml, the copied limits and the pending list |
