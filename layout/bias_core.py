@@ -15,10 +15,9 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
     "rpm": (86, 20), "polyres": (66, 13),
 }
-LABELS = {"met2": (69, 5), "met3": (70, 5)}
+LABEL = (69, 5)
 
 SD = 0.29      # contacted source or drain strip
-GAP = 0.8      # between MOS columns
 LANE = 0.9     # track pitch in a channel
 SPINE = 1.2    # pitch of the vertical met3 lines
 
@@ -58,8 +57,8 @@ def cuts(layer, x1, y1, x2, y2, size, space):
     return left, bottom, left + nx * pitch - space, bottom + ny * pitch - space
 
 
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, grid(x), grid(y)))
+def label(text, x, y):
+    top.shapes(layout.layer(*LABEL)).insert(db.Text(text, grid(x), grid(y)))
 
 
 # Contacts and vias
@@ -140,7 +139,7 @@ def tracks(channel):
 # Devices
 
 def column(x, y, width, lengths):
-    """A MOS diffusion column with series gates along y; returns the centres of its contacted nodes."""
+    """A MOS diffusion column with series gates along y; returns the centres of its nodes."""
     nodes, at = [], y
     for length in lengths + [None]:
         nodes.append(at + SD / 2)
@@ -151,7 +150,7 @@ def column(x, y, width, lengths):
 
 
 def gate(x1, x2, y, length, pad=None):
-    """Gate poly across x1..x2 from y; with a contact pad at x = pad."""
+    """Gate poly across x1..x2 from y, with a contact at x = pad; returns its centre."""
     if pad is not None:
         x1, x2 = min(x1, pad - 0.25), max(x2, pad + 0.25)
         poly_contact(pad, y + length / 2)
@@ -160,7 +159,7 @@ def gate(x1, x2, y, length, pad=None):
 
 
 def resistor(x, y, width, length):
-    """One res_high_po unit centred on x, body from y; returns the centres of its two heads."""
+    """One res_high_po unit centred on x with its body from y; returns its head centres."""
     head = 2.08
     rect("poly", x - width / 2, y - head, x + width / 2, y + length + head)
     rect("polyres", x - width / 2, y, x + width / 2, y + length)
@@ -178,7 +177,7 @@ def resistor(x, y, width, length):
 
 
 def resistor_array(x, y, pitch, count, width, length):
-    """Units at a fixed pitch with shared implant, rpm and npc; returns their x and head centres."""
+    """Units at a fixed pitch under shared implant, rpm and npc; returns (x, bottom, top) of each."""
     units = [(x + n * pitch, *resistor(x + n * pitch, y, width, length)) for n in range(count)]
     left, right = x - width / 2, x + (count - 1) * pitch + width / 2
     bottom, upper = y - 2.08, y + length + 2.08
@@ -200,7 +199,7 @@ def serpentine(units, first_bottom=True):
 
 
 def pnp_array(x, y, actives):
-    """A 3 x 3 array of the kit's PNP at a 7 um pitch; the rest are dummies tied to VSSA through li."""
+    """A 3 x 3 array of the kit's PNP at a 7 um pitch; cells not in actives are dummies shorted in li."""
     mesh = db.Region(db.Box(grid(x + 0.13), grid(y + 0.13), grid(x + 20.57), grid(y + 20.57)))
     implant = db.Region(db.Box(grid(x), grid(y), grid(x + 20.7), grid(y + 20.7)))
     for i in range(3):
@@ -224,12 +223,12 @@ def pnp_array(x, y, actives):
 
 
 def riser(x, y):
-    """Via2 pair from an emitter's met2 up to met3."""
+    """Via2 array from an emitter's met2 up to met3."""
     cuts("via2", x - 0.5, y - 0.5, x + 0.5, y + 0.5, 0.2, 0.3)
     rect("met3", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
 
 
-# Vertical plan, bottom up: ground rail, resistors and PNPs, then each core's NMOS rows and PMOS band
+# Plan rows and channels, bottom up: ground rail, resistors over PNPs, wiring, NMOS rows, PMOS band
 ground = Channel(0, ["VSSA"])
 R_BODY = 4.58
 wiring = Channel(57.6, ["kick_p", "kick_c", "pc_p", "pc_c", "pg_p", "pg_c", "sense_p", "sense_c",
@@ -240,8 +239,11 @@ Y_P = Y_N1 + 20.58 + 8.9
 supply = Channel(Y_P + 20.58 + 0.35, ["VDDA"])
 
 
+print("bias_core: drawing the resistor strings and PNP arrays")
+
+
 # Start-up sense strings, 33 and 38 units of w = 0.35, l = 50
-def sense_string(x, count, net, end):
+def sense_string(x, count, net):
     units = resistor_array(x, R_BODY, 1.0, count, 0.35, 50)
     serpentine(units)
     stub(wiring, net, units[0][0], units[0][2])
@@ -252,8 +254,8 @@ def sense_string(x, count, net, end):
         stub(wiring, "VSSA", last[0], last[2])
 
 
-sense_string(14, 33, "sense_p", "VSSA")
-sense_string(175, 38, "sense_c", "VSSA")
+sense_string(14, 33, "sense_p")
+sense_string(175, 38, "sense_c")
 
 # Sooch bias strings, 10 and 12 units, between dummies
 R_TOP = R_BODY + 50 - 19.5
@@ -273,9 +275,9 @@ dummy(bias[0])
 dummy(bias[23])
 
 # R1 and R2 interdigitated: R2 x 8, R1, R2 x 16, R1, R2 x 8, between dummies
-cores = resistor_array(100, R_TOP, 2.0, 36, 1.41, 19.5)
-r1 = [cores[9], cores[26]]
-r2 = cores[1:9] + cores[10:26] + cores[27:35]
+matched = resistor_array(100, R_TOP, 2.0, 36, 1.41, 19.5)
+r1 = [matched[9], matched[26]]
+r2 = matched[1:9] + matched[10:26] + matched[27:35]
 for n in range(len(r2) - 1):
     at_bottom = n % 2 == 0
     left, right = r2[n], r2[n + 1]
@@ -294,8 +296,8 @@ via1(r1[1][0], r1[1][1])
 rect("met2", r1[0][0] - 0.16, r1[0][1] - 0.3, r1[1][0] + 0.16, r1[0][1] + 0.3)
 stub(wiring, "r1_top", r1[0][0], r1[0][2])
 stub(wiring, "r1_bottom", r1[1][0], r1[1][2])
-dummy(cores[0])
-dummy(cores[35])
+dummy(matched[0])
+dummy(matched[35])
 
 # PNP arrays: PTAT Q1 in the centre of Q2, CTAT Q3 in the centre of dummies
 PNP_Y = 4.0
@@ -356,7 +358,9 @@ def core(x0, tag, q, rtop):
     rect("nsdm", x_n - 0.125, Y_N1 - 0.125, x + 1.125, Y_N1 + 20.705)
     rect("hvntm", x_n - 0.185, Y_N1 - 0.185, x + 1.185, Y_N1 + 20.765)
 
-    # Substrate taps beside, between, above and below the NMOS rows
+    # Tap the substrate beside, between, above and below the NMOS rows
+    # Only the vertical strip has metal; the others are contacted in li, so that
+    # the met1 stubs of the channels can cross them.
     for x1, y1, x2, y2 in ((x0 + 9.75, Y_N2 - 0.95, x0 + 10.25, Y_N1 + 21.45), (x0 + 9.75, Y_N2 - 0.95, x + 1, Y_N2 - 0.5),
                            (x0 + 9.75, Y_N2 + 22.25, x + 1, Y_N2 + 22.7), (x0 + 9.75, Y_N1 + 21.0, x + 1, Y_N1 + 21.45)):
         rect("tap", x1, y1, x2, y2)
@@ -368,7 +372,7 @@ def core(x0, tag, q, rtop):
         via1(x0 + 10, channel.lane["VSSA"])
         channel.pins["VSSA"].append(x0 + 10)
 
-    # PMOS core mirror: DOODDOOD main and cascode stacks, then the start-up sense copy
+    # PMOS mirror, DOODDOOD main and cascode stacks, then the start-up sense copy
     inner = Channel(Y_P + 2.6, ["so", "sd"])
     for k, kind in enumerate("DOODDOOD"):
         x = x_n + k * 8.8
@@ -417,7 +421,7 @@ def core(x0, tag, q, rtop):
     x_end = x + 1.0
     rect("psdm", x_n - 0.125, Y_P - 0.125, x_end + 0.125, Y_P + 20.705)
 
-    # Well tap under the PMOS rows
+    # Tap the well under the PMOS rows
     rect("tap", x_n, Y_P - 1.125, x_end, Y_P - 0.675)
     rect("nsdm", x_n - 0.125, Y_P - 1.25, x_end + 0.125, Y_P - 0.55)
     contacts(x_n + 0.165, Y_P - 0.985, x_end - 0.165, Y_P - 0.815, metal=False)
@@ -438,7 +442,7 @@ def core(x0, tag, q, rtop):
     rect("met4", spines["pc"] - 0.25, cap[1] + 11.5, cap[0] + 1, cap[1] + 12.5)
     rect("via3", spines["pc"] - 0.1, cap[1] + 11.9, spines["pc"] + 0.1, cap[1] + 12.1)
 
-    # Spines to the shared channels
+    # Join the channels with spines
     spine("VSSA", spines["VSSA"], [ground, wiring, mid, upper])
     for net, channel, name in (("q", mid, q), ("rtop", mid, rtop), ("sense", upper, f"sense_{tag}"),
                                ("pg", upper, f"pg_{tag}"), ("kick", upper, f"kick_{tag}"), ("pc", upper, f"pc_{tag}")):
@@ -451,10 +455,12 @@ def core(x0, tag, q, rtop):
     return x_end
 
 
-p_end = core(0, "p", "q1", "r1_top")
+print("bias_core: drawing the PTAT core")
+core(0, "p", "q1", "r1_top")
+print("bias_core: drawing the CTAT core")
 c_end = core(124, "c", "q3", "r2_top")
 
-# Well, tap and high-voltage marker over both cores
+# Cover both cores with the well, its top tap and the high-voltage marker
 rect("tap", 12.0, supply.lane["VDDA"] - 0.225, c_end, supply.lane["VDDA"] + 0.225)
 rect("nsdm", 11.875, supply.lane["VDDA"] - 0.35, c_end + 0.125, supply.lane["VDDA"] + 0.35)
 contact_row(12.12, c_end - 0.12, supply.lane["VDDA"])
@@ -467,11 +473,11 @@ rect("hvi", 9.0, Y_N2 - 1.0, 124 + 123.5, supply.lane["VDDA"] + 1.1)
 for channel in (ground, wiring, supply):
     tracks(channel)
 
-# Port labels
-label("met2", "VDDA", 20, supply.lane["VDDA"])
-label("met2", "VSSA", 20, ground.lane["VSSA"])
+# Label the ports
+label("VDDA", 20, supply.lane["VDDA"])
+label("VSSA", 20, ground.lane["VSSA"])
 for net in ("pg_p", "pc_p", "pg_c", "pc_c"):
-    label("met2", net, min(wiring.pins[net]) + 0.2, wiring.lane[net])
+    label(net, min(wiring.pins[net]) + 0.2, wiring.lane[net])
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
