@@ -107,10 +107,11 @@ without `--schematic`):
 | Rejection at 1 MHz (dB) | 45.30 | 44.24 | `psrr` |
 | Box drift, 20 uA range (ppm/C) | 67.28 | 67.27 | `drift` |
 
-Rejection at 1 MHz was also run at fast (44.06 dB schematic, 42.79 dB
-extracted) and at slow_lowres, where it misses the 40 dB limit on both
-(38.71 dB schematic, 37.89 dB extracted). The other corners of these
-benches were not run by hand.
+A whole `signoff run signoff/ossira.toml` with the extracted core met every
+row that has a bench except rejection at 1 MHz, which gives 44.24 dB at tt,
+43.93 dB at slow, 42.79 dB at fast and 37.89 dB at slow_lowres against 40 dB.
+At fast and slow_lowres the schematic gives 44.06 dB and 38.71 dB, so
+slow_lowres misses on the schematic too.
 
 ## Ports
 
