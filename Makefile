@@ -1,16 +1,21 @@
 # Ossira make targets
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/ossira.toml
 TYPICAL_BENCHES := whole supply ratio psrr noise loop
 
-.PHONY: sim test pytest signoff pending clean
+.PHONY: sim test pytest signoff pending clean layout
 
 # Run the whole reference at typical and print its figures
-sim:
+sim: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# Draw the bias core; the GDS is built, never committed
+layout:
+	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
 
 # Run the unit tests, then sign-off
 test: pytest signoff
@@ -18,8 +23,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Sign off the drawn core, then the whole reference on its extraction
+signoff: layout
+	@status=0; for config in signoff/bias_core.toml $(CONFIG); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -34,7 +34,7 @@ set seeded = $curplot
 
 * PTAT loop, R1 of two units
 ac dec 20 1 1g
-let returned = (v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom))/(2*{$seeded}.unit)
+let returned = (v(xdut.xcore.r1_top) - v(xdut.xcore.r1_bottom))/(2*{$seeded}.unit)
 let gain = returned/(1 + returned)
 let ptat_peak = vecmax(db(gain))
 set ptat_plot = $curplot
@@ -46,7 +46,7 @@ reset
 option method=gear
 optran 0 0 0 100n 40u 10u
 ac dec 20 1 1g
-let returned = v(xdut.xcore.xctat.r2_top)/(32*{$seeded}.unit)
+let returned = v(xdut.xcore.r2_top)/(32*{$seeded}.unit)
 let gain = returned/(1 + returned)
 let ctat_peak = vecmax(db(gain))
 set ctat_plot = $curplot

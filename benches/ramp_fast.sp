@@ -8,8 +8,8 @@ set num_threads=1
 * Ramp and settle
 tran 50n 60u
 let iout = i(vlane)
-let vr1 = v(xdut.xcore.xptat.r1_top) - v(xdut.xcore.xptat.r1_bottom)
-let vr2 = v(xdut.xcore.xctat.r2_top)
+let vr1 = v(xdut.xcore.r1_top) - v(xdut.xcore.r1_bottom)
+let vr2 = v(xdut.xcore.r2_top)
 meas tran iout_end avg iout from=55u to=60u
 meas tran vr1_end_v avg vr1 from=55u to=60u
 meas tran vr2_end_v avg vr2 from=55u to=60u
@@ -31,8 +31,8 @@ if at <> floor(at)
 end
 set at = "$&at"
 let sweep_iout = i(vlane)[$at]
-let sweep_vr1 = v(xdut.xcore.xptat.r1_top)[$at] - v(xdut.xcore.xptat.r1_bottom)[$at]
-let sweep_vr2 = v(xdut.xcore.xctat.r2_top)[$at]
+let sweep_vr1 = v(xdut.xcore.r1_top)[$at] - v(xdut.xcore.r1_bottom)[$at]
+let sweep_vr2 = v(xdut.xcore.r2_top)[$at]
 let iout_end = {$ramp}.iout_end
 let vr1_end = {$ramp}.vr1_end_v
 let vr2_end = {$ramp}.vr2_end_v
