@@ -15,8 +15,10 @@ XCORE vdda_core 0 pg_p pc_p pg_c pc_c bias_core
 
 * Start-up legs swept on their own
 * Both pg lines of a second start-up cell are pulled down from its supply, so
-* that its real sense devices carry a copy of a rising core current. The cell
-* is the one that comes with bias_core.
+* that its real sense devices carry a copy of a rising core current. The
+* second cell is the start-up schematic, because the drawn bias_core is
+* extracted flat and has no start-up subcircuit of its own.
+.include cells/startup.spice
 VSWEEP vdda_leg pg_sweep DC 0
 XLEG vdda_leg 0 pg_sweep pg_sweep leg_kick_p leg_kick_c startup
 
