@@ -4,10 +4,11 @@ Design review
 The architecture of Ossira was reviewed before design by reviewers who had no
 part in it, working from the specification and the architecture alone. A
 second reading of the architecture against the specification added three
-cases (S1 to S3). The table gives each failing case, its severity, the fix,
-and the test or run that covers it now. A case marked "not covered yet"
-names the work that will cover it, and stands in ``signoff/pending`` until
-then.
+cases (S1 to S3), and a review of the first cut, read as netlists, benches
+and logs, added nine more (C1 to C9). The table gives each failing case, its
+severity, the fix, and the bench, row or test that covers it now. Rows of
+the locked limits are named by their row name, and rows of the project's own
+are those in ``signoff/ossira.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -42,43 +43,43 @@ then.
      - moderate
      - RANGE steers three of the four units to VSSA through a second PMOS
        cascode. No switch touches a bias line.
-     - ``ratio`` at every corner. A range toggle transient of the whole
-       reference, run once outside CI at tt and at slow -40 C, came back
-       within 1% in 37 ns (to 5 uA) and 18 ns (to 20 uA) at tt, and 39 ns
-       and 15 ns at slow. It is not a bench yet.
+     - ``toggle`` at tt and slow, rows ``range_toggle_back`` (at most
+       0.9 us, the gate filter's tau at slow) and ``range_toggle_peak`` (at
+       most 2.5%). ``ratio`` on the mismatch set at every corner.
    * - R4
      - The start-up release window (20% to 60% of the core current) left
        little room for the PTAT leg, whose ratio moves as Von/T.
      - moderate
      - Threshold at 35% at typical, sense copy of one L = 8 um core unit.
-     - Release ratios from a block sweep run outside CI (34.5% PTAT and
-       36.3% CTAT at typical, 23.2% to 51.0% PTAT over the corners). ``ramp_slow`` at every
-       corner and both temperature ends. A start-up bench in signoff is not
-       covered yet.
+     - ``release`` at slow and fast, at -40 C and 105 C, rows
+       ``startup_release_ptat`` and ``startup_release_ctat`` (20% to 60%).
+       ``ramp_slow`` at every corner and both temperature ends.
    * - R5
      - The span edges were misquoted, and the accuracy budget does not close
        at the top of the span.
      - moderate
      - The trim procedure rejects on the unrounded step count. The untrimmed
        typical current sits at 19.5 uA.
-     - ``tests/test_trim.py`` at 15.26, 15.28, 28.98 and 29.00 uA. The yield
-       run on the model is not covered yet.
+     - ``tests/test_trim.py`` at 15.26, 15.28, 28.98 and 29.00 uA; rows
+       ``trim_span`` and ``trim_error_20u`` on the mismatch set at tt, slow
+       and fast. The yield run on the model is not built yet (``model`` in
+       ``signoff/pending``).
    * - R6
      - With VCCD absent the level shifters had no defined state, and would
        half-enable both DAC signs and the range steering.
      - moderate
      - Each shifter is skewed to logic 0 by a weak out_n pull-up, a keeper on
        out and a small MIM cap from out_n to VDDA.
-     - Block runs of the shifter with VCCD held at 0 through both ramps, and
-       a whole-reference run outside CI at slow -40 C and fast 105 C with
-       VCCD held at 0 for 50 us after VDDA: IOUT matched its code-0 value in
-       the 20 uA range within 0.0002%. It is not a bench yet.
+     - ``vccd_late`` at slow and fast, rows ``vccd_late_before`` and
+       ``vccd_late_after`` (within 0.5%, half a trim step, so that one
+       shifter resting at 1 fails).
    * - R7
      - ngspice replaces a failed operating point by a 10 us transient without
        saying so in the figures.
      - moderate
-     - ``psrr``, ``noise`` and ``loop`` seed their operating point from a
-       ramp transient (``optran``), print its IOUT beside a ramp transient's,
+     - ``psrr``, ``noise`` and ``loop`` take their operating point from a
+       transient (``optran`` after every ``reset``, sources held at their DC
+       levels, Gear integration), print its IOUT beside a ramp transient's,
        and void the run beyond 0.1%.
      - ``psrr``, ``noise`` and ``loop`` at every corner.
    * - R8
@@ -119,3 +120,77 @@ then.
        bias_core in place of its three cells.
      - ``drift`` and ``psrr`` at every corner, with bias_core extracted
        through its layout key in ``signoff/ossira.toml``.
+   * - C1
+     - Rejection fell below 40 dB with slow transistors and fast passives,
+       because the CTAT gate line carried 6.9% of the supply ripple and the
+       gate filter's tau halves with low R and C.
+     - serious
+     - Each core gate line reaches its copies through 400 kOhm, with the
+       copies' own gate capacitance to VDDA as the filter, and the line
+       filters and Rf sit in an n-well at VDDA. Attempts are in
+       ``doc/failures.rst``.
+     - ``psrr`` at every corner, slow_lowres included (row ``psrr_1mhz``).
+   * - C2
+     - The DAC coupled supply ripple into ``pout`` at full code.
+     - serious
+     - The sink-leg switches are NMOS driven to VDDA, so their gate charge
+       follows the supply, and the source switches are narrower.
+     - ``psrr`` prints both ranges at codes 0, +31 and -31 at every corner,
+       and the row takes the lowest.
+   * - C3
+     - The range-ratio bench could not fail: code 0, no mismatch, and
+       currents kept as 6-digit strings.
+     - moderate
+     - ``ratio`` reads both ranges at code +16 in one session and keeps the
+       currents as vectors.
+     - row ``range_ratio`` on the 30-sample mismatch set at every corner. In
+       a copy with one output unit at W = 19 um instead of 18 um, the
+       figure at tt moved from +0.0002% to -1.36% (mismatch set -2.06% to
+       -0.47%, one sample outside the row), run once outside CI.
+   * - C4
+     - The comments of ``psrr``, ``noise`` and ``loop`` said that the
+       operating point came from the ramp transient, while the logs showed
+       gmin stepping from scratch.
+     - moderate
+     - ``reset`` restored ngspice's default ladder. Every bench now issues
+       ``optran 0 0 0`` after each reset with its sources held at their DC
+       levels, and ``psrr``'s post script fails unless the log shows the
+       transient operating points and no gmin or source stepping.
+     - ``psrr``, ``noise`` and ``loop`` at every corner;
+       ``tests/test_rejection.py``.
+   * - C5
+     - ``measure.settle_time`` was dead code, and the ramp settle line and
+       the psrr lowest-case pick had no known-answer test.
+     - moderate
+     - The ramp benches write their waveforms, and ``benches/settle.py``
+       takes every settle figure with ``settle_time``. ``benches/psrr_post.py``
+       picks the lowest case with ``lowest_rejection``.
+     - ``tests/test_measure.py`` and ``tests/test_posts.py`` on PWL
+       waveforms (``tests/cases/ramp_pwl.sp``) with rising and falling
+       approaches in both orders; ``tests/test_rejection.py`` with unequal
+       cases in both orders and a known attenuation.
+   * - C6
+     - The drift bench did not check that its sweep reached both ends.
+     - moderate
+     - ``drift`` fails unless the sweep starts at -40 C, ends at 105 C and
+       has every 5 C step between.
+     - ``tests/test_measure.py``; ``drift`` at every corner.
+   * - C7
+     - The ramp benches printed voltages under current names.
+     - minor
+     - They print ``vr1_end_v`` and ``vr2_end_v``.
+     - ``ramp_fast`` and ``ramp_slow``.
+   * - C8
+     - A pending row said that signoff could not run the trim mismatch set
+       at slow and fast.
+     - minor
+     - The locked trim rows carry their corners, and the pending row and
+       its stand-in make target are gone.
+     - rows ``trim_error_20u``, ``trim_error_5u`` and ``trim_span`` at tt,
+       slow and fast.
+   * - C9
+     - The range toggle, the start-up release ratio at the corners and the
+       late VCCD case had run once outside CI, with nothing to guard them.
+     - moderate
+     - Each is a short bench with rows of the project's own.
+     - ``toggle``, ``release`` and ``vccd_late`` (R3, R4 and R6 above).

@@ -1,7 +1,6 @@
 # Supply rejection cases and the psrr bench
 
 import math
-import os
 import pathlib
 import shutil
 import subprocess
@@ -20,10 +19,10 @@ from ossira.measure import (  # noqa: E402
     rejection_cases,
     transient_operating_points,
 )
+from test_posts import run_post  # noqa: E402
 
 STAND_IN = ROOT / "tests" / "cases" / "rejection_stand_in.sp"
 BENCH = ROOT / "benches" / "psrr.sp"
-POST = ROOT / "benches" / "psrr_post.py"
 
 # Six cases with unequal rejection, lowest in 20u_m31
 LINES = [
@@ -185,13 +184,7 @@ def test_bench_seeds_every_operating_point(stand_in_run):
 
 
 def test_post_prints_the_lowest_case(stand_in_run):
-    result = subprocess.run(
-        [sys.executable, str(POST)],
-        env={**os.environ, "SIGNOFF_DIR": str(stand_in_run)},
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    result = run_post("psrr_post.py", stand_in_run)
     assert result.returncode == 0, result.stderr
     figures = dict(
         line.split(" = ") for line in result.stdout.splitlines() if " = " in line
@@ -203,13 +196,7 @@ def test_post_prints_the_lowest_case(stand_in_run):
 
 
 def test_post_fails_on_a_missing_log(tmp_path):
-    result = subprocess.run(
-        [sys.executable, str(POST)],
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    result = run_post("psrr_post.py", tmp_path)
     assert result.returncode != 0
     assert "rejection_1mhz_db" not in result.stdout
 
