@@ -254,9 +254,14 @@ rest comes through the output cascodes and the junctions on IOUT, and it is
 largest at code -31, where the lane diode carries the least current. The 50 dB
 stretch goal is not met at tt and fast.
 
-At slow_lowres (ss, 3.0 V, -40 C, low R and C) the ``psrr`` bench gives
-38.7 dB on the schematic and 37.9 dB with the extracted bias_core, against
-40 dB. At tt the extraction costs about 1 dB (45.3 to 44.2 dB). The
-extraction adds about 25 fF from each core's ``pc`` line to VSSA, which is
-the path for supply ripple that the cascode bypass capacitor in each core
-works against. This is open.
+Rejection lost on the extracted core
+------------------------------------
+
+Before the line filters and the NMOS sink switches, the ``psrr`` bench gave
+38.7 dB at slow_lowres on the schematic and 37.9 dB with the extracted
+bias_core, against 40 dB. At tt the extraction cost about 1 dB (45.3 to
+44.2 dB). The extraction adds about 25 fF from each core's ``pc`` line to
+VSSA, which is the path for supply ripple that the cascode bypass capacitor
+in each core works against. With both repairs above and the extracted core,
+the lowest case gives 49.9 dB at tt, 53.5 dB at slow, 48.7 dB at fast and
+49.5 dB at slow_lowres in the whole ``signoff run`` of the README.

@@ -17,7 +17,9 @@ fine weight is R2/R1 = 16 units, chosen from the simulated slopes of both
 cores at 27 C (+2912 and -3071 ppm/K). The sum is trimmed by a 6-bit
 sign-magnitude DAC in steps of 1% of the untrimmed current, and four cascoded
 output units behind an RC gate filter deliver it. RANGE steers three of the
-four units to VSSA, which gives the 4:1 ratio.
+four units to VSSA, which gives the 4:1 ratio. Each core gate line reaches its
+copies in the sum mirror through 400 kOhm, so that the copies' gates follow
+VDDA at 1 MHz.
 
 ```
   ptat_core --pg_p,pc_p--+                  +-- sum_mirror ------------------+
@@ -26,40 +28,61 @@ four units to VSSA, which gives the 4:1 ratio.
      v kick_c            +---> a2 copies -->|   -> 4 output units --------------> IOUT
   ctat_core --pg_c,pc_c--+                  |   RANGE steers 3 units to VSSA |
                                             +--------------------------------+
-                     nsum, nsum_c, pout  ^               ^ range, range_n
+                     nsum, nsum_c, pout  ^               ^ range_hv, _n
   TRIM[5:0] -> level_shifter x6 -> trim_dac     RANGE -> level_shifter
 ```
 
 ## Results
 
-Every figure below is from transistors on the schematic, from runs made
-before bias_core was drawn. They come from one `signoff run signoff/ossira.toml`, whose trim
-rows use signoff's 30 mismatch samples at tt, and from `make trim-corners` for
-the trim rows at slow and fast.
-Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, res and cap high) and
-fast (ff, 3.6 V, 105 C, res and cap low).
+Every figure below comes from one `signoff run signoff/ossira.toml` (last
+line `SIGNOFF OPEN`, 23 of 29 rows met, the other six on the pending list)
+and one `signoff run signoff/bias_core.toml` (`SIGNOFF PASS`), made on the
+same commit. The view is the whole reference on transistors, with bias_core
+extracted from its layout and the other blocks as schematics. signoff's own
+table calls these rows "on the schematic" because the other blocks are not
+drawn. The trim and range-ratio rows run on signoff's 30 fixed-seed mismatch
+samples and give the least and greatest sample.
 
-| Figure | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| Error after trim, 20 uA range (%) | within 1.0 | -0.43 to 0.52 | -0.47 to 0.47 | -0.43 to 0.57 | `trim`, 30 samples |
-| Error after trim, 5 uA range (%) | within 2.5 | -1.12 to 1.01 | -1.15 to 1.26 | -0.98 to 1.26 | `trim`, 30 samples |
-| Untrimmed steps needed | within 31 | 0.3 to 5.6 | 13.0 to 19.3 | -13.6 to -9.3 | `trim`, 30 samples |
-| Untrimmed current (uA) | | 19.46 | 17.24 | 22.62 | `drift` |
-| Box drift, 20 uA range (ppm/C) | 200 | 67.3 | 68.3 | 68.9 | `drift` |
-| Box drift, 5 uA range (ppm/C) | 200 | 67.3 | 68.3 | 68.9 | `drift` |
-| Rejection at 1 MHz, 20 uA / 5 uA (dB) | 40 | 44.6 / 49.2 | 44.2 / 49.0 | 43.3 / 48.0 | `psrr` |
-| Noise, 10 kHz to 10 MHz (% of 20 uA) | 0.25 | 0.025 | 0.022 | 0.030 | `noise`, estimated from .noise |
-| Settling, 10 us ramp, -40 / 105 C (us) | 20 | 12.9 / 12.8 | 15.0 / 15.0 | 10.6 / 10.5 | `ramp_fast` |
-| PTAT / CTAT start-up, -40 C (us) | 20 | 10.8 / 8.9 | 11.6 / 9.9 | 10.4 / 8.2 | `ramp_fast` |
-| Settling after a 1 ms ramp (us) | 20 | 0 | 0 | 0 | `ramp_slow`, -40 and 105 C |
-| PTAT / CTAT loop gain peak (dB) | -2 | -4.1 / -19.1 | -4.3 / -22.1 | -3.9 / -15.8 | `loop` |
-| Supply current (uA) | 150 | 95.3 | | | `supply` |
-| Whole reference after trim (%) | 1.0 at tt, 3.9 | 0.22 | -1.15 | -1.27 | `whole` |
+Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, res and cap high),
+fast (ff, 3.6 V, 105 C, res and cap low) and slow_lowres (ss, 3.0 V, -40 C,
+res and cap low).
 
-The rejection row takes the lower of the two ranges. The ratio of the ranges
-holds within 0.0002% at every corner without mismatch (`ratio`), which is not
-yet a test of the unit matching.
-The Verilog-A model, the trim register with its flow and the planted circuit
+| Figure | Limit | tt | slow | fast | slow_lowres | Bench |
+|---|---|---|---|---|---|---|
+| Error after trim, 20 uA range (%) | within 1.0 | -0.45 to 0.45 | -0.53 to 0.49 | -0.62 to 0.41 | | `trim`, 30 samples |
+| Error after trim, 5 uA range (%) | within 2.5 | -0.92 to 1.28 | -0.85 to 1.09 | -1.15 to 1.22 | | `trim`, 30 samples |
+| Untrimmed steps needed | within 31 | 0.6 to 6.6 | 13.5 to 20.5 | -13.4 to -8.4 | | `trim`, 30 samples |
+| Box drift, 20 uA and 5 uA ranges (ppm/C) | 200 | 67.0 | 68.2 | 68.9 | 69.9 | `drift` |
+| Range ratio, 4 I(5 uA) / I(20 uA) - 1 at code +16 (%) | within 2.0 | -0.63 to 1.13 | -0.76 to 1.37 | -0.52 to 0.94 | -0.66 to 1.18 | `ratio`, 30 samples |
+| Rejection at 1 MHz, lowest case (dB) | 40 | 49.9 | 53.5 | 48.7 | 49.5 | `psrr` |
+| Noise, 10 kHz to 10 MHz (% of 20 uA) | 0.25 | 0.031 | 0.027 | 0.035 | 0.033 | `noise`, estimated from .noise |
+| Settling, 10 us ramp, worse of -40 and 105 C (us) | 20 | 13.4 | 15.7 | 11.1 | 13.1 | `ramp_fast` |
+| PTAT / CTAT start-up, worse end (us) | 20 | 10.9 / 8.2 | 11.8 / 9.3 | 10.6 / 7.4 | 11.3 / 10.0 | `ramp_fast` |
+| Settling after a 1 ms ramp (us) | 20 | 0 | 0 | 0 | 0 | `ramp_slow` |
+| PTAT / CTAT loop gain peak (dB) | -2 | -4.1 / -19.2 | -4.3 / -22.2 | -3.9 / -15.9 | -4.1 / -21.6 | `loop` |
+| Supply current (uA) | 150 | 95.3 | | | | `supply` |
+| Whole reference after trim (%) | 1.0 at tt, 3.9 | 0.22 | -1.15 | -1.26 | -1.22 | `whole` |
+| Core start-up, bias_core alone (us) | 20 | 10.9 | 11.8 | 10.6 | | `core` in `signoff/bias_core.toml` |
+
+The rejection row is the lowest of six cases, both ranges at codes 0, +31
+and -31. The lowest case is the 20 uA range at code -31 at every corner.
+The stretch rows give 67.0 ppm/C of drift at tt (80 ppm/C, met) and a lowest
+rejection of 48.7 dB at fast (50 dB, missed).
+
+The project's own rows, from the cases of the design review, run in the
+same `signoff run`:
+
+| Figure | Limit | Corners | Result |
+|---|---|---|---|
+| Time back within 1% after RANGE toggles (us) | 0.9 | tt, slow | 0.034, 0.032 |
+| Peak excursion after RANGE toggles (%) | 2.5 | tt, slow | 0.64, 0.72 |
+| PTAT start-up release, -40 and 105 C (% of core current) | 20 to 60 | slow, fast | 27.8 to 52.3, 24.5 to 48.6 |
+| CTAT start-up release, -40 and 105 C (% of core current) | 20 to 60 | slow, fast | 37.3 to 42.5, 34.8 to 40.4 |
+| IOUT with VCCD late, before and after VCCD rises (%) | within 0.5 | slow, fast | 0 at both |
+
+The release bench sweeps a start-up schematic beside the running extracted
+core, because the extracted bias_core has no start-up subcircuit of its own.
+The Verilog-A model, the trim register with its flow, and the planted model
 and logic faults are not built yet. `signoff/pending` lists them.
 
 ## Layout
@@ -81,37 +104,10 @@ lines join the channels.
 
 `layout/plot.py` draws the picture. `signoff run signoff/bias_core.toml`
 finds no DRC error in the kit's KLayout deck or Magic's full rules, matches
-197 devices and the 6 ports in LVS, and extracts 1538 fF of wiring.
-`signoff/ossira.toml` carries bias_core's layout key, so every bench of the
-whole reference simulates the extracted core with the other blocks as
-schematics. The start-up row of bias_core (10 us ramp, later of the two core
-currents within 1%) gives, on the extraction:
-
-| Corner | -40 C (us) | 105 C (us) | Limit (us) |
-|---|---|---|---|
-| tt | 11.02 | 10.46 | 20 |
-| slow | 11.94 | 10.61 | 20 |
-| fast | 10.62 | 10.39 | 20 |
-
-At tt the whole reference gives these figures on the schematic and with the
-extracted core (`signoff sim signoff/ossira.toml BENCH --corner tt`, with and
-without `--schematic`):
-
-| Figure | Schematic | Extracted core | Bench |
-|---|---|---|---|
-| Supply current (uA) | 95.27 | 95.27 | `supply` |
-| Settling, 10 us ramp, -40 / 105 C (us) | 12.85 / 12.78 | 12.89 / 12.83 | `ramp_fast` |
-| PTAT start-up, -40 / 105 C (us) | 10.71 / 8.95 | 11.02 / 10.46 | `ramp_fast` |
-| CTAT start-up, -40 / 105 C (us) | 8.95 / 7.99 | 8.90 / 8.49 | `ramp_fast` |
-| PTAT / CTAT loop gain peak (dB) | -4.09 / -19.14 | -4.09 / -19.13 | `loop` |
-| Rejection at 1 MHz (dB) | 45.30 | 44.24 | `psrr` |
-| Box drift, 20 uA range (ppm/C) | 67.28 | 67.27 | `drift` |
-
-A whole `signoff run signoff/ossira.toml` with the extracted core met every
-row that has a bench except rejection at 1 MHz, which gives 44.24 dB at tt,
-43.93 dB at slow, 42.79 dB at fast and 37.89 dB at slow_lowres against 40 dB.
-At fast and slow_lowres the schematic gives 44.06 dB and 38.71 dB, so
-slow_lowres misses on the schematic too.
+197 devices and the 6 ports in LVS, and extracts 1538 fF of wiring on
+36,677 um2. The ends of R1 and the top of R2 are ports of the two core
+subcircuits, so that benches reach them by one name on the schematic and on
+the extraction.
 
 ## Ports
 
@@ -150,9 +146,7 @@ the pending list.
 `make test` runs the unit tests, `make layout`, and then `signoff run` on
 `signoff/bias_core.toml` and `signoff/ossira.toml`. The layout script needs a
 Python with the klayout module, given as `PYTHON_EXE`.
-`make sim` prints the whole reference's figures at typical, and
-`make trim-corners` runs the trim bench on 30 mismatch samples at slow and
-fast.
+`make sim` prints the whole reference's figures at typical.
 
 ## Layout of the repository
 
@@ -164,4 +158,4 @@ fast.
 | ossira/ | the trim procedure and the measurements it needs |
 | signoff/ | ossira.toml, the copied limits and the pending list |
 | tests/ | pytest tests and their cases |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and plots |
