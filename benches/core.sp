@@ -10,24 +10,24 @@ set num_threads=1
 
 * Ramp and settle
 tran 50n 60u
-let iptat = v(xdut.xcore.r1_top) - v(xdut.xcore.r1_bottom)
-let ictat = v(xdut.xcore.r2_top)
-let iptat_end = -1
-let ictat_end = -1
-meas tran iptat_end avg iptat from=55u to=60u
-meas tran ictat_end avg ictat from=55u to=60u
+let vr1 = v(xdut.xcore.r1_top) - v(xdut.xcore.r1_bottom)
+let vr2 = v(xdut.xcore.r2_top)
+let vr1_end = -1
+let vr2_end = -1
+meas tran vr1_end avg vr1 from=55u to=60u
+meas tran vr2_end avg vr2 from=55u to=60u
 
 * Both cores must have started: VT ln(8) across R1 and VEB across R2
-echo "ptat_end_v = $&iptat_end"
-echo "ctat_end_v = $&ictat_end"
-if iptat_end < 0.03 or ictat_end < 0.4
+echo "ptat_end_v = $&vr1_end"
+echo "ctat_end_v = $&vr2_end"
+if vr1_end < 0.03 or vr2_end < 0.4
   echo "error: a core did not start"
   print a_core_did_not_start
 end
 
 * Find the last exit from the 1% band, from the ramp start
-let ptat_error = abs(iptat/iptat_end - 1)
-let ctat_error = abs(ictat/ictat_end - 1)
+let ptat_error = abs(vr1/vr1_end - 1)
+let ctat_error = abs(vr2/vr2_end - 1)
 let t_ptat = -1
 let t_ctat = -1
 meas tran t_ptat when ptat_error=0.01 cross=last
