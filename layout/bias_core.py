@@ -158,6 +158,15 @@ def gate(x1, x2, y, length, pad=None):
     return y + length / 2
 
 
+def single(x, y, width, length, bottom_net, top_net, gate_net):
+    """One MOS with its gate contact beside it; each net is a (channel, name) pair."""
+    bottom, top = column(x, y, width, [length])
+    centre = gate(x - 0.3, x + width + 0.3, y + SD, length, pad=x + width + 0.9)
+    stub(*bottom_net, x + width / 2, bottom)
+    stub(*top_net, x + width / 2, top)
+    stub(*gate_net, x + width + 0.9, centre)
+
+
 def resistor(x, y, width, length):
     """One res_high_po unit centred on x with its body from y; returns its head centres."""
     head = 2.08
@@ -344,17 +353,9 @@ def core(x0, tag, q, rtop):
 
     # Start-up release and inverter NMOS beside the upper row
     x = x_n + 4 * pitch + 0.4
-    bottom, upper_node = column(x, Y_N1, 2, [4])
-    centre = gate(x - 0.3, x + 2.3, Y_N1 + SD, 4, pad=x + 2.9)
-    stub(mid, "VSSA", x + 1, bottom)
-    stub(upper, "gate", x + 1, upper_node)
-    stub(upper, "sense", x + 2.9, centre)
+    single(x, Y_N1, 2, 4, (mid, "VSSA"), (upper, "gate"), (upper, "sense"))
     x += 3.95
-    bottom, upper_node = column(x, Y_N1, 1, [1])
-    centre = gate(x - 0.3, x + 1.3, Y_N1 + SD, 1, pad=x + 1.9)
-    stub(mid, "VSSA", x + 0.5, bottom)
-    stub(upper, "inj", x + 0.5, upper_node)
-    stub(upper, "gate", x + 1.9, centre)
+    single(x, Y_N1, 1, 1, (mid, "VSSA"), (upper, "inj"), (upper, "gate"))
     rect("nsdm", x_n - 0.125, Y_N1 - 0.125, x + 1.125, Y_N1 + 20.705)
     rect("hvntm", x_n - 0.185, Y_N1 - 0.185, x + 1.185, Y_N1 + 20.765)
 
@@ -407,17 +408,9 @@ def core(x0, tag, q, rtop):
 
     # Start-up inverter PMOS and injection device
     x = x_up + 6 * 1.22 + 0.5
-    bottom, upper_node = column(x, Y_P, 1, [1])
-    centre = gate(x - 0.3, x + 1.3, Y_P + SD, 1, pad=x + 1.9)
-    stub(upper, "inj", x + 0.5, bottom)
-    stub(supply, "VDDA", x + 0.5, upper_node)
-    stub(upper, "gate", x + 1.9, centre)
+    single(x, Y_P, 1, 1, (upper, "inj"), (supply, "VDDA"), (upper, "gate"))
     x += 2.95
-    bottom, upper_node = column(x, Y_P, 1, [4])
-    centre = gate(x - 0.3, x + 1.3, Y_P + SD, 4, pad=x + 1.9)
-    stub(upper, "kick", x + 0.5, bottom)
-    stub(supply, "VDDA", x + 0.5, upper_node)
-    stub(upper, "inj", x + 1.9, centre)
+    single(x, Y_P, 1, 4, (upper, "kick"), (supply, "VDDA"), (upper, "inj"))
     x_end = x + 1.0
     rect("psdm", x_n - 0.125, Y_P - 0.125, x_end + 0.125, Y_P + 20.705)
 
