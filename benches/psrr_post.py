@@ -1,11 +1,11 @@
 # Supply rejection figures from the psrr log
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from ossira.bench import post  # noqa: E402
 from ossira.measure import (  # noqa: E402
     OP_TOLERANCE_PCT,
     MeasurementError,
@@ -18,25 +18,14 @@ from ossira.measure import (  # noqa: E402
 OPERATING_POINTS_PER_CASE = 3
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set; run this script through signoff", file=sys.stderr)
-        return 1
-    log = pathlib.Path(folder) / "run.log"
-
+def body(folder, argv):
     # Read the cases and check how their operating points were found
-    try:
-        text = log.read_text()
-        cases = rejection_cases(text)
-        seeded = transient_operating_points(text)
-    except (OSError, MeasurementError) as failure:
-        print(f"error: {failure}", file=sys.stderr)
-        return 1
+    text = (folder / "run.log").read_text()
+    cases = rejection_cases(text)
+    seeded = transient_operating_points(text)
     wanted = OPERATING_POINTS_PER_CASE * len(cases)
     if seeded != wanted:
-        print(f"error: {seeded} operating points came from a transient, not {wanted}", file=sys.stderr)
-        return 1
+        raise MeasurementError(f"{seeded} operating points came from a transient, not {wanted}")
     print(f"note: all {seeded} operating points came from a 100 us transient")
 
     # Print each case, then the lowest
@@ -50,14 +39,10 @@ def main():
     # Void the run where an operating point and its ramp disagree
     off = [case.name for case in cases if case.op_differ_pct > OP_TOLERANCE_PCT]
     if off:
-        print(
-            f"error: operating point differs from the ramp transient by more than "
-            f"{OP_TOLERANCE_PCT}% in {', '.join(off)}",
-            file=sys.stderr,
+        raise MeasurementError(
+            f"operating point differs from the ramp transient by more than "
+            f"{OP_TOLERANCE_PCT}% in {', '.join(off)}"
         )
-        return 1
-    return 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+post(body)

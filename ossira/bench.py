@@ -115,7 +115,7 @@ def post(body):
         raise SystemExit("error: SIGNOFF_DIR is not set; run this script through signoff")
     try:
         body(pathlib.Path(folder), sys.argv[1:])
-    except MeasurementError as failure:
+    except (OSError, MeasurementError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         sys.exit(1)
     sys.stdout.flush()
