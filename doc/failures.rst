@@ -136,11 +136,12 @@ Issuing ``optran`` after ``reset`` exposed two more traps:
   0.08% to 0.85% at slow_lowres, while every node voltage agreed within 1 uV.
 
 The psrr bench now sets ``optran 0 0 0`` and gear integration after each
-``reset`` and holds every source at its DC level with ``alter``. Its post
+``reset`` and holds every source at its final level with ``held=1``. Its post
 script fails the run unless the log shows 18 operating points from a
 transient and no gmin or source stepping. The noise and loop benches met
-the same traps (the entry "Operating point not seeded by optran" above) and
-hold their sources through the ``held`` parameter of ``benches/lane.inc``.
+the same traps (the entry "Operating point not seeded by optran" above), and
+all three hold their sources through the same ``held`` parameter of
+``benches/lane.inc``.
 
 Latch-up tap distance in the first layout
 -----------------------------------------

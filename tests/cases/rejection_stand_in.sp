@@ -4,11 +4,11 @@
 * code, so each case of the rejection bench has its own answer.
 .param vdd=3.3 vccd=1.8
 .param rng=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
-.param tramp=10u tpin=10u supply_ac=0
+.param tramp=10u tpin=10u supply_ac=0 held=0
 
-* Supplies, as in the lane bench
-VDDA VDDA 0 DC {vdd} PWL(0 0 {tramp} {vdd}) AC {supply_ac}
-VCCD VCCD 0 DC {vccd} PWL(0 0 {tramp} {vccd})
+* Supplies, as in the lane bench, held at their final levels by held=1
+VDDA VDDA 0 DC {vdd} PWL(0 {held*vdd} {tramp} {vdd}) AC {supply_ac}
+VCCD VCCD 0 DC {vccd} PWL(0 {held*vccd} {tramp} {vccd})
 
 * Divider and pole
 R1 VDDA IOUT 99k
@@ -19,17 +19,17 @@ R2 lane 0 {1k*(1 + rng)}
 * Pins, each through 1 MOhm into the lane node
 * IOUT moves with the pin levels, so an operating point taken with the pins
 * at 0 V misses the ramp's value.
-VRANGE RANGE 0 DC {vccd*rng} PWL(0 0 {tpin} 0 {tpin+1n} {vccd*rng})
+VRANGE RANGE 0 DC {vccd*rng} PWL(0 {held*vccd*rng} {tpin} {held*vccd*rng} {tpin+1n} {vccd*rng})
 RRANGE RANGE lane 1Meg
-VTRIM5 TRIM5 0 DC {vccd*b5} PWL(0 0 {tpin} 0 {tpin+1n} {vccd*b5})
+VTRIM5 TRIM5 0 DC {vccd*b5} PWL(0 {held*vccd*b5} {tpin} {held*vccd*b5} {tpin+1n} {vccd*b5})
 RTRIM5 TRIM5 lane 1Meg
-VTRIM4 TRIM4 0 DC {vccd*b4} PWL(0 0 {tpin} 0 {tpin+1n} {vccd*b4})
+VTRIM4 TRIM4 0 DC {vccd*b4} PWL(0 {held*vccd*b4} {tpin} {held*vccd*b4} {tpin+1n} {vccd*b4})
 RTRIM4 TRIM4 lane 1Meg
-VTRIM3 TRIM3 0 DC {vccd*b3} PWL(0 0 {tpin} 0 {tpin+1n} {vccd*b3})
+VTRIM3 TRIM3 0 DC {vccd*b3} PWL(0 {held*vccd*b3} {tpin} {held*vccd*b3} {tpin+1n} {vccd*b3})
 RTRIM3 TRIM3 lane 1Meg
-VTRIM2 TRIM2 0 DC {vccd*b2} PWL(0 0 {tpin} 0 {tpin+1n} {vccd*b2})
+VTRIM2 TRIM2 0 DC {vccd*b2} PWL(0 {held*vccd*b2} {tpin} {held*vccd*b2} {tpin+1n} {vccd*b2})
 RTRIM2 TRIM2 lane 1Meg
-VTRIM1 TRIM1 0 DC {vccd*b1} PWL(0 0 {tpin} 0 {tpin+1n} {vccd*b1})
+VTRIM1 TRIM1 0 DC {vccd*b1} PWL(0 {held*vccd*b1} {tpin} {held*vccd*b1} {tpin+1n} {vccd*b1})
 RTRIM1 TRIM1 lane 1Meg
-VTRIM0 TRIM0 0 DC {vccd*b0} PWL(0 0 {tpin} 0 {tpin+1n} {vccd*b0})
+VTRIM0 TRIM0 0 DC {vccd*b0} PWL(0 {held*vccd*b0} {tpin} {held*vccd*b0} {tpin+1n} {vccd*b0})
 RTRIM0 TRIM0 lane 1Meg
