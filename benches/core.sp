@@ -25,25 +25,9 @@ if vr1_end < 0.03 or vr2_end < 0.4
   print a_core_did_not_start
 end
 
-* Find the last exit from the 1% band, from the ramp start
-let ptat_error = abs(vr1/vr1_end - 1)
-let ctat_error = abs(vr2/vr2_end - 1)
-let t_ptat = -1
-let t_ctat = -1
-meas tran t_ptat when ptat_error=0.01 cross=last
-meas tran t_ctat when ctat_error=0.01 cross=last
-if t_ptat < 0 or t_ctat < 0
-  echo "error: a settling time was not found"
-  print a_settling_time_was_not_found
-end
-let ptat_us = t_ptat*1e6
-let ctat_us = t_ctat*1e6
-let settle = ptat_us
-if ctat_us > ptat_us
-  let settle = ctat_us
-end
-echo "ptat_settle_us = $&ptat_us"
-echo "ctat_settle_us = $&ctat_us"
-echo "settle_us = $&settle"
+* Write both core resistor voltages for the settling figures
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt vr1 vr2
 .endc
 .end

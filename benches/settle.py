@@ -18,8 +18,11 @@ TOLERANCE = 0.01
 def body(folder, argv):
     parser = argparse.ArgumentParser(description="Settling times from the waveforms of a ramp deck")
     parser.add_argument("--after", type=float, required=True, help="time in s from which settling counts")
+    parser.add_argument("--later", action="store_true", help="also print settle_us as the later of the core signals")
     parser.add_argument("signals", nargs="+", choices=list(FIGURES))
     options = parser.parse_args(argv)
+    if options.later and "iout" in options.signals:
+        parser.error("--later takes the core signals alone, because iout prints settle_us itself")
 
     # Read the waveforms that the deck wrote
     times, signals = read_waveforms(folder / RECORD, options.signals)
@@ -27,10 +30,15 @@ def body(folder, argv):
 
     # Take each final value over the last 5 us, then the last exit from 1%
     end = times[-1]
+    settled = {}
     for name in options.signals:
         final = window_mean(times, signals[name], end - AVERAGE, end)
-        settled = settle_time(times, signals[name], final, TOLERANCE, start=options.after)
-        print(f"{FIGURES[name]} = {settled * 1e6:.4f}")
+        settled[name] = settle_time(times, signals[name], final, TOLERANCE, start=options.after)
+        print(f"{FIGURES[name]} = {settled[name] * 1e6:.4f}")
+
+    # Take the later core for a start-up figure of the core alone
+    if options.later:
+        print(f"settle_us = {max(settled.values()) * 1e6:.4f}")
 
 
 post(body)

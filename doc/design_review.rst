@@ -162,9 +162,10 @@ are those in ``signoff/ossira.toml``.
      - ``measure.settle_time`` was dead code, and the ramp settle line and
        the psrr lowest-case pick had no known-answer test.
      - moderate
-     - The ramp benches write their waveforms, and ``benches/settle.py``
-       takes every settle figure with ``settle_time``. ``benches/psrr_post.py``
-       picks the lowest case with ``lowest_rejection``.
+     - The ramp benches and the core bench write their waveforms, and
+       ``benches/settle.py`` takes every settle figure with ``settle_time``.
+       ``benches/psrr_post.py`` picks the lowest case with
+       ``lowest_rejection``.
      - ``tests/test_measure.py`` and ``tests/test_posts.py`` on PWL
        waveforms (``tests/cases/ramp_pwl.sp``) with rising and falling
        approaches in both orders; ``tests/test_rejection.py`` with unequal

@@ -78,6 +78,22 @@ def test_ramp_settling_of_each_signal(ramp_records, order, ptat, ctat):
     assert figures["ctat_settle_us"] == pytest.approx(ctat, abs=1e-3)
 
 
+@pytest.mark.parametrize("order", ["late_ptat", "late_ctat"])
+def test_ramp_settling_of_the_later_core(ramp_records, order, tmp_path):
+    # Drop the output column, as the core bench writes none
+    lines = (ramp_records / order / "settle.txt").read_text().splitlines()
+    (tmp_path / "settle.txt").write_text("\n".join(" ".join(line.split()[:1] + line.split()[2:]) for line in lines) + "\n")
+    figures = figures_of(run_post("settle.py", tmp_path, "--after", "0", "--later", "vr1", "vr2"))
+    assert figures["settle_us"] == pytest.approx(8.6, abs=1e-3)
+    assert sorted([figures["ptat_settle_us"], figures["ctat_settle_us"]]) == pytest.approx([5.8, 8.6], abs=1e-3)
+
+
+def test_ramp_settling_of_the_later_core_refuses_the_output(ramp_records):
+    completed = run_post("settle.py", ramp_records / "late_ptat", "--after", "0", "--later", "iout", "vr1", "vr2")
+    assert completed.returncode != 0
+    assert completed.stdout.count(" = ") == 0
+
+
 def test_ramp_settling_counts_after_the_ramp(ramp_records, tmp_path):
     # Keep the output column alone, as the slow ramp writes it
     lines = (ramp_records / "late_ptat" / "settle.txt").read_text().splitlines()
