@@ -23,7 +23,9 @@ VCCD VCCD 0 DC {vccd} PWL(-1n {held*vccd} {tvccd} {held*vccd} {tvccd+tramp} {vcc
 XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira
 
 * Lane diode and its route
-VLANE IOUT lane 0
+* lane_shift raises the IOUT pin above the diode, for the output conductance.
+.param lane_shift=0
+VLANE IOUT lane {lane_shift}
 XMLANE lane lane 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 CROUTE IOUT 0 0.5p
 

@@ -31,7 +31,7 @@ def corner():
         raise SystemExit(f"error: {missing} is not set; run this bench through signoff")
 
 
-def write_deck(settings, title):
+def write_deck(settings, title, extra=()):
     """Write the lane deck of the whole reference for this corner."""
     deck = settings["folder"] / "lane.sp"
     deck.write_text(
@@ -40,7 +40,8 @@ def write_deck(settings, title):
         f".include {settings['netlist']}\n"
         f".include {ROOT / 'cells' / 'ossira.spice'}\n"
         f".include {ROOT / 'benches' / 'lane.inc'}\n"
-        ".end\n"
+        + "".join(f"{line}\n" for line in extra)
+        + ".end\n"
     )
     return deck
 
@@ -55,23 +56,31 @@ def pin_commands(code, rng):
 class Reference(Ngspice):
     """The whole reference in one ngspice process, driven pin by pin."""
 
-    def prepare(self, code, rng, temp, vdd):
+    def prepare(self, code, rng, temp, vdd, lane_shift=0.0):
         lines = pin_commands(code, rng)
-        lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+        lines += [f"alterparam vdd={vdd}", f"alterparam lane_shift={lane_shift}"]
+        lines += ["reset", f"option temp={temp}"]
         self.command("\n".join(lines))
 
-    def settled_current(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD):
-        """IOUT at the end of a 10 us supply ramp and 40 us of settling."""
-        self.prepare(code, rng, temp, vdd)
+    def settled(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):
+        """IOUT and its pin voltage after a 10 us supply ramp and 40 us of settling."""
+        self.prepare(code, rng, temp, vdd, lane_shift)
         start = SETTLE_END - AVERAGE
         figures = self.figures(
             f"tran 100n {SETTLE_END}\n"
             f"meas tran iout_settled avg i(vlane) from={start} to={SETTLE_END}\n"
-            'echo "iout_settled = $&iout_settled"'
+            f"meas tran pin_settled avg v(iout) from={start} to={SETTLE_END}\n"
+            'echo "iout_settled = $&iout_settled"\n'
+            'echo "pin_settled = $&pin_settled"'
         )
-        if "iout_settled" not in figures:
-            raise SimulationError("the settled output current was not measured")
-        return figures["iout_settled"]
+        for name in ("iout_settled", "pin_settled"):
+            if name not in figures:
+                raise SimulationError(f"{name} was not measured")
+        return figures["iout_settled"], figures["pin_settled"]
+
+    def settled_current(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):
+        """IOUT at the end of a 10 us supply ramp and 40 us of settling."""
+        return self.settled(code, rng, temp, vdd, lane_shift)[0]
 
 
 def trim_part(reference, report=print):
@@ -94,10 +103,10 @@ def trim_part(reference, report=print):
     return untrimmed, code
 
 
-def run(bench, title):
+def run(bench, title, extra=()):
     """Run a bench body with a fresh ngspice process, turning failures into exit 1."""
     settings = corner()
-    deck = write_deck(settings, title)
+    deck = write_deck(settings, title, extra)
     log = settings["folder"] / "ngspice.log"
     try:
         with Reference(deck, log=log) as reference:

@@ -225,6 +225,15 @@ def read_temperature_sweep(path, cold, hot, step):
     if not temperatures:
         raise MeasurementError(f"{path} holds no sweep")
 
+    check_temperature_grid(temperatures, cold, hot, step)
+    return temperatures, _finite(currents, "currents")
+
+
+def check_temperature_grid(temperatures, cold, hot, step):
+    """Fail unless a sweep runs from cold to hot in the given step, ends included."""
+    if not temperatures:
+        raise MeasurementError("the sweep holds no temperature")
+
     # Check both ends, then every step between them
     if abs(temperatures[0] - cold) > 1e-6:
         raise MeasurementError(f"the sweep starts at {temperatures[0]:g} C, not {cold:g} C")
@@ -235,7 +244,6 @@ def read_temperature_sweep(path, cold, hot, step):
         abs(temperature - (cold + index * step)) > 1e-6 for index, temperature in enumerate(temperatures)
     ):
         raise MeasurementError(f"the sweep is not {expected} points from {cold:g} to {hot:g} C in steps of {step:g} C")
-    return temperatures, _finite(currents, "currents")
 
 
 def agreement_pct(first, second):

@@ -1,0 +1,204 @@
+# Trim yield on the fitted model
+
+import argparse
+import pathlib
+import re
+import statistics
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ossira.spice import Ngspice, SimulationError, parse_figures  # noqa: E402
+from ossira.trim import TARGET, OutOfSpanError, trim_code  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+SAMPLES = 10000
+SEED = 20261225
+LIMITS_PCT = {"20u": 1.0, "5u": 2.5}
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_27_vdd_3\.3_sample_(?P<sample>\d+)$")
+CARD_FIELD = re.compile(r"(\w+)=(\S+)")
+
+
+class YieldError(RuntimeError):
+    """A run folder that cannot give the yield."""
+
+
+def mismatch_set(spec, corner):
+    """Untrimmed current, step gain and range ratio of each trim sample at a corner."""
+    samples = []
+    for folder in sorted((spec / "trim").iterdir()):
+        match = SAMPLE_FOLDER.match(folder.name)
+        if not match or match["corner"] != corner:
+            continue
+        log = folder / "command.log"
+        try:
+            figures = parse_figures(log.read_text())
+        except (OSError, SimulationError) as error:
+            raise YieldError(f"cannot read {log}: {error}") from None
+        needed = ("untrimmed_ua", "trimmed_20u_ua", "trimmed_5u_ua", "step_gain_up_pct", "step_gain_down_pct")
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise YieldError(f"{log} lacks {', '.join(missing)}")
+        samples.append(figures)
+    if len(samples) < 10:
+        raise YieldError(f"{spec / 'trim'} holds {len(samples)} trim samples at {corner}, fewer than 10")
+    return samples
+
+
+def spreads(samples):
+    """Relative sigmas of the untrimmed current, the step gain and the range ratio."""
+    untrimmed = [sample["untrimmed_ua"] for sample in samples]
+    gains = [1 + sample[name] / 100 for sample in samples for name in ("step_gain_up_pct", "step_gain_down_pct")]
+    ratios = [sample["trimmed_20u_ua"] / sample["trimmed_5u_ua"] for sample in samples]
+    return {
+        "untrimmed": statistics.stdev(untrimmed) / statistics.mean(untrimmed),
+        "step_gain": statistics.stdev(gains) / statistics.mean(gains),
+        "ratio": statistics.stdev(ratios) / statistics.mean(ratios),
+    }
+
+
+def read_card(path):
+    """Fitted parameters of a model card written by the model bench."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise YieldError(f"cannot read {path}: {error.strerror}") from None
+    fields = dict(CARD_FIELD.findall(text))
+    try:
+        return {name: float(value) for name, value in fields.items()}
+    except ValueError:
+        raise YieldError(f"{path} holds a parameter that is not a number") from None
+
+
+class ModelLane(Ngspice):
+    """The fitted model in its lane deck, at the trim temperature and supply."""
+
+    def start(self):
+        self.command(f"alterparam vdd={TRIM_VDD}\nreset\noption temp={TRIM_TEMP}")
+
+    def current(self, parameters, code, rng):
+        # ngspice's altermod takes only the first of several parameters, so give one a line
+        lines = [f"altermod ossira_fitted {name}={value:.10g}" for name, value in parameters.items()]
+        pins = [f"alter vtrim{bit} dc={1.8 * ((code >> bit) & 1)}" for bit in range(6)]
+        pins.append(f"alter vrange dc={1.8 * rng}")
+        figures = self.figures(
+            "\n".join(lines + pins) + "\nop\n"
+            "let iout = i(vlane)\n"
+            'echo "iout = $&iout"'
+        )
+        if "iout" not in figures:
+            raise SimulationError("the model's output current was not printed")
+        return figures["iout"]
+
+
+def run_corner(spec, corner, samples, seed, report):
+    """Trim each sample of one corner and return their records."""
+    folder = spec / "model" / corner
+    card = read_card(folder / "ossira_fitted.lib")
+    spread = spreads(mismatch_set(spec, corner))
+    report(f"yield: {corner}: sigma untrimmed {100 * spread['untrimmed']:.3f}%,"
+           f" step gain {100 * spread['step_gain']:.3f}%, ratio {100 * spread['ratio']:.3f}%")
+
+    # Draw every sample's parameters from its own fixed seed
+    generator = numpy.random.default_rng(seed)
+    draws = generator.standard_normal((samples, 3))
+    records = []
+    with ModelLane(folder / "model_lane.sp", log=folder.parent / f"yield_{corner}.log") as lane:
+        lane.start()
+        for index, (untrimmed_z, gain_z, ratio_z) in enumerate(draws):
+            scale = 1 + spread["untrimmed"] * untrimmed_z
+            parameters = {
+                "a1": card["a1"] * scale,
+                "a2": card["a2"] * scale,
+                "step_gain": card["step_gain"] * (1 + spread["step_gain"] * gain_z),
+                "ratio": card["ratio"] * (1 + spread["ratio"] * ratio_z),
+            }
+            untrimmed = lane.current(parameters, 0, 0)
+            try:
+                code = trim_code(untrimmed).code_int
+            except OutOfSpanError:
+                records.append((untrimmed, None, None))
+                continue
+            full = lane.current(parameters, code, 0)
+            quarter = lane.current(parameters, code, 1)
+            records.append((untrimmed, 100 * (full / TARGET - 1), 100 * (quarter / (TARGET / 4) - 1)))
+            if (index + 1) % 2000 == 0:
+                report(f"yield: {corner}: {index + 1} of {samples} samples")
+    return records
+
+
+def summary(records):
+    """Fractions inside each limit and rejected, over every sample drawn."""
+    total = len(records)
+    kept = [record for record in records if record[1] is not None]
+    return {
+        "samples": total,
+        "rejected": (total - len(kept)) / total,
+        "inside_20u": sum(abs(record[1]) <= LIMITS_PCT["20u"] for record in kept) / total,
+        "inside_5u": sum(abs(record[2]) <= LIMITS_PCT["5u"] for record in kept) / total,
+        "worst_20u": max((abs(record[1]) for record in kept), default=float("nan")),
+        "worst_5u": max((abs(record[2]) for record in kept), default=float("nan")),
+    }
+
+
+def plot(results, path):
+    """Error after trim against the untrimmed current, both ranges."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(6.4, 3.6), dpi=100, sharex=True)
+    for corner, records in results.items():
+        kept = [record for record in records if record[1] is not None]
+        untrimmed = [1e6 * record[0] for record in kept]
+        for axis, column in zip(axes, (1, 2)):
+            axis.plot(untrimmed, [record[column] for record in kept], ".", markersize=1, label=corner)
+    for axis, (label, limit) in zip(axes, LIMITS_PCT.items()):
+        axis.axhline(limit, color="black", linewidth=0.8)
+        axis.axhline(-limit, color="black", linewidth=0.8)
+        axis.set_xlabel("untrimmed IOUT, 20 uA range (uA)")
+        axis.set_title(f"{label} range", fontsize=9)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("error after trim (%)")
+    axes[0].legend(markerscale=8, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Trim yield on the fitted model")
+    parser.add_argument("run", type=pathlib.Path, help="output folder of a signoff run of signoff/ossira.toml")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--plot", type=pathlib.Path, default=ROOT / "doc" / "plots" / "trim_yield.png")
+    arguments = parser.parse_args()
+    spec = arguments.run / "spec"
+
+    results = {}
+    try:
+        for offset, corner in enumerate(CORNERS):
+            results[corner] = run_corner(spec, corner, arguments.samples, arguments.seed + offset, print)
+    except (YieldError, SimulationError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Report each corner and all of them together
+    everything = [record for records in results.values() for record in records]
+    for name, records in [*results.items(), ("all", everything)]:
+        figures = summary(records)
+        print(f"yield {name}: {figures['samples']} samples, inside 1.0% (20 uA) {100 * figures['inside_20u']:.2f}%,"
+              f" inside 2.5% (5 uA) {100 * figures['inside_5u']:.2f}%, rejected {100 * figures['rejected']:.2f}%,"
+              f" worst {figures['worst_20u']:.3f}% / {figures['worst_5u']:.3f}%")
+    plot(results, arguments.plot)
+    print(f"yield: wrote {arguments.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
