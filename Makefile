@@ -33,6 +33,10 @@ signoff: layout
 logic:
 	$(PYTHON) tb/run.py
 
+# Place and route the trim register in build/flow
+flow:
+	$(PYTHON) flow/run.py
+
 pending:
 	@cat signoff/pending
 

@@ -82,8 +82,9 @@ same `signoff run`:
 
 The release bench sweeps a start-up schematic beside the running extracted
 core, because the extracted bias_core has no start-up subcircuit of its own.
-The Verilog-A model, the trim register with its flow, and the planted model
-and logic faults are not built yet. `signoff/pending` lists them.
+The Verilog-A model and the planted model fault are not built yet.
+`signoff/pending` lists them. The trim register's figures are given under
+Trim register below.
 
 ## Layout
 
@@ -133,10 +134,60 @@ ask the trim procedure for the code, which serves both ranges:
 It prints the unrounded steps, k = 100 (20 uA / I - 1), and the code, and it
 rejects a part outside -31 to +31 steps (15.27 to 28.98 uA).
 
+## Trim register
+
+The chip loads the trim code and range from its fuses or control bus into
+`rtl/trim_reg.sv`, whose outputs drive the TRIM and RANGE pins. A high `write`
+loads `code` and `range_in` at the rising edge of `clk`. The reset is
+asynchronous, so the pins hold code 000000 in the 20 uA range from power-up,
+before the first clock edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | register clock, 50 MHz in the flow's constraints |
+| rst_n | input | asynchronous reset, active low |
+| write | input | write strobe, loads at the next rising edge while high |
+| code[5:0] | input | trim code to load |
+| range_in | input | range to load, 0 for 20 uA |
+| trim[5:0] | output | registered code, to TRIM[5:0] |
+| range_out | output | registered range, to RANGE |
+
+`make logic` runs the `logic` bench, two Icarus simulations. The testbench
+drives 5000 operations from a fixed seed: writes, cycles with the strobe low
+and the data changing, idle cycles, and resets asserted and released between
+clock edges. A reference model in the bench is compared with both outputs
+after every clock edge and 0.5 ns after each reset is asserted. The reset test
+starts three copies of the register, one with every input at X, one with
+random levels and one with a running clock and unknown data, and counts the
+output bits that are X or Z as reset is asserted, while it is held, and after
+it is released with no write.
+
+`make flow` runs the `flow` bench. It places and routes the register with the
+stock OpenROAD-flow-scripts on sky130hd in `build/flow`, repairing timing at
+two corners, the ss 100 C 1.60 V and the ff -40 C 1.95 V libraries. On the
+final layout it counts the router's DRC markers, the antenna violations and
+any unrouted net, and it times each corner alone with a 5% derate on the
+flow's one extraction. The flow takes about 70 s on two cores.
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Testbench mismatches | 0 | 0 | `logic` |
+| Unknown output bits after reset | 0 | 0 | `logic` |
+| Routing and antenna violations | 0 | 0 | `flow` |
+| Worst slack at slow (ns) | at least 0 | 1.738 (hold), setup 13.947 | `flow` |
+| Worst slack at fast (ns) | at least 0 | 0.413 (hold), setup 15.139 | `flow` |
+
+These figures come from `signoff sim` of each bench, not from a whole
+`signoff run`. The planted fault `tests/faults/trim5_reset.patch` resets
+TRIM[5] to 1. On a patched copy the `logic` bench gave 1198 mismatches. That
+copy was run through `signoff sim`, and signoff's own faults check has not
+been run on it.
+
 ## Set-up
 
 You need the SKY130 PDK in `$PDK_ROOT`, ngspice, Python 3.11, and `signoff`,
-the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+the project's sign-off command. The trim register needs Icarus Verilog, and
+OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys, OpenROAD and KLayout. Only a last line of `SIGNOFF PASS` from
 `signoff` means signed off; `SIGNOFF OPEN` means that every failing item is on
 the pending list.
 
@@ -156,6 +207,9 @@ Python with the klayout module, given as `PYTHON_EXE`.
 | layout/ | the bias_core layout script and its picture script |
 | benches/ | ngspice decks and command benches |
 | ossira/ | the trim procedure and the measurements it needs |
+| rtl/ | the trim register |
+| tb/ | the trim register's testbench, reset test and their runner |
+| flow/ | the trim register's flow settings, constraints and checks |
 | signoff/ | ossira.toml, the copied limits and the pending list |
 | tests/ | pytest tests and their cases |
 | doc/ | design review, design failures and plots |
