@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ossira.toml
 TYPICAL_BENCHES := whole supply ratio psrr noise loop
 
-.PHONY: sim test pytest signoff pending clean layout logic flow
+.PHONY: sim test pytest signoff pending clean layout logic flow model yield
 
 # Run the whole reference at typical and print its figures
 sim: layout
@@ -36,6 +36,15 @@ logic:
 # Place and route the trim register in build/flow
 flow:
 	$(PYTHON) flow/run.py
+
+# Compile the Verilog-A model for ngspice (pre_osdi build/model/ossira.osdi)
+model:
+	mkdir -p build/model
+	openvaf model/ossira.va -o build/model/ossira.osdi
+
+# Trim yield on the model fitted by the last sign-off run (matplotlib for the plot)
+yield:
+	$(PYTHON) model/trim_yield.py build/signoff/ossira
 
 pending:
 	@cat signoff/pending

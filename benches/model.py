@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.fit import BlockRuns, fit, fit_residuals_pct, model_card  # noqa: E402
-from ossira.bench import TRIM_TEMP, pin_commands, run  # noqa: E402
+from ossira.bench import TRIM_TEMP, pin_code, pin_commands, run  # noqa: E402
 from ossira.measure import agreement_pct, check_temperature_grid, read_waveforms  # noqa: E402
 from ossira.spice import Ngspice, SimulationError  # noqa: E402
 
@@ -37,11 +37,6 @@ PROBES = {
 }
 
 
-def signed(code):
-    """Pin code of a signed trim value, sign bit 5 and magnitude below it."""
-    return code if code >= 0 else 32 - code
-
-
 def case_name(code, rng):
     """Name of a code and range, as 20u_p31 or 5u_m31."""
     sign = "p" if code > 0 else "m" if code < 0 else "c"
@@ -62,8 +57,8 @@ def sweep(simulator, path, probes):
 
 def transistor_sweep(reference, folder, code, rng, vdd, probes):
     """Sweep the reference from its cold operating point, held to transient starts at both ends."""
-    ends = [reference.settled_current(signed(code), rng, temp, vdd) for temp in (COLD, HOT)]
-    reference.prepare(signed(code), rng, COLD, vdd)
+    ends = [reference.settled_current(pin_code(code), rng, temp, vdd) for temp in (COLD, HOT)]
+    reference.prepare(pin_code(code), rng, COLD, vdd)
     temperatures, records = sweep(reference, folder / f"transistors_{case_name(code, rng)}.txt", probes)
     agreement = agreement_pct([records["iout"][0], records["iout"][-1]], ends)
     if agreement > SWEEP_AGREEMENT_PCT:
@@ -78,8 +73,8 @@ def block_runs(reference, settings):
 
     # Single points at the trim temperature
     zero, pin = reference.settled(0, 0, TRIM_TEMP, vdd)
-    up = reference.settled_current(signed(STEP_CODE), 0, TRIM_TEMP, vdd)
-    down = reference.settled_current(signed(-STEP_CODE), 0, TRIM_TEMP, vdd)
+    up = reference.settled_current(pin_code(STEP_CODE), 0, TRIM_TEMP, vdd)
+    down = reference.settled_current(pin_code(-STEP_CODE), 0, TRIM_TEMP, vdd)
     low = reference.settled_current(0, 1, TRIM_TEMP, vdd)
     shifted = reference.settled_current(0, 0, TRIM_TEMP, vdd, lane_shift=LANE_SHIFT)
     supply_shift = SUPPLY_SHIFT if vdd + SUPPLY_SHIFT <= SUPPLY_HIGHEST + 1e-9 else -SUPPLY_SHIFT
@@ -147,7 +142,7 @@ def bench(reference, settings):
     worst = 0.0
     with Ngspice(deck, log=folder / "model.log") as model:
         for (code, rng), currents in measured.items():
-            model.command("\n".join(pin_commands(signed(code), rng) + [f"alterparam vdd={vdd}", "reset"]))
+            model.command("\n".join(pin_commands(pin_code(code), rng) + [f"alterparam vdd={vdd}", "reset"]))
             _, records = sweep(model, folder / f"model_{case_name(code, rng)}.txt", {"iout": "i(vlane)"})
             error = agreement_pct(records["iout"], currents)
             print(f"error_{case_name(code, rng)}_pct = {error:.4f}")

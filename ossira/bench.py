@@ -46,6 +46,13 @@ def write_deck(settings, title, extra=()):
     return deck
 
 
+def pin_code(steps):
+    """Sign-magnitude pin code of a signed step count, sign in bit 5."""
+    if not -31 <= steps <= 31 or steps != int(steps):
+        raise ValueError(f"{steps} is not a whole step count from -31 to +31")
+    return int(steps) if steps >= 0 else 32 - int(steps)
+
+
 def pin_commands(code, rng):
     """alterparam lines for the TRIM and RANGE pins."""
     lines = [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(6)]
@@ -95,7 +102,7 @@ def trim_part(reference, report=print):
         result = trim_code(untrimmed)
         code = result.code_int
     except OutOfSpanError:
-        code = 31 if steps > 0 else 32 + 31
+        code = pin_code(31 if steps > 0 else -31)
         report(f"note: part outside the span, trimmed with code {code}")
     report(f"untrimmed_ua = {untrimmed * 1e6:.4f}")
     report(f"steps_needed = {steps:.3f}")

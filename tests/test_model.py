@@ -1,0 +1,171 @@
+# Model fit and trim yield readers
+
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from model.fit import (  # noqa: E402
+    R1_UNITS,
+    R2_UNITS,
+    BlockRuns,
+    FitError,
+    core_currents,
+    emitter_base_voltage,
+    fit,
+    fit_residuals_pct,
+    model_card,
+    model_current,
+    resistor_law,
+    thermal_voltage,
+)
+from model.trim_yield import YieldError, mismatch_set, read_card, spreads  # noqa: E402
+from ossira.bench import pin_code  # noqa: E402
+
+KNOWN = {
+    "tnom": 30.0, "r1": 9600.0, "r2": 153600.0, "tc1": 5.0e-4, "tc2": 1.2e-6,
+    "ln_n": 2.11, "vos": -1.0e-3, "vg0": 1.06, "veb0": 0.715, "xti": 8.0,
+    "a1": 1.75, "a2": 2.0,
+}
+TEMPERATURES = numpy.arange(-40.0, 105.1, 5.0)
+
+
+def known_runs(**changes):
+    """Block runs made from the known parameters, step gain 1.02 and ratio 3.98."""
+    parameters = {**KNOWN, "step_gain": 1.02, "ratio": 3.98}
+    unit = parameters["r1"] / R1_UNITS * resistor_law(TEMPERATURES, parameters["tc1"], parameters["tc2"])
+    ptat_volts = thermal_voltage(TEMPERATURES) * parameters["ln_n"] + parameters["vos"]
+    ctat_volts = emitter_base_voltage(TEMPERATURES, parameters["vg0"], parameters["veb0"], parameters["xti"])
+    zero = float(model_current(parameters, 27.0))
+    fields = dict(
+        temperatures=list(TEMPERATURES), iout=list(model_current(parameters, TEMPERATURES)),
+        ptat_volts=list(ptat_volts), ctat_volts=list(ctat_volts), unit_ohms=list(unit),
+        step_code=16, iout_zero=zero, iout_up=zero * (1 + 0.16 * 1.02), iout_down=zero * (1 - 0.16 * 1.02),
+        iout_low_range=zero / 3.98, pin_volts=1.0, lane_shift=0.5, iout_shifted=zero - 0.5 * 4e-10,
+        vdd=3.3, supply_shift=0.3, iout_supply_shifted=zero * (1 + 0.3 * 0.004),
+    )
+    fields.update(changes)
+    return BlockRuns(**fields)
+
+
+def test_fit_returns_the_known_parameters():
+    parameters = fit(known_runs())
+    for name, value in KNOWN.items():
+        assert parameters[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+    assert parameters["step_gain"] == pytest.approx(1.02)
+    assert parameters["ratio"] == pytest.approx(3.98)
+    assert parameters["gout"] == pytest.approx(4e-10)
+    assert parameters["kvdd"] == pytest.approx(0.004)
+    assert max(fit_residuals_pct(parameters, known_runs()).values()) < 1e-6
+
+
+def test_fit_tells_the_two_cores_apart():
+    # Swap the weights: the fit must follow, not return the old ones
+    runs = known_runs()
+    swapped = {**KNOWN, "a1": KNOWN["a2"], "a2": KNOWN["a1"], "step_gain": 1.0}
+    runs.iout = list(model_current(swapped, TEMPERATURES))
+    parameters = fit(runs)
+    assert parameters["a1"] == pytest.approx(KNOWN["a2"], rel=1e-6)
+    assert parameters["a2"] == pytest.approx(KNOWN["a1"], rel=1e-6)
+
+
+def test_core_currents_move_the_right_way():
+    ptat, ctat = core_currents(KNOWN, numpy.array([-40.0, 105.0]))
+    assert ptat[1] > ptat[0]
+    assert ctat[1] < ctat[0]
+
+
+def test_step_gain_sign_and_size():
+    zero = known_runs().iout_zero
+    parameters = fit(known_runs(iout_up=zero * 1.32, iout_down=zero * 0.68))
+    assert parameters["step_gain"] == pytest.approx(2.0)
+    with_code = model_current(parameters, 27.0, code=-16) / model_current(parameters, 27.0)
+    assert with_code == pytest.approx(1 - 0.32)
+
+
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        ({"iout": [math.nan] * len(TEMPERATURES)}, "not finite"),
+        ({"iout": [1e-5] * 3}, "differ in length"),
+        ({"ctat_volts": [-0.7] * len(TEMPERATURES)}, "positive"),
+        ({"iout_low_range": 0.0}, "positive"),
+        ({"step_code": 0}, "non-zero"),
+        ({"temperatures": [27.0] * 3, "iout": [1e-5] * 3, "ptat_volts": [0.05] * 3,
+          "ctat_volts": [0.7] * 3, "unit_ohms": [4800.0] * 3}, "five temperatures"),
+        ({"unit_ohms": [4800.0] * len(TEMPERATURES), "temperatures": [27.0] * len(TEMPERATURES)}, "degenerate"),
+    ],
+    ids=["nan", "short", "negative", "zero_point", "no_step", "few_points", "one_temperature"],
+)
+def test_garbled_runs_fail(changes, message):
+    with pytest.raises(FitError, match=message):
+        fit(known_runs(**changes))
+
+
+def test_card_round_trips(tmp_path):
+    parameters = fit(known_runs())
+    card = tmp_path / "ossira_fitted.lib"
+    card.write_text(model_card(parameters))
+    assert card.read_text().startswith(".model ossira_fitted ossira_model ")
+    assert read_card(card) == pytest.approx(parameters, rel=1e-9)
+
+
+def test_garbled_card_fails(tmp_path):
+    card = tmp_path / "ossira_fitted.lib"
+    card.write_text(".model ossira_fitted ossira_model a1=1.7 a2=two\n")
+    with pytest.raises(YieldError, match="not a number"):
+        read_card(card)
+    with pytest.raises(YieldError, match="cannot read"):
+        read_card(tmp_path / "missing.lib")
+
+
+def write_sample(spec, corner, index, untrimmed, trimmed=20.0, quarter=5.0, up=0.1, down=-0.1):
+    folder = spec / "trim" / f"{corner}_temp_27_vdd_3.3_sample_{index}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        f"untrimmed_ua = {untrimmed}\nsteps_needed = 1.0\ncode = 1\n"
+        f"trimmed_20u_ua = {trimmed}\nerror_20u_pct = 0\ntrimmed_5u_ua = {quarter}\n"
+        f"error_5u_pct = 0\nstep_gain_up_pct = {up}\nstep_gain_down_pct = {down}\n"
+    )
+
+
+def test_spreads_of_a_known_set(tmp_path):
+    spec = tmp_path / "spec"
+    for index in range(10):
+        sign = 1 if index % 2 else -1
+        write_sample(spec, "tt", index + 1, 20.0 + sign * 0.2, quarter=5.0 + sign * 0.01, up=sign, down=sign)
+    write_sample(spec, "slow", 1, 40.0)
+    samples = mismatch_set(spec, "tt")
+    assert len(samples) == 10
+    spread = spreads(samples)
+    expected = numpy.std([19.8, 20.2] * 5, ddof=1) / 20.0
+    assert spread["untrimmed"] == pytest.approx(expected)
+    assert spread["step_gain"] == pytest.approx(numpy.std([0.99, 1.01] * 10, ddof=1))
+    assert spread["ratio"] > 0
+
+
+def test_short_or_garbled_mismatch_set_fails(tmp_path):
+    spec = tmp_path / "spec"
+    for index in range(9):
+        write_sample(spec, "tt", index + 1, 20.0)
+    with pytest.raises(YieldError, match="fewer than 10"):
+        mismatch_set(spec, "tt")
+    write_sample(spec, "tt", 10, 20.0)
+    (spec / "trim" / "tt_temp_27_vdd_3.3_sample_10" / "command.log").write_text("untrimmed_ua = 20.0\n")
+    with pytest.raises(YieldError, match="lacks"):
+        mismatch_set(spec, "tt")
+
+
+@pytest.mark.parametrize("steps, code", [(0, 0), (16, 16), (-16, 48), (31, 31), (-31, 63), (-1, 33)])
+def test_pin_code(steps, code):
+    assert pin_code(steps) == code
+
+
+@pytest.mark.parametrize("steps", [32, -32, 1.5])
+def test_pin_code_outside_the_span_fails(steps):
+    with pytest.raises(ValueError):
+        pin_code(steps)
