@@ -146,7 +146,7 @@ def summary(records):
     }
 
 
-def plot(results, path):
+def plot(results, path, source):
     """Error after trim against the untrimmed current, both ranges."""
     import matplotlib
 
@@ -163,11 +163,12 @@ def plot(results, path):
         axis.axhline(limit, color="black", linewidth=0.8)
         axis.axhline(-limit, color="black", linewidth=0.8)
         axis.set_xlabel("untrimmed IOUT, 20 uA range (uA)")
-        axis.set_title(f"{label} range", fontsize=9)
+        axis.set_title(f"{label[:-1]} uA range, limit {limit}%", fontsize=9)
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("error after trim (%)")
     axes[0].legend(markerscale=8, fontsize=8)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"model fitted in {source}", fontsize=6, color="gray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
 
 
@@ -195,7 +196,7 @@ def main():
         print(f"yield {name}: {figures['samples']} samples, inside 1.0% (20 uA) {100 * figures['inside_20u']:.2f}%,"
               f" inside 2.5% (5 uA) {100 * figures['inside_5u']:.2f}%, rejected {100 * figures['rejected']:.2f}%,"
               f" worst {figures['worst_20u']:.3f}% / {figures['worst_5u']:.3f}%")
-    plot(results, arguments.plot)
+    plot(results, arguments.plot, arguments.run)
     print(f"yield: wrote {arguments.plot}")
     return 0
 
