@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ossira.toml
 TYPICAL_BENCHES := whole supply ratio psrr noise loop
 
-.PHONY: sim test pytest signoff pending clean layout
+.PHONY: sim test pytest signoff pending clean layout cosim
 
 # Run the whole reference at typical and print its figures
 sim: layout
@@ -17,6 +17,13 @@ sim: layout
 layout:
 	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
 
+# Compile the trim register for the co-simulation bench
+cosim: build/cosim/trim_register.vvp
+
+build/cosim/trim_register.vvp: tb/cosim_top.sv rtl/trim_reg.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s cosim_top -o $@ tb/cosim_top.sv rtl/trim_reg.sv
+
 # Run the unit tests, then sign-off
 test: pytest signoff
 
@@ -24,7 +31,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off the drawn core, then the whole reference on its extraction
-signoff: layout
+signoff: layout cosim
 	@status=0; for config in signoff/bias_core.toml $(CONFIG); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

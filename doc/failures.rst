@@ -266,3 +266,14 @@ VSSA, which is the path for supply ripple that the cascode bypass capacitor
 in each core works against. With both repairs above and the extracted core,
 the lowest case gives 49.9 dB at tt, 53.5 dB at slow, 48.7 dB at fast and
 49.5 dB at slow_lowres in the whole ``signoff run`` of the README.
+
+Co-simulation running on without its register
+---------------------------------------------
+
+When d_cosim cannot load its library, ngspice prints one message and runs the
+transient on with the register's outputs at 0, so the pins stay at code
+000000. When the compiled register file is missing, Icarus waits and the run
+never ends. The ``cosim`` deck now compares the pin levels with the written
+codes and prints an error line when they differ, and ``make cosim`` compiles
+the register into build/cosim, where signoff refuses a missing file before
+the run starts.

@@ -85,6 +85,25 @@ core, because the extracted bias_core has no start-up subcircuit of its own.
 The Verilog-A model, the trim register with its flow, and the planted model
 and logic faults are not built yet. `signoff/pending` lists them.
 
+The cosim bench runs the whole reference with the trim register in the loop.
+ngspice's d_cosim runs rtl/trim_reg.sv in Icarus, and dac bridges drive its
+outputs at VCCD levels through 1 kOhm into TRIM[5:0] and RANGE. The deck
+raises VDDA and VCCD over 10 us with reset held, releases reset, and then
+writes code +16 in the 20 uA range and code -16 in the 5 uA range over the
+register's bus, one write strobe each on a 10 MHz clock. IOUT is averaged
+from 15 to 20 us after each write, and from 35 to 40 us for the reading after
+reset.
+
+| Figure | Limit | tt | slow | fast | slow_lowres |
+|---|---|---|---|---|---|
+| IOUT after reset (uA) | | 19.461 | 17.044 | 22.445 | 22.705 |
+| Rise after writing +16, in 1% steps of the reset current | 15 to 17 | 16.005 | 15.989 | 16.014 | 15.987 |
+| 4 IOUT(-16, 5 uA) / (0.84 IOUT(reset)) - 1 (%) | within 3.2 | 0.0004 | 0.017 | -0.020 | 0.018 |
+
+These figures come from `signoff sim` of the cosim bench alone at each
+corner, on the same view of the reference (about a minute a corner), and not
+from the full sign-off run above.
+
 ## Layout
 
 bias_core, the two cores with their start-up, is the one drawn cell.
@@ -135,17 +154,19 @@ rejects a part outside -31 to +31 steps (15.27 to 28.98 uA).
 
 ## Set-up
 
-You need the SKY130 PDK in `$PDK_ROOT`, ngspice, Python 3.11, and `signoff`,
-the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+You need the SKY130 PDK in `$PDK_ROOT`, ngspice with its Icarus shim
+(ivlng), Icarus Verilog built with libvvp, Python 3.11, and `signoff`, the
+project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff` means signed off; `SIGNOFF OPEN` means that every failing item is on
 the pending list.
 
     python3 -m pip install pytest
     make test
 
-`make test` runs the unit tests, `make layout`, and then `signoff run` on
-`signoff/bias_core.toml` and `signoff/ossira.toml`. The layout script needs a
-Python with the klayout module, given as `PYTHON_EXE`.
+`make test` runs the unit tests, `make layout`, `make cosim` (the trim
+register compiled for the cosim bench into build/cosim), and then
+`signoff run` on `signoff/bias_core.toml` and `signoff/ossira.toml`. The
+layout script needs a Python with the klayout module, given as `PYTHON_EXE`.
 `make sim` prints the whole reference's figures at typical.
 
 ## Layout of the repository
@@ -155,6 +176,8 @@ Python with the klayout module, given as `PYTHON_EXE`.
 | cells/ | one subcircuit per block, and ossira.spice, the top level |
 | layout/ | the bias_core layout script and its picture script |
 | benches/ | ngspice decks and command benches |
+| rtl/ | the trim register |
+| tb/ | the register's wrapper for co-simulation in ngspice |
 | ossira/ | the trim procedure and the measurements it needs |
 | signoff/ | ossira.toml, the copied limits and the pending list |
 | tests/ | pytest tests and their cases |
