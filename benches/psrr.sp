@@ -4,6 +4,9 @@
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set per_decade = 40
 alterparam supply_ac=1
 
 foreach rng 0 1
@@ -49,13 +52,26 @@ foreach rng 0 1
     option method=gear
     optran 0 0 0 1u 100u 0
 
-    * Operating point and ripple at 1 MHz, each after a 100 us start from 0 V
+    * Operating point and ripple from 1 kHz to 100 MHz, each after a 100 us start from 0 V
     op
     let iop = i(vlane)
     set iop = "$&iop"
-    ac lin 1 1meg 1meg
+    ac dec $per_decade 1k 100meg
     let rejection = -20*log10(mag(v(iout)))
-    set rejection = "$&rejection"
+    wrdata rejection_rng{$rng}_code{$code}.txt rejection
+
+    * Take the 1 MHz point of the sweep
+    * The sweep replaces a lone 1 MHz analysis, because a second ac would take
+    * a fourth operating point per case. Its grid reaches 1 MHz to a few
+    * parts in 1e15, and a grid that misses it voids the run.
+    let at = $per_decade*log10(1meg/1k)
+    set at = "$&at"
+    let found = real(frequency[$at])
+    if abs(found/1meg - 1) > 1e-9
+      print the_sweep_misses_1mhz
+    end
+    let rejection_1mhz = rejection[$at]
+    set rejection = "$&rejection_1mhz"
 
     echo "case rng=$rng code=$code iout_op=$iop iout_tran=$itran rejection_db=$rejection"
   end

@@ -16,6 +16,7 @@ from ossira.measure import (  # noqa: E402
     MeasurementError,
     RejectionCase,
     lowest_rejection,
+    read_waveforms,
     rejection_cases,
     transient_operating_points,
 )
@@ -121,8 +122,8 @@ def test_newton_ladder_fails(line):
         transient_operating_points(text)
 
 
-def stand_in(rng, code):
-    """Lane current and rejection at 1 MHz of the stand-in deck for one case."""
+def stand_in(rng, code, frequency=1e6):
+    """Lane current and rejection of the stand-in deck for one case."""
     sign = 1 if code < 0 else 0
     low = 1 if code != 0 else 0
     vdd, vccd, top, pin = 3.3, 1.8, 99e3, 1e6
@@ -135,7 +136,7 @@ def stand_in(rng, code):
     current = (vdd - node) / top
 
     # AC: the pin resistors sit in parallel with R2
-    omega = 2 * math.pi * 1e6
+    omega = 2 * math.pi * frequency
     load = 1 / (1 / r2 + len(levels) / pin + 1j * omega * c1)
     rejection = -20 * math.log10(abs(load / (top + load)))
     return current, rejection
@@ -176,6 +177,25 @@ def test_bench_measures_a_known_attenuation(stand_in_run):
             assert case.rejection_db == pytest.approx(rejection, abs=0.01)
             assert case.iout_op == pytest.approx(current, rel=1e-4)
             assert case.op_differ_pct < 0.01
+
+
+def test_bench_writes_each_sweep(stand_in_run):
+    cases = {case.name: case for case in rejection_cases((stand_in_run / "run.log").read_text())}
+    for rng, range_name in [(0, "20u"), (1, "5u")]:
+        for code, code_name in [(0, "c0"), (31, "p31"), (-31, "m31")]:
+            path = stand_in_run / f"rejection_rng{rng}_code{code}.txt"
+            frequencies, columns = read_waveforms(path, ["rejection"], scale="frequency")
+            print(f"{path.name}: {len(frequencies)} points")
+            assert frequencies[0] == pytest.approx(1e3)
+            assert frequencies[-1] == pytest.approx(1e8)
+            assert len(frequencies) == 201
+            for frequency, rejection in zip(frequencies, columns["rejection"]):
+                assert rejection == pytest.approx(stand_in(rng, code, frequency)[1], abs=0.01)
+
+            # The case line takes the sweep's 1 MHz point
+            assert frequencies[120] == pytest.approx(1e6, rel=1e-12)
+            case = cases[f"{range_name}_{code_name}"]
+            assert case.rejection_db == pytest.approx(columns["rejection"][120], abs=1e-3)
 
 
 def test_bench_seeds_every_operating_point(stand_in_run):
