@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ossira.toml
 TYPICAL_BENCHES := whole supply ratio psrr noise loop
 
-.PHONY: sim test pytest signoff pending clean layout
+.PHONY: sim test pytest signoff pending clean layout plots
 
 # Run the whole reference at typical and print its figures
 sim: layout
@@ -28,6 +28,10 @@ signoff: layout
 	@status=0; for config in signoff/bias_core.toml $(CONFIG); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# Draw the datasheet plots from the last full sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ossira
 
 pending:
 	@cat signoff/pending

@@ -140,13 +140,16 @@ the project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff` means signed off; `SIGNOFF OPEN` means that every failing item is on
 the pending list.
 
-    python3 -m pip install pytest
+    python3 -m pip install pytest numpy matplotlib
     make test
 
 `make test` runs the unit tests, `make layout`, and then `signoff run` on
 `signoff/bias_core.toml` and `signoff/ossira.toml`. The layout script needs a
 Python with the klayout module, given as `PYTHON_EXE`.
-`make sim` prints the whole reference's figures at typical.
+`make sim` prints the whole reference's figures at typical. After a full
+`signoff run signoff/ossira.toml`, `make plots` draws the datasheet figures
+into doc/plots/ from build/signoff/ossira: IOUT over temperature, error after
+trim, supply rejection over frequency and the start-up on the 10 us ramp.
 
 ## Layout of the repository
 
