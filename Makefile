@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ossira.toml
 TYPICAL_BENCHES := whole supply ratio psrr noise loop
 
-.PHONY: sim test pytest signoff pending clean layout logic flow model yield cosim
+.PHONY: sim test pytest signoff pending clean layout logic flow model yield cosim plots
 
 # Run the whole reference at typical and print its figures
 sim: layout
@@ -52,6 +52,10 @@ model:
 # Trim yield on the model fitted by the last sign-off run (matplotlib for the plot)
 yield:
 	$(PYTHON) model/trim_yield.py build/signoff/ossira
+
+# Draw the datasheet plots from the last full sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ossira
 
 pending:
 	@cat signoff/pending
