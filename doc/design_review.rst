@@ -62,8 +62,9 @@ are those in ``signoff/ossira.toml``.
        typical current sits at 19.5 uA.
      - ``tests/test_trim.py`` at 15.26, 15.28, 28.98 and 29.00 uA; rows
        ``trim_span`` and ``trim_error_20u`` on the mismatch set at tt, slow
-       and fast. The yield run on the model is not built yet (``model`` in
-       ``signoff/pending``).
+       and fast; ``make yield`` (the fitted model over 10,000 fixed-seed
+       samples at each of tt, slow and fast, with the error after trim
+       plotted against the untrimmed current).
    * - R6
      - With VCCD absent the level shifters had no defined state, and would
        half-enable both DAC signs and the range steering.

@@ -277,3 +277,34 @@ never ends. The ``cosim`` deck now compares the pin levels with the written
 codes and prints an error line when they differ, and ``make cosim`` compiles
 the register into build/cosim, where signoff refuses a missing file before
 the run starts.
+
+Output conductance lost in six printed digits
+---------------------------------------------
+
+The first model fit read its single points through ``echo "$&name"``, which
+prints six significant digits, 0.1 nA at 20 uA. The output conductance comes
+from two currents that differ by about 0.15 nA when the IOUT pin is raised by
+0.5 V, so the fit returned 4e-10 S, two counts of the last digit, and the
+range ratio came out as exactly 4. The settled currents are now printed with
+``print`` at twelve digits. ``meas`` itself keeps seven, so the output
+conductance (3e-10 S at tt) is still known only to about 7%, which is far
+below anything the model's agreement can see.
+
+One parameter for each altermod
+-------------------------------
+
+ngspice's ``altermod`` takes only the first parameter of a line such as
+``altermod ossira_fitted a1=1.9 ratio=3`` and leaves the rest unchanged,
+without a message. The first yield run therefore drew a new range ratio for
+no sample, and the 5 uA error after trim equalled the 20 uA error. The yield
+run now gives each parameter its own ``altermod`` line.
+
+Supply rejection dip below 1 MHz
+--------------------------------
+
+The specification's rejection row is held at 1 MHz, where the lowest case
+is 48.7 dB. Swept from 1 kHz to 100 MHz, the rejection falls to a minimum
+between 150 and 300 kHz, lowest in the 20 uA range at code +31, and at
+slow_lowres it reaches about 35 dB there. The 1 MHz point sits on a local
+maximum of the curve. The cause of the dip has not been traced, no row covers
+it, and it is open. The datasheet gives the whole curve.

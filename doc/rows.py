@@ -15,6 +15,7 @@ VIEWS = {
     "logic": "RTL in Icarus",
     "flow": "routed trim register",
     "release": "transistors, start-up leg schematic",
+    "cosim": "transistors, trim register in Icarus",
 }
 TRANSISTORS = "transistors"
 

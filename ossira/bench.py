@@ -15,6 +15,9 @@ TRIM_VDD = 3.3
 SETTLE_END = 50e-6
 AVERAGE = 5e-6
 
+# echo prints six digits (0.1 nA at 20 uA), and print shows all seven that meas keeps
+DIGITS = 12
+
 
 def corner():
     """Corner settings that signoff passes to a command bench."""
@@ -77,8 +80,9 @@ class Reference(Ngspice):
             f"tran 100n {SETTLE_END}\n"
             f"meas tran iout_settled avg i(vlane) from={start} to={SETTLE_END}\n"
             f"meas tran pin_settled avg v(iout) from={start} to={SETTLE_END}\n"
-            'echo "iout_settled = $&iout_settled"\n'
-            'echo "pin_settled = $&pin_settled"'
+            f"set numdgt={DIGITS}\n"
+            "print iout_settled\n"
+            "print pin_settled"
         )
         for name in ("iout_settled", "pin_settled"):
             if name not in figures:
