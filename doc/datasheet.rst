@@ -102,10 +102,11 @@ Bring VDDA up first or together with VCCD. While VCCD is absent every level
 shifter rests at its logic 0, so the reference runs at code 000000 in the
 20 uA range, and when VCCD arrives the pins take over without a glitch
 larger than half a trim step (rows ``vccd_late_before`` and
-``vccd_late_after`` below). Both cores have their own start-up leg, which
-injects until the core's current passes about a third of its running value
-and then turns off. On a 10 us supply ramp the output is within 1% of its
-final value 16 us after the ramp starts, at the slowest corner.
+``vccd_late_after`` below). Each core has its own start-up leg, which
+injects until the core's current passes a quarter to a half of its running
+value (rows ``startup_release_*``) and then turns off. On a 10 us supply ramp
+the output is within 1% of its final value 16 us after the ramp starts at the
+slowest corner, and it stays there on a 1 ms ramp.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
 new value in well under 1 us, because only the output units' cascode gates
@@ -216,7 +217,50 @@ the transistors from -40 to 105 C at codes 0, +31 and -31 in both ranges, and
 prints the largest difference as ``model.error_pct``. The comparison codes
 use DAC legs that the fit never drives alone.
 
-MODEL_TABLE
+The fitted card at tt, from the run named under Electrical characteristics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value at tt
+     - Meaning
+   * - r1, r2
+     - 9.552 kOhm, 152.83 kOhm
+     - R1 (2 units) and R2 (32 units) at 30 C, from the replica unit
+   * - tc1, tc2
+     - 4.902e-4 /K, 1.164e-6 /K^2
+     - resistor law, from the replica unit over temperature
+   * - ln_n, vos
+     - 2.1539, -1.114 mV
+     - VT ln(n) plus offset, fitted to the voltage across R1
+   * - vg0, veb0, xti
+     - 1.0532 V, 0.7147 V, 8.76
+     - VEB(T), fitted to the voltage across R2
+   * - a1, a2
+     - 1.7522, 1.9991
+     - weights of the two modelled core currents, fitted to IOUT at code 000000
+   * - step_gain
+     - 1.00014
+     - measured step over 1% of the untrimmed current, codes +16 and -16
+   * - ratio
+     - 3.99999
+     - 20 uA over 5 uA range current at code 000000
+   * - gout, vout0
+     - 3e-10 S (about 7% resolution), 1.003 V
+     - output conductance in the 20 uA range, and the pin voltage it refers to
+   * - kvdd, vdd0
+     - 0.415 %/V, 3.3 V
+     - relative change of IOUT per volt of VDDA, and the supply it refers to
+
+The largest difference of model and transistors over -40 to 105 C, codes 0,
++31 and -31 and both ranges, is 0.062% at tt, 0.058% at slow, 0.078% at fast
+and 0.065% at slow_lowres, against the specification's 1%. The fit's own
+residuals are below 0.13% at every corner (the voltage across R1; 0.07% on
+IOUT at code 000000) of the fitted records. The ``model_agreement`` row's planted fault
+(``tests/faults/dac_bit3_sink_units.patch``) gives the bit 3 sink leg sixteen
+units instead of eight. The fit never drives that leg alone, and the row fails
+with 5.58% to 5.67% over the four corners at code +31.
 
 
 Electrical characteristics
@@ -238,7 +282,42 @@ The drawn core alone, loaded by the real sum mirror, DAC and level shifters:
 
 .. include:: rows_bias_core.rst
 
-ROWS_NOTES
+The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*`` and
+``cosim_*`` are the project's own, from the cases of the design review and the
+co-simulation with the trim register, and ``signoff/ossira.toml`` gives the
+reason for each limit. Every other row is the specification's. The ``cosim``
+rows read IOUT after reset and after two writes over the bus: code +16 in the
+20 uA range must raise IOUT by 16 steps within one step, and code -16 in the 5
+uA range must give a quarter of 0.84 times the reset current within the range
+ratio's 2% and one step.
+
+The stretch row of rejection at 1 MHz (50 dB) is missed: 48.7 dB at fast,
+49.9 dB at tt, 49.5 dB at slow_lowres and 53.5 dB at slow. The lowest case is
+the 20 uA range at code -31 at tt, slow and fast, and at code +31 at
+slow_lowres. A stretch row gates nothing. The stretch row of drift at typical
+(80 ppm/C) is met with 67.0 ppm/C in both ranges.
+
+Each planted fault of ``signoff/ossira.toml`` and ``signoff/bias_core.toml``
+is applied to a copy of the project by the same runs, and each was caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``sign_swapped``
+     - the sign bit's level shifter wired with its outputs swapped
+     - ``function_corners``
+   * - ``dac_bit3_sink_units``
+     - the bit 3 sink leg with sixteen units instead of eight
+     - ``model_agreement``
+   * - ``trim5_reset``
+     - TRIM[5] reset to 1 in the trim register
+     - ``logic_bench``
+   * - ``layout_r1_r2_swap``
+     - the tops of the R1 and R2 strings swapped in the layout script
+     - LVS of bias_core
 
 
 Trim yield
@@ -250,7 +329,35 @@ YIELD_TEXT
 Plots
 -----
 
-PLOTS_TEXT
+``doc/plots.py`` draws the first four plots from the output folder of one
+``signoff run signoff/ossira.toml`` (``make plots``), ``model/trim_yield.py``
+draws the yield plot (``make yield``), and ``layout/plot.py`` draws the
+layout. Each plot names the run folder it came from in its lower corner.
+Those in this document come from the run named under Electrical
+characteristics.
+
+.. figure:: plots/iout_temperature.png
+
+   IOUT against temperature after trim at 27 C and 3.3 V, at each corner's
+   process, supply and passives, in both ranges (``drift`` bench).
+
+.. figure:: plots/trim_error.png
+
+   Error after trim at 27 C and 3.3 V on the 30 mismatch samples at tt, slow
+   and fast, in both ranges, with the specification's limits (``trim``
+   bench).
+
+.. figure:: plots/rejection.png
+
+   Supply rejection against frequency, both ranges at codes 0, +31 and -31
+   (``psrr`` bench). The specification's row is held at 1 MHz. Below 1 MHz
+   the rejection has a minimum between 150 and 300 kHz, lowest in the 20 uA
+   range at code +31: 40.5 dB at tt, 38.8 dB at slow, 38.9 dB at fast and 35.1 dB at slow_lowres (at 190 to 270 kHz). No row holds the rejection there.
+
+.. figure:: plots/startup.png
+
+   IOUT and the voltages across R1 and R2 on a 10 us supply ramp, at each
+   corner and both temperature ends (``ramp_fast`` bench).
 
 
 Layout
@@ -267,4 +374,7 @@ is ABBA over BAAB, and its PMOS mirror is one row in the order DOODDOOD.
 
 .. image:: plots/bias_core_layout.png
 
-LAYOUT_FIGURES
+``signoff run signoff/bias_core.toml`` finds no DRC error in the kit's
+KLayout deck or in Magic's full rules, matches 197 devices and the six ports
+of the schematic, and extracts 1538 fF of wiring capacitance on 36,677 um2.
+The extraction is capacitance only.

@@ -82,6 +82,8 @@ class ModelLane(Ngspice):
         self.command(f"alterparam vdd={TRIM_VDD}\nreset\noption temp={TRIM_TEMP}")
 
     def current(self, parameters, code, rng):
+        """IOUT of one operating point. Each op leaves a plot behind, which
+        slows ngspice down as thousands pile up, so every one is destroyed."""
         # ngspice's altermod takes only the first of several parameters, so give one a line
         lines = [f"altermod ossira_fitted {name}={value:.10g}" for name, value in parameters.items()]
         pins = [f"alter vtrim{bit} dc={1.8 * ((code >> bit) & 1)}" for bit in range(6)]
@@ -89,7 +91,8 @@ class ModelLane(Ngspice):
         figures = self.figures(
             "\n".join(lines + pins) + "\nop\n"
             "let iout = i(vlane)\n"
-            'echo "iout = $&iout"'
+            'echo "iout = $&iout"\n'
+            "destroy all"
         )
         if "iout" not in figures:
             raise SimulationError("the model's output current was not printed")
@@ -181,10 +184,13 @@ def main():
     arguments = parser.parse_args()
     spec = arguments.run / "spec"
 
+    def report(text):
+        print(text, flush=True)
+
     results = {}
     try:
         for offset, corner in enumerate(CORNERS):
-            results[corner] = run_corner(spec, corner, arguments.samples, arguments.seed + offset, print)
+            results[corner] = run_corner(spec, corner, arguments.samples, arguments.seed + offset, report)
     except (YieldError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
