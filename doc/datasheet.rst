@@ -4,8 +4,9 @@ Ossira bias current reference
 Ossira is a trimmed, temperature-compensated current reference for the
 receive lanes of a serial-link chip on SKY130. It sources 20 uA, or 5 uA in a
 low-rate mode, into a lane's diode-connected nfet mirror input. It runs from
-a 3.0 to 3.6 V analog supply over -40 to 105 C, and after one trim at 27 C it
-holds its current within 1% in the 20 uA range.
+a 3.0 to 3.6 V analog supply over -40 to 105 C. After one trim at 27 C and
+3.3 V the 20 uA output is within 1% there, and within 1.3% at the corners of
+process, supply and temperature.
 
 The output is the weighted sum of two self-biased bootstrap cores::
 
@@ -100,17 +101,17 @@ Supply order
 
 Bring VDDA up first or together with VCCD. While VCCD is absent every level
 shifter rests at its logic 0, so the reference runs at code 000000 in the
-20 uA range, and when VCCD arrives the pins take over without a glitch
-larger than half a trim step (rows ``vccd_late_before`` and
-``vccd_late_after`` below). Each core has its own start-up leg, which
+20 uA range. With VCCD held at 0 V for 50 us after VDDA, IOUT before VCCD
+rises and after it has come up stays within half a trim step of its value at
+code 000000 (rows ``vccd_late_before`` and ``vccd_late_after`` below). Each core has its own start-up leg, which
 injects until the core's current passes a quarter to a half of its running
 value (rows ``startup_release_*``) and then turns off. On a 10 us supply ramp
 the output is within 1% of its final value 16 us after the ramp starts at the
-slowest corner, and it stays there on a 1 ms ramp.
+slowest corner. On a 1 ms ramp it is within 1% by the end of the ramp.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
-new value in well under 1 us, because only the output units' cascode gates
-move.
+new value in well under 1 us (row ``range_toggle_back``), because the output
+units stay saturated and only the gates of their steering cascodes move.
 
 
 Trim procedure
@@ -323,7 +324,55 @@ is applied to a copy of the project by the same runs, and each was caught:
 Trim yield
 ----------
 
-YIELD_TEXT
+``make yield`` (``model/trim_yield.py``) trims 10,000 samples of the fitted
+model at each of tt, slow and fast, at 27 C and 3.3 V, with the procedure
+above. Each sample scales the model's untrimmed current, step gain and range
+ratio by normal draws from a fixed seed, with the sigmas that the trim bench
+measured on the 30 mismatch samples of that corner. Every sample is trimmed
+with ``ossira.trim``, and the trimmed current is read from the model in both
+ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of untrimmed current, step gain, ratio
+     - Inside 1.0%, 20 uA range
+     - Inside 2.5%, 5 uA range
+     - Rejected
+     - Worst error, 20 uA / 5 uA
+   * - tt
+     - 1.120%, 0.615%, 0.438%
+     - 10,000 of 10,000
+     - 10,000 of 10,000
+     - 0
+     - 0.530% / 1.996%
+   * - slow
+     - 1.158%, 0.638%, 0.434%
+     - 10,000 of 10,000
+     - 10,000 of 10,000
+     - 0
+     - 0.665% / 1.787%
+   * - fast
+     - 1.073%, 0.584%, 0.442%
+     - 10,000 of 10,000
+     - 10,000 of 10,000
+     - 0
+     - 0.788% / 2.028%
+
+These figures come from ``make yield`` on the model cards and trim samples of
+the sign-off run named under Electrical characteristics (commit 152ecdd), with
+the yield script of the commit that records them. The corners stand for the
+process spread, and the samples spread only by mismatch about each corner, so
+the run has no distribution of process between the corners. The untrimmed
+currents (16.46 to 23.61 uA) lie well inside the span of 15.27 to 28.99 uA,
+which is why no sample is rejected. The 5 uA range is closest to its limit at
+fast, where the range ratio's spread adds to the quantisation of half a step.
+
+.. figure:: plots/trim_yield.png
+
+   Error after trim against the untrimmed current for the 30,000 samples,
+   both ranges.
 
 
 Plots

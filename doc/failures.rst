@@ -308,3 +308,13 @@ between 150 and 300 kHz, lowest in the 20 uA range at code +31, and at
 slow_lowres it reaches about 35 dB there. The 1 MHz point sits on a local
 maximum of the curve. The cause of the dip has not been traced, no row covers
 it, and it is open. The datasheet gives the whole curve.
+
+Thousands of operating points in one ngspice process
+----------------------------------------------------
+
+The yield run at first sent all 30,000 operating points of a corner to one
+ngspice process. Each ``op`` leaves a plot behind, and the rate fell from
+about 200 to under 60 points a second. Destroying each plot was not enough
+on its own. The run now destroys every plot and starts a new ngspice process
+for each batch of 500 samples, and a corner of 10,000 samples takes about two
+minutes.

@@ -19,6 +19,7 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 SAMPLES = 10000
 SEED = 20261225
+BATCH = 500
 LIMITS_PCT = {"20u": 1.0, "5u": 2.5}
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_27_vdd_3\.3_sample_(?P<sample>\d+)$")
 CARD_FIELD = re.compile(r"(\w+)=(\S+)")
@@ -107,31 +108,34 @@ def run_corner(spec, corner, samples, seed, report):
     report(f"yield: {corner}: sigma untrimmed {100 * spread['untrimmed']:.3f}%,"
            f" step gain {100 * spread['step_gain']:.3f}%, ratio {100 * spread['ratio']:.3f}%")
 
-    # Draw every sample's parameters from its own fixed seed
+    # Draw the samples from the corner's fixed seed
     generator = numpy.random.default_rng(seed)
     draws = generator.standard_normal((samples, 3))
     records = []
-    with ModelLane(folder / "model_lane.sp", log=folder.parent / f"yield_{corner}.log") as lane:
-        lane.start()
-        for index, (untrimmed_z, gain_z, ratio_z) in enumerate(draws):
-            scale = 1 + spread["untrimmed"] * untrimmed_z
-            parameters = {
-                "a1": card["a1"] * scale,
-                "a2": card["a2"] * scale,
-                "step_gain": card["step_gain"] * (1 + spread["step_gain"] * gain_z),
-                "ratio": card["ratio"] * (1 + spread["ratio"] * ratio_z),
-            }
-            untrimmed = lane.current(parameters, 0, 0)
-            try:
-                code = trim_code(untrimmed).code_int
-            except OutOfSpanError:
-                records.append((untrimmed, None, None))
-                continue
-            full = lane.current(parameters, code, 0)
-            quarter = lane.current(parameters, code, 1)
-            records.append((untrimmed, 100 * (full / TARGET - 1), 100 * (quarter / (TARGET / 4) - 1)))
-            if (index + 1) % 2000 == 0:
-                report(f"yield: {corner}: {index + 1} of {samples} samples")
+
+    # Restart ngspice for every batch, because each operation slows it down a little more
+    for first in range(0, samples, BATCH):
+        log = folder.parent / f"yield_{corner}_{first // BATCH}.log"
+        with ModelLane(folder / "model_lane.sp", log=log) as lane:
+            lane.start()
+            for untrimmed_z, gain_z, ratio_z in draws[first:first + BATCH]:
+                scale = 1 + spread["untrimmed"] * untrimmed_z
+                parameters = {
+                    "a1": card["a1"] * scale,
+                    "a2": card["a2"] * scale,
+                    "step_gain": card["step_gain"] * (1 + spread["step_gain"] * gain_z),
+                    "ratio": card["ratio"] * (1 + spread["ratio"] * ratio_z),
+                }
+                untrimmed = lane.current(parameters, 0, 0)
+                try:
+                    code = trim_code(untrimmed).code_int
+                except OutOfSpanError:
+                    records.append((untrimmed, None, None))
+                    continue
+                full = lane.current(parameters, code, 0)
+                quarter = lane.current(parameters, code, 1)
+                records.append((untrimmed, 100 * (full / TARGET - 1), 100 * (quarter / (TARGET / 4) - 1)))
+        report(f"yield: {corner}: {min(first + BATCH, samples)} of {samples} samples")
     return records
 
 
@@ -146,6 +150,8 @@ def summary(records):
         "inside_5u": sum(abs(record[2]) <= LIMITS_PCT["5u"] for record in kept) / total,
         "worst_20u": max((abs(record[1]) for record in kept), default=float("nan")),
         "worst_5u": max((abs(record[2]) for record in kept), default=float("nan")),
+        "least_ua": 1e6 * min(record[0] for record in records),
+        "greatest_ua": 1e6 * max(record[0] for record in records),
     }
 
 
@@ -201,7 +207,8 @@ def main():
         figures = summary(records)
         print(f"yield {name}: {figures['samples']} samples, inside 1.0% (20 uA) {100 * figures['inside_20u']:.2f}%,"
               f" inside 2.5% (5 uA) {100 * figures['inside_5u']:.2f}%, rejected {100 * figures['rejected']:.2f}%,"
-              f" worst {figures['worst_20u']:.3f}% / {figures['worst_5u']:.3f}%")
+              f" worst {figures['worst_20u']:.3f}% / {figures['worst_5u']:.3f}%,"
+              f" untrimmed {figures['least_ua']:.3f} to {figures['greatest_ua']:.3f} uA")
     plot(results, arguments.plot, arguments.run)
     print(f"yield: wrote {arguments.plot}")
     return 0
