@@ -126,9 +126,9 @@ Trim each part once, in the 20 uA range:
 
        python3 -m ossira.trim 21.3u
 
-   It prints the unrounded step count k = 100 (20 uA / I - 1), rounded to the
-   nearest step with halves away from zero, and the 6-bit code. A positive k
-   gives TRIM[5] = 0. The procedure accepts amperes (``21.3e-6``) or a unit
+   It prints the current, the unrounded step count k = 100 (20 uA / I - 1)
+   and the 6-bit code, which takes k to the nearest step with halves away
+   from zero. A positive k gives TRIM[5] = 0. The procedure accepts amperes (``21.3e-6``) or a unit
    suffix (``21.3u``, ``'21.3 uA'``), and it rejects garbled input.
 4. A part whose k lies outside -31 to +31 (15.267 to 28.986 uA) is outside
    the span. The procedure rejects it with a non-zero exit, and the part is
@@ -381,9 +381,10 @@ Plots
 ``doc/plots.py`` draws the first four plots from the output folder of one
 ``signoff run signoff/ossira.toml`` (``make plots``), ``model/trim_yield.py``
 draws the yield plot (``make yield``), and ``layout/plot.py`` draws the
-layout. Each plot names the run folder it came from in its lower corner.
-Those in this document come from the run named under Electrical
-characteristics.
+layout. Each plot but the layout names the run folder it came from in its
+lower corner, and those in this document come from the run named under
+Electrical characteristics. The layout picture, drawn again from the GDS of
+that commit, is identical to the one committed.
 
 .. figure:: plots/iout_temperature.png
 
