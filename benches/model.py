@@ -8,14 +8,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.fit import BlockRuns, fit, fit_residuals_pct, model_card  # noqa: E402
-from ossira.bench import TRIM_TEMP, pin_code, pin_commands, run  # noqa: E402
-from ossira.measure import agreement_pct, check_temperature_grid, read_waveforms  # noqa: E402
+from ossira.bench import TRIM_TEMP, pin_code, pin_commands, run, temperature_sweep  # noqa: E402
+from ossira.measure import agreement_pct  # noqa: E402
 from ossira.spice import Ngspice, SimulationError  # noqa: E402
 
-COLD = -40.0
-HOT = 105.0
-STEP = 5.0
-SWEEP_AGREEMENT_PCT = 0.1
 CODES = (0, 31, -31)
 STEP_CODE = 16
 LANE_SHIFT = 0.5
@@ -43,26 +39,10 @@ def case_name(code, rng):
     return f"{'5u' if rng else '20u'}_{sign}{abs(code)}"
 
 
-def sweep(simulator, path, probes):
-    """Run a DC temperature sweep and read its records."""
-    lets = "\n".join(f"let {name} = {expression}" for name, expression in probes.items())
-    simulator.command(
-        f"set wr_singlescale\nset wr_vecnames\ndc temp {COLD} {HOT} {STEP}\n{lets}\n"
-        f"wrdata {path} {' '.join(probes)}"
-    )
-    temperatures, records = read_waveforms(path, list(probes), scale="temp-sweep")
-    check_temperature_grid(temperatures, COLD, HOT, STEP)
-    return temperatures, records
-
-
 def transistor_sweep(reference, folder, code, rng, vdd, probes):
-    """Sweep the reference from its cold operating point, held to transient starts at both ends."""
-    ends = [reference.settled_current(pin_code(code), rng, temp, vdd) for temp in (COLD, HOT)]
-    reference.prepare(pin_code(code), rng, COLD, vdd)
-    temperatures, records = sweep(reference, folder / f"transistors_{case_name(code, rng)}.txt", probes)
-    agreement = agreement_pct([records["iout"][0], records["iout"][-1]], ends)
-    if agreement > SWEEP_AGREEMENT_PCT:
-        raise SimulationError(f"code {code:+d} range {rng} sweep differs from the transient starts by {agreement:.3f}%")
+    """Sweep the reference at one code and range, held to transient starts at both ends."""
+    path = folder / f"transistors_{case_name(code, rng)}.txt"
+    temperatures, records, _, _ = reference.held_sweep(path, pin_code(code), rng, vdd, probes)
     return temperatures, records
 
 
@@ -143,7 +123,7 @@ def bench(reference, settings):
     with Ngspice(deck, log=folder / "model.log") as model:
         for (code, rng), currents in measured.items():
             model.command("\n".join(pin_commands(pin_code(code), rng) + [f"alterparam vdd={vdd}", "reset"]))
-            _, records = sweep(model, folder / f"model_{case_name(code, rng)}.txt", {"iout": "i(vlane)"})
+            _, records = temperature_sweep(model, folder / f"model_{case_name(code, rng)}.txt", {"iout": "i(vlane)"})
             error = agreement_pct(records["iout"], currents)
             print(f"error_{case_name(code, rng)}_pct = {error:.4f}")
             worst = max(worst, error)

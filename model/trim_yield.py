@@ -11,12 +11,11 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from ossira.bench import TRIM_TEMP, TRIM_VDD  # noqa: E402
 from ossira.spice import Ngspice, SimulationError, parse_figures  # noqa: E402
 from ossira.trim import TARGET, OutOfSpanError, trim_code  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-TRIM_TEMP = 27.0
-TRIM_VDD = 3.3
 SAMPLES = 10000
 SEED = 20261225
 BATCH = 500

@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from ossira.measure import MeasurementError
+from ossira.measure import MeasurementError, agreement_pct, read_temperature_sweep
 from ossira.spice import Ngspice, SimulationError
 from ossira.trim import TARGET as TARGET_20U
 from ossira.trim import OutOfSpanError, steps_needed, trim_code
@@ -14,6 +14,11 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 SETTLE_END = 50e-6
 AVERAGE = 5e-6
+
+SWEEP_COLD = -40.0
+SWEEP_HOT = 105.0
+SWEEP_STEP = 5.0
+SWEEP_AGREEMENT_PCT = 0.1
 
 # echo prints six digits (0.1 nA at 20 uA), and print shows all seven that meas keeps
 DIGITS = 12
@@ -63,6 +68,18 @@ def pin_commands(code, rng):
     return lines
 
 
+def temperature_sweep(simulator, path, probes):
+    """Sweep temperature from -40 to 105 C in 5 C steps and read the probes.
+
+    probes maps each record's name to its ngspice expression.
+    """
+    lines = [f"dc temp {SWEEP_COLD} {SWEEP_HOT} {SWEEP_STEP}"]
+    lines += [f"let {name} = {expression}" for name, expression in probes.items()]
+    lines += ["set wr_singlescale", f"wrdata {path} {' '.join(probes)}"]
+    simulator.command("\n".join(lines))
+    return read_temperature_sweep(path, SWEEP_COLD, SWEEP_HOT, SWEEP_STEP, list(probes))
+
+
 class Reference(Ngspice):
     """The whole reference in one ngspice process, driven pin by pin."""
 
@@ -92,6 +109,22 @@ class Reference(Ngspice):
     def settled_current(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):
         """IOUT at the end of a 10 us supply ramp and 40 us of settling."""
         return self.settled(code, rng, temp, vdd, lane_shift)[0]
+
+    def held_sweep(self, path, code, rng, vdd, probes):
+        """Sweep temperature from the cold operating point, held to transient starts.
+
+        IOUT must be among the probes as iout. Its ends must agree within
+        0.1% with settled transients at -40 and 105 C, because a DC sweep can
+        land on a false state of the self-biased cores. Returns the
+        temperatures, the records, both transient currents and their agreement.
+        """
+        ends = [self.settled_current(code, rng, temp, vdd) for temp in (SWEEP_COLD, SWEEP_HOT)]
+        self.prepare(code, rng, SWEEP_COLD, vdd)
+        temperatures, records = temperature_sweep(self, path, probes)
+        agreement = agreement_pct([records["iout"][0], records["iout"][-1]], ends)
+        if agreement > SWEEP_AGREEMENT_PCT:
+            raise SimulationError(f"{path.name} differs from the transient starts by {agreement:.3f}%")
+        return temperatures, records, ends, agreement
 
 
 def trim_part(reference, report=print):

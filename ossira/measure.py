@@ -198,35 +198,38 @@ def read_waveforms(path, names, scale="time"):
     return columns[0], dict(zip(names, columns[1:]))
 
 
-def read_temperature_sweep(path, cold, hot, step):
-    """Temperatures and currents of a DC temperature sweep written by wrdata.
+def read_temperature_sweep(path, cold, hot, step, names=("current",)):
+    """Temperatures and named records of a DC temperature sweep written by wrdata.
 
-    Each line holds a temperature and a current, and the temperatures must run
-    from cold to hot in the given step, ends included.
+    Each line holds a temperature and one value for each name, as wrdata
+    writes them with wr_singlescale, and the temperatures must run from cold
+    to hot in the given step, ends included. Returns the temperatures and a
+    dictionary of the records by name.
     """
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    temperatures, currents = [], []
+    temperatures, columns = [], [[] for _ in names]
     for line in lines:
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2:
+        if len(fields) != 1 + len(names):
             raise MeasurementError(f"unexpected sweep line in {path}: {line!r}")
         try:
-            temperature, current = (float(field) for field in fields)
+            temperature, *values = (float(field) for field in fields)
         except ValueError:
             raise MeasurementError(f"unexpected sweep line in {path}: {line!r}") from None
         temperatures.append(temperature)
-        currents.append(current)
+        for column, value in zip(columns, values):
+            column.append(value)
     if not temperatures:
         raise MeasurementError(f"{path} holds no sweep")
 
     check_temperature_grid(temperatures, cold, hot, step)
-    return temperatures, _finite(currents, "currents")
+    return temperatures, {name: _finite(column, name) for name, column in zip(names, columns)}
 
 
 def check_temperature_grid(temperatures, cold, hot, step):

@@ -217,10 +217,23 @@ def sweep_text(temperatures):
 
 def test_full_sweep_is_read(tmp_path):
     path = write(tmp_path / "sweep.txt", sweep_text(range(-40, 106, 5)))
-    temperatures, currents = read_temperature_sweep(path, -40.0, 105.0, 5.0)
+    temperatures, records = read_temperature_sweep(path, -40.0, 105.0, 5.0)
+    currents = records["current"]
     assert temperatures[0] == -40.0 and temperatures[-1] == 105.0
     assert len(currents) == 30
     assert currents[-1] == pytest.approx(20.105e-6)
+
+
+def test_named_records_are_read_in_order(tmp_path):
+    text = "".join(f" {temperature} {2e-5 + 1e-9 * temperature} {0.7 - 0.002 * temperature}\n"
+                   for temperature in range(-40, 106, 5))
+    path = write(tmp_path / "sweep.txt", text)
+    temperatures, records = read_temperature_sweep(path, -40.0, 105.0, 5.0, ["iout", "veb"])
+    assert records["iout"][0] == pytest.approx(1.996e-5)
+    assert records["veb"][0] == pytest.approx(0.78)
+    assert records["veb"][-1] == pytest.approx(0.49)
+    with pytest.raises(MeasurementError, match="unexpected sweep line"):
+        read_temperature_sweep(path, -40.0, 105.0, 5.0, ["iout"])
 
 
 @pytest.mark.parametrize(
