@@ -1,8 +1,6 @@
 * Bias core start-up on a 10 us supply ramp
 .include cells/ossira.spice
-.include cells/sum_mirror.spice
-.include cells/trim_dac.spice
-.include cells/level_shifter.spice
+.include cells/output_stage.spice
 .include benches/lane.inc
 
 .control

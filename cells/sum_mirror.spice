@@ -1,5 +1,5 @@
 * Summing and output mirror
-.subckt sum_mirror VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range range_n IOUT
+.subckt sum_mirror VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range range_n IOUT gate
 
 * Core gate line filters
 * Each core's gate line reaches its copies through 400 kOhm, and the copies'
@@ -99,11 +99,4 @@ XMSD3 VSSA range_n steer3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1
 XMS4 IOUT range steer4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSD4 VSSA range_n steer4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Estimated wire loads (core copies 100 um, gate line 150 um, IOUT 80 um)
-CW1 nsum_c VSSA 10f
-CW2 nsum VSSA 10f
-CW3 pout VSSA 8f
-CW4 pout_c VSSA 15f
-CW5 gate VSSA 15f
-CW6 IOUT VSSA 8f
 .ends sum_mirror

@@ -224,14 +224,4 @@ XSNK4C snk4_cas nsum_c snk4_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.
 XSNK4S snk4_cas s_n snk4_sw VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSNK4T snk4_sw t4 pout VSSA sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Estimated wire loads (routes of about 200 um on bias lines, 100 um on pout and switch gates)
-CWPREF pref VSSA 20f
-CWPREFC pref_c VSSA 20f
-CWNREF nref VSSA 20f
-CWNSUM nsum VSSA 10f
-CWNSUMC nsum_c VSSA 20f
-CWPOUT pout VSSA 10f
-CWS s VSSA 10f
-CWSN s_n VSSA 10f
-
 .ends trim_dac
