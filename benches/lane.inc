@@ -1,4 +1,5 @@
-* Reference in its lane
+* Lane, supplies and pins
+* The deck that includes this places the device under test on the pins below.
 
 * Bench settings
 * rng and b5 to b0 are the RANGE and TRIM pin levels, tramp the supply ramp
@@ -18,9 +19,6 @@
 * The VCCD wave starts before zero so that tvccd=0 repeats no time point.
 VDDA VDDA 0 DC {vdd} PWL(0 {held*vdd} {tramp} {vdd}) AC {supply_ac}
 VCCD VCCD 0 DC {vccd} PWL(-1n {held*vccd} {tvccd} {held*vccd} {tvccd+tramp} {vccd})
-
-* Device under test
-XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira
 
 * Lane diode and its route
 * lane_shift raises the IOUT pin above the diode, for the output conductance.

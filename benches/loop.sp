@@ -2,6 +2,9 @@
 .include cells/ossira.spice
 .include benches/lane.inc
 
+* Device under test
+XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira
+
 * Probe currents into the kick nets
 * A current i pushed into kick returns around the loop as i T/(1-T)
 * through R1 (or R2), so T = H/(1+H) with H the returned current over i.

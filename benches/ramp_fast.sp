@@ -2,6 +2,9 @@
 .include cells/ossira.spice
 .include benches/lane.inc
 
+* Device under test
+XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira
+
 .control
 set num_threads=1
 

@@ -20,6 +20,12 @@ SWEEP_HOT = 105.0
 SWEEP_STEP = 5.0
 SWEEP_AGREEMENT_PCT = 0.1
 
+# The whole reference on the lane's pins
+WHOLE_REFERENCE = (
+    f".include {ROOT / 'cells' / 'ossira.spice'}",
+    "XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira",
+)
+
 # echo prints six digits (0.1 nA at 20 uA), and print shows all seven that meas keeps
 DIGITS = 12
 
@@ -39,18 +45,12 @@ def corner():
         raise SystemExit(f"error: {missing} is not set; run this bench through signoff")
 
 
-def write_deck(settings, title, extra=()):
-    """Write the lane deck of the whole reference for this corner."""
-    deck = settings["folder"] / "lane.sp"
-    deck.write_text(
-        f"* {title}\n"
-        f".include {settings['header']}\n"
-        f".include {settings['netlist']}\n"
-        f".include {ROOT / 'cells' / 'ossira.spice'}\n"
-        f".include {ROOT / 'benches' / 'lane.inc'}\n"
-        + "".join(f"{line}\n" for line in extra)
-        + ".end\n"
-    )
+def write_deck(settings, title, extra=(), top=WHOLE_REFERENCE, name="lane.sp"):
+    """Write a lane deck for this corner with the given top level, by default the whole reference."""
+    deck = settings["folder"] / name
+    lines = [f"* {title}", f".include {settings['header']}", f".include {settings['netlist']}"]
+    lines += [f".include {ROOT / 'benches' / 'lane.inc'}", *top, *extra, ".end"]
+    deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
