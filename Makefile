@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ossira.toml
 TYPICAL_BENCHES := whole supply ratio psrr noise loop
 
-.PHONY: sim test pytest signoff pending clean layout logic flow model yield cosim plots
+.PHONY: sim test pytest signoff pending clean layout logic flow model card yield cosim plots
 
 # Run the whole reference at typical and print its figures
 sim: layout
@@ -48,6 +48,11 @@ flow:
 model:
 	mkdir -p build/model
 	openvaf model/ossira.va -o build/model/ossira.osdi
+
+# Fit the model at typical and keep its card beside the model
+card: layout
+	signoff sim $(CONFIG) model --corner tt --out build/card
+	cp build/card/spec/model/tt/ossira_fitted.lib model/ossira_typical.lib
 
 # Trim yield on the model fitted by the last sign-off run (matplotlib for the plot)
 yield:

@@ -7,8 +7,16 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.fit import BlockRuns, fit, fit_residuals_pct, model_card  # noqa: E402
-from ossira.bench import TRIM_TEMP, pin_code, pin_commands, run, temperature_sweep  # noqa: E402
+from model.fit import BlockRuns, fit, fit_residuals_pct, model_card, weight_move_pct  # noqa: E402
+from ossira.bench import (  # noqa: E402
+    TRIM_TEMP,
+    Reference,
+    pin_code,
+    pin_commands,
+    run,
+    temperature_sweep,
+    write_deck,
+)
 from ossira.measure import agreement_pct  # noqa: E402
 from ossira.spice import Ngspice, SimulationError  # noqa: E402
 
@@ -24,13 +32,38 @@ REPLICA = [
     "XREPLICA replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=19.5",
 ]
 
-# Sweep records: IOUT, the voltages across R1 and R2, and the resistor unit
+# Both leaves at the top of the deck, each core's gate pair switched at the stage
+# A copy is held off by tying its gate pair to VDDA through 1 Ohm, while the
+# line from the core sees 1 TOhm. The gates draw no current, so 1 Ohm in a
+# line that is on drops nothing.
+BLOCKS = [
+    ".param ptat_copies=1 ctat_copies=1",
+    "XCORE VDDA 0 pg_p pc_p pg_c pc_c bias_core",
+    *[
+        line
+        for net, copies in (("pg_p", "ptat"), ("pc_p", "ptat"), ("pg_c", "ctat"), ("pc_c", "ctat"))
+        for line in (
+            f"RLINE_{net} {net} stage_{net} {{1 + 1e12*(1 - {copies}_copies)}}",
+            f"RHOLD_{net} stage_{net} VDDA {{1 + 1e12*{copies}_copies}}",
+        )
+    ],
+    "XOUT VDDA 0 VCCD stage_pg_p stage_pc_p stage_pg_c stage_pc_c IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
+    "+ gate pout nsum nsum_c s s_n t4 t4_n t3 t3_n t2 t2_n t1 t1_n t0 t0_n range_hv range_hv_n output_stage",
+]
+
+# Block records: the IOUT pin and current, the voltages across R1 and R2, and the resistor unit
+# The pin comes first, because once a vector is named iout, v(iout) reads it
+# in place of the node.
 PROBES = {
+    "pin": "v(iout)",
     "iout": "i(vlane)",
-    "ptat_volts": "v(xdut.xcore.r1_top) - v(xdut.xcore.r1_bottom)",
-    "ctat_volts": "v(xdut.xcore.r2_top)",
+    "ptat_volts": "v(xcore.r1_top) - v(xcore.r1_bottom)",
+    "ctat_volts": "v(xcore.r2_top)",
     "unit_ohms": "-1/i(vreplica)",
 }
+
+# Copies on in each block sweep: (ptat_copies, ctat_copies)
+BLOCK_SWEEPS = {"ptat": (1, 0), "ctat": (0, 1), "both": (1, 1)}
 
 
 def case_name(code, rng):
@@ -46,26 +79,44 @@ def transistor_sweep(reference, folder, code, rng, vdd, probes):
     return temperatures, records
 
 
-def block_runs(reference, settings):
-    """Measure the core currents, step gain, ratio, output conductance and supply coefficient."""
+def block_runs(settings):
+    """Sweep each core's copies alone and together, then take the single points at 27 C."""
+    folder = settings["folder"]
     vdd = settings["vdd"]
-    temperatures, records = transistor_sweep(reference, settings["folder"], 0, 0, vdd, PROBES)
+    deck = write_deck(settings, "Both leaves at the top", REPLICA, top=BLOCKS, name="blocks.sp")
+    sweeps = {}
+    with Reference(deck, log=folder / "blocks.log") as blocks:
+        for name, (ptat, ctat) in BLOCK_SWEEPS.items():
+            blocks.command(f"alterparam ptat_copies={ptat}\nalterparam ctat_copies={ctat}")
+            path = folder / f"blocks_{name}.txt"
+            sweeps[name] = blocks.held_sweep(path, 0, 0, vdd, PROBES)[:2]
+            print(f"note: fit from {path.name}: PTAT copies {'on' if ptat else 'off'}, "
+                  f"CTAT copies {'on' if ctat else 'off'}")
 
-    # Single points at the trim temperature
-    zero, pin = reference.settled(0, 0, TRIM_TEMP, vdd)
-    up = reference.settled_current(pin_code(STEP_CODE), 0, TRIM_TEMP, vdd)
-    down = reference.settled_current(pin_code(-STEP_CODE), 0, TRIM_TEMP, vdd)
-    low = reference.settled_current(0, 1, TRIM_TEMP, vdd)
-    shifted = reference.settled_current(0, 0, TRIM_TEMP, vdd, lane_shift=LANE_SHIFT)
-    supply_shift = SUPPLY_SHIFT if vdd + SUPPLY_SHIFT <= SUPPLY_HIGHEST + 1e-9 else -SUPPLY_SHIFT
-    supplied = reference.settled_current(0, 0, TRIM_TEMP, vdd + supply_shift)
+        # Single points with both cores' copies on
+        blocks.command("alterparam ptat_copies=1\nalterparam ctat_copies=1")
+        zero, pin = blocks.settled(0, 0, TRIM_TEMP, vdd)
+        up = blocks.settled_current(pin_code(STEP_CODE), 0, TRIM_TEMP, vdd)
+        down = blocks.settled_current(pin_code(-STEP_CODE), 0, TRIM_TEMP, vdd)
+        low = blocks.settled_current(0, 1, TRIM_TEMP, vdd)
+        shifted = blocks.settled_current(0, 0, TRIM_TEMP, vdd, lane_shift=LANE_SHIFT)
+        supply_shift = SUPPLY_SHIFT if vdd + SUPPLY_SHIFT <= SUPPLY_HIGHEST + 1e-9 else -SUPPLY_SHIFT
+        supplied = blocks.settled_current(0, 0, TRIM_TEMP, vdd + supply_shift)
+    print(f"note: fit from blocks.log single points at {TRIM_TEMP:g} C: code 0, +{STEP_CODE} and "
+          f"-{STEP_CODE}, the 5 uA range, the pin {LANE_SHIFT} V up and VDDA {supply_shift:+g} V")
 
+    temperatures, ptat_records = sweeps["ptat"]
+    _, ctat_records = sweeps["ctat"]
+    _, both_records = sweeps["both"]
     return BlockRuns(
-        temperatures=temperatures, step_code=STEP_CODE, iout_zero=zero, iout_up=up,
-        iout_down=down, iout_low_range=low, pin_volts=pin, lane_shift=LANE_SHIFT,
-        iout_shifted=shifted, vdd=vdd, supply_shift=supply_shift,
-        iout_supply_shifted=supplied, **records,
-    ), records["iout"]
+        temperatures=temperatures, ptat_volts=ptat_records["ptat_volts"],
+        ctat_volts=ctat_records["ctat_volts"], unit_ohms=ptat_records["unit_ohms"],
+        iout_ptat=ptat_records["iout"], iout_ctat=ctat_records["iout"], iout_both=both_records["iout"],
+        pin_ptat=ptat_records["pin"], pin_ctat=ctat_records["pin"], pin_both=both_records["pin"],
+        step_code=STEP_CODE, iout_zero=zero, iout_up=up, iout_down=down, iout_low_range=low,
+        pin_volts=pin, lane_shift=LANE_SHIFT, iout_shifted=shifted, vdd=vdd,
+        supply_shift=supply_shift, iout_supply_shifted=supplied,
+    )
 
 
 def write_model_deck(settings, parameters):
@@ -79,7 +130,9 @@ def write_model_deck(settings, parameters):
     if result.returncode != 0 or not compiled.exists():
         raise SimulationError(f"openvaf failed: {result.stdout}{result.stderr}".strip())
     card = folder / "ossira_fitted.lib"
-    card.write_text(model_card(parameters))
+    title = (f"Ossira model card fitted at corner {settings['name']}\n"
+             "Generated by benches/model.py from block runs of bias_core and output_stage; do not edit")
+    card.write_text(model_card(parameters, title=title))
     deck = folder / "model_lane.sp"
     deck.write_text(
         "* Fitted model in the lane\n"
@@ -87,6 +140,7 @@ def write_model_deck(settings, parameters):
         f".include {ROOT / 'model' / 'ossira.spice'}\n"
         f".include {card}\n"
         f".include {ROOT / 'benches' / 'lane.inc'}\n"
+        "XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira\n"
         ".control\n"
         f"pre_osdi {compiled}\n"
         ".endc\n"
@@ -100,22 +154,22 @@ def bench(reference, settings):
     vdd = settings["vdd"]
 
     # Fit the model from the block runs
-    runs, iout_zero = block_runs(reference, settings)
+    runs = block_runs(settings)
     parameters = fit(runs)
+    print(f"weight_move_pct = {weight_move_pct(runs):.4f}")
     for name, value in fit_residuals_pct(parameters, runs).items():
         print(f"fit_{name}_pct = {value:.4f}")
     for name in ("a1", "a2", "ln_n", "step_gain", "ratio"):
         print(f"{name} = {parameters[name]:.5f}")
 
-    # Sweep the transistors at every code and range
+    # Sweep the whole reference at every code and range
+    # None of these sweeps enters the fit above.
     measured = {}
     for rng in (0, 1):
         for code in CODES:
-            if (code, rng) == (0, 0):
-                measured[code, rng] = iout_zero
-                continue
             _, records = transistor_sweep(reference, folder, code, rng, vdd, {"iout": "i(vlane)"})
             measured[code, rng] = records["iout"]
+    print(f"note: compared with {len(measured)} sweeps of the whole reference, transistors_*.txt")
 
     # Sweep the model at the same codes and ranges
     deck = write_model_deck(settings, parameters)
@@ -130,4 +184,4 @@ def bench(reference, settings):
     print(f"error_pct = {worst:.4f}")
 
 
-run(bench, "Model against transistors", extra=REPLICA)
+run(bench, "Model against transistors")

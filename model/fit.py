@@ -21,18 +21,25 @@ class FitError(ValueError):
 
 @dataclass
 class BlockRuns:
-    """What the model bench measures on the transistors at one corner.
+    """What the model bench measures on the two leaves at one corner.
 
-    The sweep holds IOUT at code 0 in the 20 uA range, the voltages across R1
-    and R2 and one resistor unit, from -40 to 105 C. The single points are
-    settled transients at the trim temperature.
+    The sweeps run from -40 to 105 C with both leaves at the top of the deck,
+    code 0 and the 20 uA range. iout_ptat has the CTAT copies in the output
+    stage held off, iout_ctat the PTAT copies, and iout_both neither. The
+    voltages across R1 and R2 and the resistor unit come from the same runs.
+    The single points are settled transients at the trim temperature.
     """
 
     temperatures: list
-    iout: list
     ptat_volts: list
     ctat_volts: list
     unit_ohms: list
+    iout_ptat: list
+    iout_ctat: list
+    iout_both: list
+    pin_ptat: list
+    pin_ctat: list
+    pin_both: list
     step_code: int
     iout_zero: float
     iout_up: float
@@ -93,14 +100,50 @@ def _least_squares(columns, target, what):
     return solution
 
 
+def output_conductance(runs):
+    """Output conductance and the pin voltage that it refers to, from the single points."""
+    return max(0.0, (runs.iout_zero - runs.iout_shifted) / runs.lane_shift), runs.pin_volts
+
+
+def at_reference_pin(runs, currents, pins):
+    """Currents moved along the output conductance to the pin voltage of the single points.
+
+    With one core's copies off, half the current flows and the lane diode
+    lets the pin down by about 0.1 V, so the cascoded units give a little more.
+    """
+    gout, vout0 = output_conductance(runs)
+    return (_array(currents, "output currents")
+            + gout * (_array(pins, "IOUT pin voltages", positive=False) - vout0))
+
+
+def weight_move_pct(runs):
+    """How far a1 and a2 move between half current (one core's copies off) and full current.
+
+    Each core's cascoded copies give the same current whether the other
+    core's copies are on or not, and the path from nsum to IOUT carries their
+    sum. A change of that path's gain with its current therefore moves both
+    weights alike, by IOUT with both on over the sum of the halves, less one.
+    Every current is taken at the same pin voltage.
+    """
+    ptat = at_reference_pin(runs, runs.iout_ptat, runs.pin_ptat)
+    ctat = at_reference_pin(runs, runs.iout_ctat, runs.pin_ctat)
+    both = at_reference_pin(runs, runs.iout_both, runs.pin_both)
+    if not len(ptat) == len(ctat) == len(both):
+        raise FitError("the sweep's records differ in length")
+    return float(numpy.max(numpy.abs(both / (ptat + ctat) - 1.0)) * 100.0)
+
+
 def fit(runs):
     """Model parameters from the block runs of one corner."""
     celsius = _array(runs.temperatures, "temperatures", positive=False)
-    iout = _array(runs.iout, "output currents")
     ptat_volts = _array(runs.ptat_volts, "R1 voltages")
     ctat_volts = _array(runs.ctat_volts, "R2 voltages")
     unit_ohms = _array(runs.unit_ohms, "resistor unit values")
-    if not len(celsius) == len(iout) == len(ptat_volts) == len(ctat_volts) == len(unit_ohms):
+    records = (ptat_volts, ctat_volts, unit_ohms, runs.iout_ptat, runs.iout_ctat, runs.iout_both,
+               runs.pin_ptat, runs.pin_ctat, runs.pin_both)
+    for record in records:
+        _array(record, "block records", positive=False)
+    if any(len(record) != len(celsius) for record in records):
         raise FitError("the sweep's records differ in length")
     if len(celsius) < 5:
         raise FitError("the sweep needs five temperatures or more")
@@ -125,17 +168,20 @@ def fit(runs):
     vg0, veb0, xti = _least_squares([1.0 - ratio, ratio, -vt * numpy.log(ratio)], ctat_volts, "CTAT")
     parameters.update(vg0=vg0, veb0=veb0, xti=xti)
 
-    # Summing weights of the modelled core currents
-    ptat, ctat = core_currents(parameters, celsius)
-    parameters["a1"], parameters["a2"] = _least_squares([ptat, ctat], iout, "weight")
+    # Summing weights: IOUT over each core's own current, VR1/R1 and VR2/R2
+    ptat_current = ptat_volts / (R1_UNITS * unit_ohms)
+    ctat_current = ctat_volts / (R2_UNITS * unit_ohms)
+    iout_ptat = at_reference_pin(runs, runs.iout_ptat, runs.pin_ptat)
+    iout_ctat = at_reference_pin(runs, runs.iout_ctat, runs.pin_ctat)
+    parameters["a1"] = _least_squares([ptat_current], iout_ptat, "PTAT weight")[0]
+    parameters["a2"] = _least_squares([ctat_current], iout_ctat, "CTAT weight")[0]
 
     # Step gain, range ratio, output conductance and supply coefficient
     zero, up, down, low, shifted, supplied = points
     parameters["step"] = STEP
     parameters["step_gain"] = (up - down) / (2 * runs.step_code * STEP * zero)
     parameters["ratio"] = zero / low
-    parameters["gout"] = max(0.0, (zero - shifted) / runs.lane_shift)
-    parameters["vout0"] = runs.pin_volts
+    parameters["gout"], parameters["vout0"] = output_conductance(runs)
     parameters["kvdd"] = (supplied / zero - 1.0) / runs.supply_shift
     parameters["vdd0"] = runs.vdd
     for name, value in parameters.items():
@@ -161,11 +207,12 @@ def fit_residuals_pct(parameters, runs):
         "unit": worst(unit, runs.unit_ohms),
         "ptat": worst(ptat, runs.ptat_volts),
         "ctat": worst(ctat, runs.ctat_volts),
-        "sum": worst(modelled, runs.iout),
+        "sum": worst(modelled, at_reference_pin(runs, runs.iout_both, runs.pin_both)),
     }
 
 
-def model_card(parameters, name="ossira_fitted"):
+def model_card(parameters, name="ossira_fitted", title=None):
     """A .model card of the Verilog-A model with the fitted parameters."""
     fields = " ".join(f"{key}={value:.10g}" for key, value in parameters.items())
-    return f".model {name} ossira_model {fields}\n"
+    heading = "".join(f"* {line}\n" for line in title.splitlines()) if title else ""
+    return f"{heading}.model {name} ossira_model {fields}\n"

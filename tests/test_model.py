@@ -22,6 +22,7 @@ from model.fit import (  # noqa: E402
     model_current,
     resistor_law,
     thermal_voltage,
+    weight_move_pct,
 )
 from model.trim_yield import YieldError, mismatch_set, read_card, spreads  # noqa: E402
 from ossira.bench import pin_code  # noqa: E402
@@ -35,17 +36,28 @@ TEMPERATURES = numpy.arange(-40.0, 105.1, 5.0)
 
 
 def known_runs(**changes):
-    """Block runs made from the known parameters, step gain 1.02 and ratio 3.98."""
+    """Block runs made from the known parameters, step gain 1.02, ratio 3.98 and gout 0.4 nA/V.
+
+    With one core's copies off the pin sits lower, so those records carry the
+    current that the output conductance adds there.
+    """
     parameters = {**KNOWN, "step_gain": 1.02, "ratio": 3.98}
+    gout, pin = 4e-10, 1.0
     unit = parameters["r1"] / R1_UNITS * resistor_law(TEMPERATURES, parameters["tc1"], parameters["tc2"])
     ptat_volts = thermal_voltage(TEMPERATURES) * parameters["ln_n"] + parameters["vos"]
     ctat_volts = emitter_base_voltage(TEMPERATURES, parameters["vg0"], parameters["veb0"], parameters["xti"])
+    ptat, ctat = core_currents(parameters, TEMPERATURES)
+    half_pin = numpy.full(len(TEMPERATURES), 0.9)
     zero = float(model_current(parameters, 27.0))
     fields = dict(
-        temperatures=list(TEMPERATURES), iout=list(model_current(parameters, TEMPERATURES)),
-        ptat_volts=list(ptat_volts), ctat_volts=list(ctat_volts), unit_ohms=list(unit),
+        temperatures=list(TEMPERATURES), ptat_volts=list(ptat_volts), ctat_volts=list(ctat_volts),
+        unit_ohms=list(unit),
+        iout_ptat=list(parameters["a1"] * ptat - gout * (half_pin - pin)),
+        iout_ctat=list(parameters["a2"] * ctat - gout * (half_pin - pin)),
+        iout_both=list(model_current(parameters, TEMPERATURES)),
+        pin_ptat=list(half_pin), pin_ctat=list(half_pin), pin_both=[pin] * len(TEMPERATURES),
         step_code=16, iout_zero=zero, iout_up=zero * (1 + 0.16 * 1.02), iout_down=zero * (1 - 0.16 * 1.02),
-        iout_low_range=zero / 3.98, pin_volts=1.0, lane_shift=0.5, iout_shifted=zero - 0.5 * 4e-10,
+        iout_low_range=zero / 3.98, pin_volts=pin, lane_shift=0.5, iout_shifted=zero - 0.5 * gout,
         vdd=3.3, supply_shift=0.3, iout_supply_shifted=zero * (1 + 0.3 * 0.004),
     )
     fields.update(changes)
@@ -53,24 +65,41 @@ def known_runs(**changes):
 
 
 def test_fit_returns_the_known_parameters():
-    parameters = fit(known_runs())
+    runs = known_runs()
+    parameters = fit(runs)
     for name, value in KNOWN.items():
         assert parameters[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
     assert parameters["step_gain"] == pytest.approx(1.02)
     assert parameters["ratio"] == pytest.approx(3.98)
     assert parameters["gout"] == pytest.approx(4e-10)
     assert parameters["kvdd"] == pytest.approx(0.004)
-    assert max(fit_residuals_pct(parameters, known_runs()).values()) < 1e-6
+    assert weight_move_pct(runs) < 1e-6
+    assert max(fit_residuals_pct(parameters, runs).values()) < 1e-6
 
 
 def test_fit_tells_the_two_cores_apart():
     # Swap the weights: the fit must follow, not return the old ones
     runs = known_runs()
-    swapped = {**KNOWN, "a1": KNOWN["a2"], "a2": KNOWN["a1"], "step_gain": 1.0}
-    runs.iout = list(model_current(swapped, TEMPERATURES))
+    ptat, ctat = core_currents(KNOWN, TEMPERATURES)
+    runs.iout_ptat = list(KNOWN["a2"] * ptat)
+    runs.iout_ctat = list(KNOWN["a1"] * ctat)
+    runs.pin_ptat = runs.pin_ctat = runs.pin_both
+    runs.iout_both = list(KNOWN["a2"] * ptat + KNOWN["a1"] * ctat)
     parameters = fit(runs)
     assert parameters["a1"] == pytest.approx(KNOWN["a2"], rel=1e-6)
     assert parameters["a2"] == pytest.approx(KNOWN["a1"], rel=1e-6)
+
+
+def test_weight_move_is_read_at_one_pin_voltage():
+    # 0.12% more with both cores on than the halves add up to
+    runs = known_runs()
+    runs.iout_both = list(numpy.asarray(runs.iout_both) * 1.0012)
+    assert weight_move_pct(runs) == pytest.approx(0.12, rel=1e-3)
+
+    # Without the pin correction the halves would read 0.1 V x gout high
+    runs = known_runs()
+    runs.pin_ptat = runs.pin_ctat = runs.pin_both
+    assert weight_move_pct(runs) > 1e-4
 
 
 def test_core_currents_move_the_right_way():
@@ -90,16 +119,21 @@ def test_step_gain_sign_and_size():
 @pytest.mark.parametrize(
     "changes, message",
     [
-        ({"iout": [math.nan] * len(TEMPERATURES)}, "not finite"),
-        ({"iout": [1e-5] * 3}, "differ in length"),
+        ({"iout_ptat": [math.nan] * len(TEMPERATURES)}, "not finite"),
+        ({"iout_ctat": []}, "missing"),
+        ({"iout_both": [1e-5] * 3}, "differ in length"),
+        ({"pin_both": None}, "missing"),
         ({"ctat_volts": [-0.7] * len(TEMPERATURES)}, "positive"),
         ({"iout_low_range": 0.0}, "positive"),
         ({"step_code": 0}, "non-zero"),
-        ({"temperatures": [27.0] * 3, "iout": [1e-5] * 3, "ptat_volts": [0.05] * 3,
-          "ctat_volts": [0.7] * 3, "unit_ohms": [4800.0] * 3}, "five temperatures"),
+        ({"temperatures": [27.0] * 3, "ptat_volts": [0.05] * 3, "ctat_volts": [0.7] * 3,
+          "unit_ohms": [4800.0] * 3, "iout_ptat": [1e-5] * 3, "iout_ctat": [1e-5] * 3,
+          "iout_both": [2e-5] * 3, "pin_ptat": [0.9] * 3, "pin_ctat": [0.9] * 3, "pin_both": [1.0] * 3},
+         "five temperatures"),
         ({"unit_ohms": [4800.0] * len(TEMPERATURES), "temperatures": [27.0] * len(TEMPERATURES)}, "degenerate"),
     ],
-    ids=["nan", "short", "negative", "zero_point", "no_step", "few_points", "one_temperature"],
+    ids=["nan", "missing_run", "short", "missing_pin", "negative", "zero_point", "no_step", "few_points",
+         "one_temperature"],
 )
 def test_garbled_runs_fail(changes, message):
     with pytest.raises(FitError, match=message):
