@@ -198,6 +198,51 @@ def read_waveforms(path, names, scale="time"):
     return columns[0], dict(zip(names, columns[1:]))
 
 
+def compliance_window(pins, currents, nominal_pin, tolerance_pct=0.5):
+    """Lowest and highest pin voltage around the nominal one with the current within a tolerance.
+
+    The reference current is the current at the nominal pin voltage. An end
+    that reaches the end of the sweep is returned with a flag, because the
+    current held there and the true end lies beyond.
+    """
+    pins, currents = _record(pins, currents)
+    if not pins[0] <= nominal_pin <= pins[-1]:
+        raise MeasurementError(f"the nominal pin voltage {nominal_pin:g} V lies outside the sweep")
+    reference = _interpolate(pins, currents, nominal_pin)
+    if reference <= 0:
+        raise MeasurementError("the current at the nominal pin voltage must be positive")
+    inside = [abs(current / reference - 1.0) * 100.0 <= tolerance_pct for current in currents]
+    start = bisect.bisect_left(pins, nominal_pin)
+    start = min(start, len(pins) - 1)
+    if not inside[start]:
+        raise MeasurementError("the current next to the nominal pin voltage is already out of tolerance")
+    low = start
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = start
+    while high < len(pins) - 1 and inside[high + 1]:
+        high += 1
+    return pins[low], pins[high], low == 0, high == len(pins) - 1
+
+
+def compliance_point(pins, currents, pin):
+    """Current of a pin sweep at one pin voltage, which must lie inside the sweep."""
+    pins, currents = _record(pins, currents)
+    if not pins[0] <= pin <= pins[-1]:
+        raise MeasurementError(f"the pin voltage {pin:g} V lies outside the sweep")
+    return _interpolate(pins, currents, pin)
+
+
+def output_resistance(pins, currents, nominal_pin, span=0.05):
+    """Output resistance from the slope of the current over the nominal pin voltage plus or minus a span."""
+    pins, currents = _record(pins, currents)
+    lower = _interpolate(pins, currents, nominal_pin - span)
+    upper = _interpolate(pins, currents, nominal_pin + span)
+    if lower == upper:
+        raise MeasurementError("the current does not move over the span, so the resistance is unbounded")
+    return 2 * span / (lower - upper)
+
+
 def read_temperature_sweep(path, cold, hot, step, names=("current",)):
     """Temperatures and named records of a DC temperature sweep written by wrdata.
 

@@ -13,9 +13,12 @@ from ossira.measure import (  # noqa: E402
     MeasurementError,
     agreement_pct,
     box_ppm,
+    compliance_point,
+    compliance_window,
     crossing_time,
     crossings,
     error_pct,
+    output_resistance,
     overshoot_pct,
     read_temperature_sweep,
     read_waveforms,
@@ -273,3 +276,45 @@ def test_agreement_picks_the_worst_point_in_either_order():
         agreement_pct([1.0], [1.0, 2.0])
     with pytest.raises(MeasurementError):
         agreement_pct([1.0], [0.0])
+
+
+def output_curve(pins, knee=2.5, resistance=1e9):
+    """20 uA with a finite output resistance, falling by 1% per 10 mV above a knee."""
+    return [20e-6 - (pin - 1.0) / resistance - max(0.0, pin - knee) * 1e-6 * 20 for pin in pins]
+
+
+def test_compliance_of_a_known_curve():
+    pins = [index * 0.01 for index in range(301)]
+    currents = output_curve(pins)
+    low, high, low_open, high_open = compliance_window(pins, currents, 1.0, 0.5)
+    print(f"compliance {low:.3f} to {high:.3f} V")
+    assert low == pytest.approx(0.0) and low_open
+    assert high == pytest.approx(2.5, abs=0.011) and not high_open
+    assert output_resistance(pins, currents, 1.0) == pytest.approx(1e9, rel=1e-6)
+    assert compliance_point(pins, currents, 1.0) == pytest.approx(20e-6)
+
+
+def test_compliance_that_never_ends_is_flagged():
+    pins = [index * 0.01 for index in range(101)]
+    currents = output_curve(pins)
+    assert compliance_window(pins, currents, 0.5, 0.5)[2:] == (True, True)
+
+
+@pytest.mark.parametrize(
+    "pins, currents, nominal, message",
+    [
+        ([0.0, 0.5, 1.0], [1e-5, 1e-5, 1e-5], 2.0, "outside the sweep"),
+        ([0.0, 0.5, 1.0], [1e-5, 2e-5, 1e-5], 0.7, "already out of tolerance"),
+        ([0.0, 0.5, 0.5], [1e-5, 1e-5, 1e-5], 0.2, "must rise"),
+        ([0.0, 0.5, 1.0], [1e-5, float("nan"), 1e-5], 0.2, "not finite"),
+    ],
+    ids=["outside", "out_at_start", "not_rising", "nan"],
+)
+def test_garbled_compliance_fails(pins, currents, nominal, message):
+    with pytest.raises(MeasurementError, match=message):
+        compliance_window(pins, currents, nominal, 0.5)
+
+
+def test_flat_current_has_no_finite_resistance():
+    with pytest.raises(MeasurementError, match="unbounded"):
+        output_resistance([0.0, 1.0, 2.0], [1e-5, 1e-5, 1e-5], 1.0)
