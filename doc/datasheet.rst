@@ -413,18 +413,29 @@ that commit, is identical to the one committed.
 Layout
 ------
 
-bias_core, the two cores with their start-up, is the one drawn cell.
-``layout/bias_core.py`` draws it with klayout.db, and ``make layout`` writes
-``build/gds/bias_core.gds``. The PTAT PNPs form a 3 x 3 common-centroid
-array with Q1 in the centre of the eight Q2 units, and Q3 sits in the centre
-of a second array of eight dummies. R1 and R2 are interdigitated in one row of
-36 res_high_po units (w = 1.41 um, l = 19.5 um) with a dummy at each end, and
+bias_core, the two cores with their start-up, is the one drawn cell. It is
+260.2 um wide and 151.0 um high. ``layout/bias_core.py`` draws it with
+klayout.db, and ``make layout`` writes ``build/gds/bias_core.gds``. The PTAT
+PNPs form a 3 x 3 common-centroid group with Q1 in the centre of the eight Q2
+units, inside a ring of sixteen dummies, and Q3 sits in the centre of a 3 x 3
+array of eight dummies. R1 and R2 are interdigitated in one row of 36
+res_high_po units (w = 1.41 um, l = 19.5 um) with a dummy at each end, and
 the Sooch strings share a second row of the same unit. Each core's NMOS pair
 is ABBA over BAAB, and its PMOS mirror is one row in the order DOODDOOD.
+
+Every matched row ends in a dummy at either end, spaced as the devices inside
+the row are. A dummy has every terminal on its rail (VSSA for the NMOS
+and the PNPs, VDDA for the PMOS) and shares no diffusion with a working
+device, so LVS drops it as a shorted device. Every diffusion inside the
+n-well lies at least 3 um from its edge, and every diffusion outside it at
+least 3 um away. The kit models neither well proximity nor stress, so these
+rules are the layout's own. ``layout/rules.py`` checks the well margins and
+the PNP rings on the GDS, and ``tests/test_layout.py`` runs it.
 
 .. image:: plots/bias_core_layout.png
 
 ``signoff run signoff/bias_core.toml`` finds no DRC error in the kit's
 KLayout deck or in Magic's full rules, matches 197 devices and the six ports
-of the schematic, and extracts 1538 fF of wiring capacitance on 36,677 um2.
-The extraction is capacitance only.
+of the schematic, and extracts 1723 fF of wiring capacitance on 39,281 um2.
+The extraction is capacitance only. ``layout/plot.py`` draws the picture
+from the GDS, with the ports named at the left and a 50 um scale bar.

@@ -5,10 +5,11 @@ The architecture of Ossira was reviewed before design by reviewers who had no
 part in it, working from the specification and the architecture alone. A
 second reading of the architecture against the specification added three
 cases (S1 to S3), and a review of the first cut, read as netlists, benches
-and logs, added nine more (C1 to C9). The table gives each failing case, its
-severity, the fix, and the bench, row or test that covers it now. Rows of
-the locked limits are named by their row name, and rows of the project's own
-are those in ``signoff/ossira.toml``.
+and logs, added nine more (C1 to C9). A review of the complete reference,
+read as netlists, layout script, benches and documents, added the D cases.
+The table gives each failing case, its severity, the fix, and the bench,
+row or test that covers it now. Rows of the locked limits are named by their
+row name, and rows of the project's own are those in ``signoff/ossira.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +197,17 @@ are those in ``signoff/ossira.toml``.
      - moderate
      - Each is a short bench with rows of the project's own.
      - ``toggle``, ``release`` and ``vccd_late`` (R3, R4 and R6 above).
+   * - D4
+     - Matched rows of the drawn core ended without dummies, the first PMOS
+       stack sat 1.5 um inside the n-well, and every Q2 sat on the edge of
+       its PNP array. Neither well proximity nor stress is in the kit's
+       models, so no run could show the error.
+     - serious
+     - End dummies on every matched row with every terminal on their rail,
+       every diffusion at least 3 um from the n-well edge, and dummy rings
+       around both PNP arrays.
+     - ``layout/rules.py`` through ``tests/test_layout.py``, LVS in
+       ``signoff run signoff/bias_core.toml``.
 
 Crossing corners
 ----------------

@@ -318,3 +318,20 @@ about 200 to under 60 points a second. Destroying each plot was not enough
 on its own. The run now destroys every plot and starts a new ngspice process
 for each batch of 500 samples, and a corner of 10,000 samples takes about two
 minutes.
+
+Matched rows at the well edge
+-----------------------------
+
+The first drawn core ended its matched rows without dummies, put the first
+PMOS stack of each core 1.5 um inside the n-well, and placed every Q2 on the
+edge of a 3 x 3 PNP array. The kit models neither well proximity nor stress,
+so no run could show the error, while a 1% PMOS mirror error in the PTAT
+loop adds about 15 ppm/K that trim cannot remove. Each NMOS row and PMOS
+mirror row now ends in a dummy on its rail at either end, every diffusion is
+at least 3 um inside the n-well or away from it, Q1 and the eight Q2 sit
+inside a ring of sixteen dummy PNPs, and Q3 inside a ring of eight. The cell
+grew from 247.25 x 148.34 um to 260.20 x 150.97 um and its wiring from
+1538 fF to 1723 fF, and the slowest core start-up moved from 11.777 us to
+11.782 us (slow, -40 C, against 20 us). The figures come from
+``signoff run signoff/bias_core.toml`` before and after, with output in
+/work/runs/core/before/signoff and /work/runs/core/repair.

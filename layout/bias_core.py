@@ -20,6 +20,9 @@ LABEL = (69, 5)
 SD = 0.29      # contacted source or drain strip
 LANE = 0.9     # track pitch in a channel
 SPINE = 1.2    # pitch of the vertical met3 lines
+DUMMY = 2.0    # width of a row's end dummy
+OVERHANG = 0.25  # gate poly past the diffusion at a row's end
+WELL_MARGIN = 3.0  # diffusion inside its well, kept for well proximity
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -167,6 +170,19 @@ def single(x, y, width, length, bottom_net, top_net, gate_net):
     stub(*gate_net, x + width + 0.9, centre)
 
 
+def end_dummy(x, y, lengths, pad):
+    """An end dummy of DUMMY width with its gates and nodes joined by a met1 bar at x = pad; returns its nodes."""
+    nodes = column(x, y, DUMMY, lengths)
+    at = y + SD
+    for length in lengths:
+        gate(x - OVERHANG, x + DUMMY + OVERHANG, at, length, pad=pad)
+        at += length + SD
+    for node in nodes:
+        rect("met1", pad, node - 0.15, x + DUMMY / 2, node + 0.15)
+    rect("met1", pad - 0.16, nodes[0] - 0.15, pad + 0.16, nodes[-1] + 0.15)
+    return nodes
+
+
 def resistor(x, y, width, length):
     """One res_high_po unit centred on x with its body from y; returns its head centres."""
     head = 2.08
@@ -207,12 +223,13 @@ def serpentine(units, first_bottom=True):
         jumper(units[n][0], units[n + 1][0], units[n][1 if at_bottom else 2])
 
 
-def pnp_array(x, y, actives):
-    """A 3 x 3 array of the kit's PNP at a 7 um pitch; cells not in actives are dummies shorted in li."""
-    mesh = db.Region(db.Box(grid(x + 0.13), grid(y + 0.13), grid(x + 20.57), grid(y + 20.57)))
-    implant = db.Region(db.Box(grid(x), grid(y), grid(x + 20.7), grid(y + 20.7)))
-    for i in range(3):
-        for j in range(3):
+def pnp_array(x, y, size, actives):
+    """A size x size array of the kit's PNP at a 7 um pitch; cells not in actives are dummies shorted in li."""
+    span = 7 * (size - 1) + 6.7
+    mesh = db.Region(db.Box(grid(x + 0.13), grid(y + 0.13), grid(x + span - 0.13), grid(y + span - 0.13)))
+    implant = db.Region(db.Box(grid(x), grid(y), grid(x + span), grid(y + span)))
+    for i in range(size):
+        for j in range(size):
             cx, cy = x + 7 * i, y + 7 * j
             top.insert(db.CellInstArray(pnp_cell.cell_index(), db.Trans(grid(cx), grid(cy))))
             implant -= db.Region(db.Box(grid(cx + 0.765), grid(cy + 0.765), grid(cx + 5.935), grid(cy + 5.935)))
@@ -224,11 +241,11 @@ def pnp_array(x, y, actives):
     region("psdm", implant)
 
     # Tie the mesh down along the bottom collector ring
-    for i in range(3):
+    for i in range(size):
         cx = x + 7 * i + 3.35
         cuts("mcon", cx - 1.2, y + 0.29, cx + 1.2, y + 0.46, 0.17, 0.19)
         rect("met1", cx - 1.3, y + 0.2, cx + 1.3, y + 0.55)
-    return [(x + 7 * i + 3.35, y + 0.375) for i in range(3)]
+    return [(x + 7 * i + 3.35, y + 0.375) for i in range(size)]
 
 
 def riser(x, y):
@@ -237,7 +254,7 @@ def riser(x, y):
     rect("met3", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
 
 
-# Plan rows and channels, bottom up: ground rail, resistors over PNPs, wiring, NMOS rows, PMOS band
+# Plan rows and channels, bottom up: ground rail, resistors and PNP arrays, wiring, NMOS rows, PMOS band
 ground = Channel(0, ["VSSA"])
 R_BODY = 4.58
 wiring = Channel(57.6, ["kick_p", "kick_c", "pc_p", "pc_c", "pg_p", "pg_c", "sense_p", "sense_c",
@@ -308,28 +325,36 @@ stub(wiring, "r1_bottom", r1[1][0], r1[1][2])
 dummy(matched[0])
 dummy(matched[35])
 
-# PNP arrays: PTAT Q1 in the centre of Q2, CTAT Q3 in the centre of dummies
+# PNP arrays ringed by dummies, Q1 and its eight Q2 inside a 5 x 5 array and Q3 inside a 3 x 3
+# The 5 x 5 array is taller than the space under the short strings, so it sits right of the CTAT sense string.
 PNP_Y = 4.0
-ring = [(i, j) for i in range(3) for j in range(3)]
-for x, actives in ((101.5, ring), (141.5, [(1, 1)])):
-    for tie in pnp_array(x, PNP_Y, actives):
+PTAT_PNP = 216.0
+CTAT_PNP = 141.5
+inside = [(i, j) for i in range(1, 4) for j in range(1, 4)]
+for x, size, actives in ((PTAT_PNP, 5, inside), (CTAT_PNP, 3, [(1, 1)])):
+    for tie in pnp_array(x, PNP_Y, size, actives):
         stub(ground, "VSSA", *tie)
-for i, j, di, dj in ((0, 0, 2, 0), (0, 2, 2, 0), (0, 0, 0, 2), (2, 0, 0, 2)):
-    x, y = 101.5 + 7 * i, PNP_Y + 7 * j
+
+# Join the Q2 emitters in a met2 ring and raise the emitters to the wiring channel
+for i, j, di, dj in ((1, 1, 2, 0), (1, 3, 2, 0), (1, 1, 0, 2), (3, 1, 0, 2)):
+    x, y = PTAT_PNP + 7 * i, PNP_Y + 7 * j
     rect("met2", x + 1.825, y + 1.825, x + 7 * di + 4.875, y + 7 * dj + 4.875)
-for x, net in ((101.5 + 7, "q1"), (141.5 + 7, "q3")):
-    riser(x + 3.35, PNP_Y + 7 + 3.35)
-    spine(net, x + 3.35, [wiring], [PNP_Y + 7 + 3.35])
-riser(101.5 + 3.35, PNP_Y + 14 + 3.35)
-spine("r1_bottom", 101.5 + 3.35, [wiring], [PNP_Y + 14 + 3.35])
+emitters = ((PTAT_PNP + 14, PNP_Y + 14, "q1"), (CTAT_PNP + 7, PNP_Y + 7, "q3"), (PTAT_PNP + 7, PNP_Y + 21, "r1_bottom"))
+for x, y, net in emitters:
+    riser(x + 3.35, y + 3.35)
+    spine(net, x + 3.35, [wiring], [y + 3.35])
 
 
 def core(x0, tag, q, rtop):
-    """One bootstrap core with its start-up leg; tag is p (PTAT) or c (CTAT)."""
+    """One bootstrap core with its start-up leg; tag is p (PTAT) or c (CTAT).
+
+    Returns the left end of the PMOS band and the right ends of the PMOS band and of the NMOS rows.
+    """
     mid = Channel(Y_N2 + 20.58 + 0.6, ["VSSA", "q", "rtop"])
     upper = Channel(Y_N1 + 20.58 + 0.6, ["pg", "VDDA", "VSSA", "kick", "inj", "gate", "sense", "pc"])
-    x_n = x0 + 13.0
+    x_n = x0 + 16.0
     pitch = 25.8
+    row_end = x_n + 4 * pitch - 0.8
 
     # NMOS pair, ABBA over BAAB, W = 4 x 25, L = 20
     for row, y, order in ((1, Y_N1, "ABBA"), (2, Y_N2, "BAAB")):
@@ -343,21 +368,33 @@ def core(x0, tag, q, rtop):
             else:
                 stub(mid, source, x + 20, upper_node)
                 stub(wiring, {"kick": f"kick_{tag}", "pc": f"pc_{tag}"}[drain], x + 12.5, bottom)
-        centre = gate(x_n - 0.3, x_n + 4 * pitch - 0.5, y + SD, 20, pad=x_n - 0.9)
+
+        # Contact the gate in the middle gap, because dummies close both ends of the row
+        centre = gate(x_n - OVERHANG, row_end + OVERHANG, y + SD, 20)
+        gap = x_n + 2 * pitch - 0.4
+        poly_contact(gap, centre)
         if row == 1:
-            stub(upper, "kick", x_n - 0.9, centre)
+            stub(upper, "kick", gap, centre)
         else:
-            stub(wiring, f"kick_{tag}", x_n - 0.9, centre)
-    rect("nsdm", x_n - 0.125, Y_N2 - 0.125, x_n + 4 * pitch - 0.675, Y_N2 + 20.705)
-    rect("hvntm", x_n - 0.185, Y_N2 - 0.185, x_n + 4 * pitch - 0.615, Y_N2 + 20.765)
+            stub(wiring, f"kick_{tag}", gap, centre)
+
+        # Close the row with dummies tied to VSSA
+        left = x_n - 0.8 - DUMMY
+        end_dummy(left, y, [20], left - 0.9)
+        rect("met1", x0 + 10, centre - 0.15, left - 0.9, centre + 0.15)
+        nodes = end_dummy(row_end + 0.8, y, [20], row_end + 0.8 + DUMMY + 0.9)
+        stub(mid, "VSSA", row_end + 0.8 + DUMMY + 0.9, nodes[0] if row == 1 else nodes[1])
+    rect("nsdm", x_n - 0.925 - DUMMY, Y_N2 - 0.125, row_end + 0.925 + DUMMY, Y_N2 + 20.705)
+    rect("hvntm", x_n - 0.985 - DUMMY, Y_N2 - 0.185, row_end + 0.985 + DUMMY, Y_N2 + 20.765)
 
     # Start-up release and inverter NMOS beside the upper row
-    x = x_n + 4 * pitch + 0.4
+    x = row_end + 0.8 + DUMMY + 1.8
     single(x, Y_N1, 2, 4, (mid, "VSSA"), (upper, "gate"), (upper, "sense"))
     x += 3.95
     single(x, Y_N1, 1, 1, (mid, "VSSA"), (upper, "inj"), (upper, "gate"))
-    rect("nsdm", x_n - 0.125, Y_N1 - 0.125, x + 1.125, Y_N1 + 20.705)
-    rect("hvntm", x_n - 0.185, Y_N1 - 0.185, x + 1.185, Y_N1 + 20.765)
+    rect("nsdm", x_n - 0.925 - DUMMY, Y_N1 - 0.125, x + 1.125, Y_N1 + 20.705)
+    rect("hvntm", x_n - 0.985 - DUMMY, Y_N1 - 0.185, x + 1.185, Y_N1 + 20.765)
+    n_end = x + 1.0
 
     # Tap the substrate beside, between, above and below the NMOS rows
     # Only the vertical strip has metal; the others are contacted in li, so that
@@ -373,24 +410,38 @@ def core(x0, tag, q, rtop):
         via1(x0 + 10, channel.lane["VSSA"])
         channel.pins["VSSA"].append(x0 + 10)
 
-    # PMOS mirror, DOODDOOD main and cascode stacks, then the start-up sense copy
+    # PMOS mirror, DOODDOOD main and cascode stacks
     inner = Channel(Y_P + 2.6, ["so", "sd"])
     for k, kind in enumerate("DOODDOOD"):
         x = x_n + k * 8.8
         bottom, middle, upper_node = column(x, Y_P, 8, [1, 8])
         stub(upper, "pg" if kind == "D" else "kick", x + 2, bottom)
         stub(inner, "sd" if kind == "D" else "so", x + 6, middle)
-    x_sense = x_n + 8 * 8.8 + 0.7
+    tracks(inner)
+    p_end = x_n + 7 * 8.8 + 8
+
+    # Contact the cascode gate in the middle gap and the main gate in two gaps either side
+    cascode = gate(x_n - OVERHANG, p_end + OVERHANG, Y_P + SD, 1)
+    main = gate(x_n - OVERHANG, p_end + OVERHANG, Y_P + 2 * SD + 1, 8)
+    for k, net, centre in ((3, "pc", cascode), (1, "pg", main), (5, "pg", main)):
+        gap = x_n + k * 8.8 + 8.4
+        poly_contact(gap, centre)
+        stub(upper, net, gap, centre)
+
+    # Close the row with dummies, tied to VDDA through the source strip
+    p_left = x_n - 0.8 - DUMMY
+    end_dummy(p_left, Y_P, [1, 8], p_left - 0.9)
+    end_dummy(p_end + 0.8, Y_P, [1, 8], p_end + 0.8 + DUMMY + 0.9)
+
+    # Start-up sense copy beyond the dummy, with its own gate contact
+    x_sense = p_end + 0.8 + DUMMY + 2.1
     bottom, upper_node = column(x_sense, Y_P + SD + 1, 8, [8])
     stub(upper, "sense", x_sense + 2, bottom)
-    tracks(inner)
-    rect("met1", x_n, upper_node - 0.115, x_sense + 8, upper_node + 0.115)
+    rect("met1", p_left - 1.06, upper_node - 0.115, x_sense + 8, upper_node + 0.115)
     for x in (x_n + 4, x_n + 40, x_sense + 4):
         stub(supply, "VDDA", x, upper_node)
-    centre = gate(x_n - 1.8, x_sense - 0.7, Y_P + SD, 1, pad=x_n - 1.8)
-    stub(upper, "pc", x_n - 1.8, centre)
     pad = x_sense + 8.9
-    centre = gate(x_n - 0.3, pad, Y_P + 2 * SD + 1, 8, pad=pad)
+    centre = gate(x_sense - OVERHANG, pad, Y_P + 2 * SD + 1, 8, pad=pad)
     stub(upper, "pg", pad, centre)
 
     # Start-up pull-up chain, six W = 0.42, L = 20 in series with their gates at VSSA
@@ -412,12 +463,12 @@ def core(x0, tag, q, rtop):
     x += 2.95
     single(x, Y_P, 1, 4, (upper, "kick"), (supply, "VDDA"), (upper, "inj"))
     x_end = x + 1.0
-    rect("psdm", x_n - 0.125, Y_P - 0.125, x_end + 0.125, Y_P + 20.705)
+    rect("psdm", p_left - 0.125, Y_P - 0.125, x_end + 0.125, Y_P + 20.705)
 
     # Tap the well under the PMOS rows
-    rect("tap", x_n, Y_P - 1.125, x_end, Y_P - 0.675)
-    rect("nsdm", x_n - 0.125, Y_P - 1.25, x_end + 0.125, Y_P - 0.55)
-    contacts(x_n + 0.165, Y_P - 0.985, x_end - 0.165, Y_P - 0.815, metal=False)
+    rect("tap", p_left, Y_P - 1.125, x_end, Y_P - 0.675)
+    rect("nsdm", p_left - 0.125, Y_P - 1.25, x_end + 0.125, Y_P - 0.55)
+    contacts(p_left + 0.165, Y_P - 0.985, x_end - 0.165, Y_P - 0.815, metal=False)
     for k in (0, 3, 7):
         x = x_n + 6 + 8.8 * k
         rect("mcon", x - 0.085, Y_P - 0.985, x + 0.085, Y_P - 0.815)
@@ -445,23 +496,28 @@ def core(x0, tag, q, rtop):
     spine("VDDA", spines["VDDA"], [upper, supply])
     tracks(mid)
     tracks(upper)
-    return x_end
+    return p_left, x_end, n_end
 
 
 print("bias_core: drawing the PTAT core")
-core(0, "p", "q1", "r1_top")
+p_left, _, p_right = core(0, "p", "q1", "r1_top")
 print("bias_core: drawing the CTAT core")
-c_end = core(124, "c", "q3", "r2_top")
+_, c_end, c_right = core(round(p_right + 1.5), "c", "q3", "r2_top")
 
-# Cover both cores with the well, its top tap and the high-voltage marker
-rect("tap", 12.0, supply.lane["VDDA"] - 0.225, c_end, supply.lane["VDDA"] + 0.225)
-rect("nsdm", 11.875, supply.lane["VDDA"] - 0.35, c_end + 0.125, supply.lane["VDDA"] + 0.35)
-contact_row(12.12, c_end - 0.12, supply.lane["VDDA"])
-for x in range(14, int(c_end), 10):
+# Tap the well along the supply track
+rect("tap", p_left, supply.lane["VDDA"] - 0.225, c_end, supply.lane["VDDA"] + 0.225)
+rect("nsdm", p_left - 0.125, supply.lane["VDDA"] - 0.35, c_end + 0.125, supply.lane["VDDA"] + 0.35)
+contact_row(p_left + 0.12, c_end - 0.12, supply.lane["VDDA"])
+for x in range(round(p_left) + 2, int(c_end), 10):
     via1(x, supply.lane["VDDA"])
     supply.pins["VDDA"].append(x)
-rect("nwell", 11.5, Y_P - 1.5, c_end + 0.5, supply.lane["VDDA"] + 0.6)
-rect("hvi", 9.0, Y_N2 - 1.0, 124 + 123.5, supply.lane["VDDA"] + 1.1)
+
+# Keep every diffusion WELL_MARGIN inside the well and inside the high-voltage marker
+well = db.Box(grid(p_left - WELL_MARGIN), grid(Y_P - 1.125 - WELL_MARGIN), grid(c_end + WELL_MARGIN),
+              grid(supply.lane["VDDA"] + 0.225 + WELL_MARGIN))
+top.shapes(layout.layer(*LAYERS["nwell"])).insert(well)
+rect("hvi", 9.75 - WELL_MARGIN, Y_N2 - 0.95 - WELL_MARGIN, max(c_right, c_end) + WELL_MARGIN + 0.5,
+     well.top / 1000 + 0.5)
 
 for channel in (ground, wiring, supply):
     tracks(channel)
