@@ -60,7 +60,7 @@ which also names every part not built yet.
 | rtl/ | the trim register |
 | tb/ | the register's testbench, reset test and co-simulation wrapper |
 | flow/ | the register's flow settings, constraints and checks |
-| layout/ | the bias_core layout script and its picture script |
+| layout/ | the bias_core layout script, its matching rules check and its picture script |
 | signoff/ | the configurations, the copied limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design failures and plots |
