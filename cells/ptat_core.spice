@@ -61,8 +61,17 @@ XMCO3 kick pc so VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16
 XMCO4 kick pc so VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cascode gate bypass to VDDA
-* The NMOS drain on pc has about 0.1 pF to ground, whose ripple current at
-* 1 MHz flows through Rb and shows up on pg and in every copy of the core.
-XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* pc has about 0.2 to 0.35 pF to VSSA (the NMOS drain, which nears triode at
+* 3.0 V, and the cascode gates of the copies). Its ripple current flows
+* through Rb into the diode and is amplified by the loop. 5 pF halves it
+* across the band, and more slows the core's start-up past the ramp row.
+XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Ripple cancellation into the top of R1
+* This MIM feeds the loop a ripple current of the opposite sign to the one
+* that pc draws. It is sized between the corners, because the NMOS drain's
+* share grows as its headroom shrinks: larger over-cancels at fast, smaller
+* leaves the trough at slow_lowres.
+XCR r1_top VDDA sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
 .ends ptat_core

@@ -335,3 +335,16 @@ grew from 247.25 x 148.34 um to 260.20 x 150.97 um and its wiring from
 11.782 us (slow, -40 C, against 20 us). The figures come from
 ``signoff run signoff/bias_core.toml`` before and after, with output in
 /work/runs/core/before/signoff and /work/runs/core/repair.
+
+MIM top plates counted as wiring
+--------------------------------
+
+With the larger bypass MIMs and the new cancellation MIMs drawn with a full
+met4 plate over each capm, Magic extracted the met4 over the met3 bottom
+plate as wiring capacitance beside the MIM. That gave 16.9 fF from r1_top
+and 23.3 fF from r2_top to VDDA, 4.7% of each cancellation MIM, and 229 to
+230 fF on each pc. met4 now covers only a strip along one edge of each capm,
+which leaves 3.5 fF and 5.0 fF on the tops of R1 and R2 and 20 to 21 fF on
+pc. The MIMs were also lifted off the upper channel, because there the VDDA
+plate put 11 fF more on kick. Output is in /work/runs/core/mim (full plates)
+and /work/runs/core/mim2.

@@ -23,6 +23,7 @@ SPINE = 1.2    # pitch of the vertical met3 lines
 DUMMY = 2.0    # width of a row's end dummy
 OVERHANG = 0.25  # gate poly past the diffusion at a row's end
 WELL_MARGIN = 3.0  # diffusion inside its well, kept for well proximity
+BYPASS = 50.0  # side of each core's cascode gate bypass MIM
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -248,6 +249,15 @@ def pnp_array(x, y, size, actives):
     return [(x + 7 * i + 3.35, y + 0.375) for i in range(size)]
 
 
+def mim(x, y, side):
+    """A square cap_mim_m3_1 from (x, y), its top plate taken up to met4 at the left edge; the met3 plate is apart."""
+    rect("capm", x, y, x + side, y + side)
+
+    # Keep met4 to one edge, because Magic counts met4 over the met3 plate as wiring capacitance beside the MIM
+    rect("met4", x + 0.2, y + 0.2, x + 1.4, y + side - 0.2)
+    cuts("via3", x + 0.5, y + 0.5, x + 1.1, y + side - 0.5, 0.2, 1.0)
+
+
 def riser(x, y):
     """Via2 array from an emitter's met2 up to met3."""
     cuts("via2", x - 0.5, y - 0.5, x + 0.5, y + 0.5, 0.2, 0.3)
@@ -345,8 +355,8 @@ for x, y, net in emitters:
     spine(net, x + 3.35, [wiring], [y + 3.35])
 
 
-def core(x0, tag, q, rtop):
-    """One bootstrap core with its start-up leg; tag is p (PTAT) or c (CTAT).
+def core(x0, tag, q, rtop, cancel):
+    """One bootstrap core with its start-up leg; tag is p (PTAT) or c (CTAT), cancel the side of its rtop MIM.
 
     Returns the left end of the PMOS band and the right ends of the PMOS band and of the NMOS rows.
     """
@@ -475,22 +485,27 @@ def core(x0, tag, q, rtop):
         rect("met1", x - 0.15, Y_P - 1.045, x + 0.15, Y_P - 0.755)
         stub(upper, "VDDA", x, Y_P - 0.9)
 
-    # Bypass MIM from the cascode gate to VDDA
-    cap = (x_n + 0.5, Y_P + 0.3)
-    rect("capm", cap[0], cap[1], cap[0] + 22, cap[1] + 22)
-    rect("met3", cap[0] - 0.2, cap[1] - 0.2, cap[0] + 22.2, cap[1] + 22.2)
-    rect("met4", cap[0] + 0.2, cap[1] + 0.2, cap[0] + 21.8, cap[1] + 21.8)
-    cuts("via3", cap[0] + 0.5, cap[1] + 0.5, cap[0] + 21.5, cap[1] + 21.5, 0.2, 1.0)
+    # MIMs to VDDA on one met3 plate over the PMOS band, clear of the kick track, cancellation then bypass
+    bottom = upper.top + 0.5
+    left = x_n + 0.5
+    bypass = left + cancel + 1.0
+    mim(left, bottom, cancel)
+    mim(bypass, bottom, BYPASS)
+    rect("met3", left - 0.2, bottom - 0.2, bypass + BYPASS + 0.2, bottom + BYPASS + 0.2)
     spines = {net: x0 + 0.5 + n * SPINE for n, net in enumerate(["VSSA", "q", "rtop", "sense", "pg", "kick", "pc", "VDDA"])}
-    rect("met3", spines["VDDA"], cap[1] + 2.5, cap[0], cap[1] + 3.5)
-    rect("met4", spines["pc"] - 0.25, cap[1] + 11.5, cap[0] + 1, cap[1] + 12.5)
-    rect("via3", spines["pc"] - 0.1, cap[1] + 11.9, spines["pc"] + 0.1, cap[1] + 12.1)
+    rect("met3", spines["VDDA"], Y_P + 2.5, left, Y_P + 3.5)
+
+    # Take the top plates to their spines on met4, the bypass over the cancellation MIM
+    ties = {"rtop": bottom + cancel / 2, "pc": bottom + cancel + 3.0}
+    for net, plate in (("rtop", left), ("pc", bypass)):
+        rect("met4", spines[net] - 0.25, ties[net] - 0.5, plate + 1.0, ties[net] + 0.5)
+        rect("via3", spines[net] - 0.1, ties[net] - 0.1, spines[net] + 0.1, ties[net] + 0.1)
 
     # Join the channels with spines
     spine("VSSA", spines["VSSA"], [ground, wiring, mid, upper])
     for net, channel, name in (("q", mid, q), ("rtop", mid, rtop), ("sense", upper, f"sense_{tag}"),
                                ("pg", upper, f"pg_{tag}"), ("kick", upper, f"kick_{tag}"), ("pc", upper, f"pc_{tag}")):
-        spine(net, spines[net], [channel], [wiring.lane[name]] + [cap[1] + 12] * (net == "pc"))
+        spine(net, spines[net], [channel], [wiring.lane[name]] + ([ties[net]] if net in ties else []))
         via2(spines[net], wiring.lane[name])
         wiring.pins[name].append(spines[net])
     spine("VDDA", spines["VDDA"], [upper, supply])
@@ -500,9 +515,9 @@ def core(x0, tag, q, rtop):
 
 
 print("bias_core: drawing the PTAT core")
-p_left, _, p_right = core(0, "p", "q1", "r1_top")
+p_left, _, p_right = core(0, "p", "q1", "r1_top", 13.3)
 print("bias_core: drawing the CTAT core")
-_, c_end, c_right = core(round(p_right + 1.5), "c", "q3", "r2_top")
+_, c_end, c_right = core(round(p_right + 1.5), "c", "q3", "r2_top", 15.6)
 
 # Tap the well along the supply track
 rect("tap", p_left, supply.lane["VDDA"] - 0.225, c_end, supply.lane["VDDA"] + 0.225)
