@@ -23,7 +23,6 @@ SPINE = 1.2    # pitch of the vertical met3 lines
 DUMMY = 2.0    # width of a row's end dummy
 OVERHANG = 0.25  # gate poly past the diffusion at a row's end
 WELL_MARGIN = 3.0  # diffusion inside its well, kept for well proximity
-BYPASS = 50.0  # side of each core's cascode gate bypass MIM
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -355,8 +354,8 @@ for x, y, net in emitters:
     spine(net, x + 3.35, [wiring], [y + 3.35])
 
 
-def core(x0, tag, q, rtop, cancel):
-    """One bootstrap core with its start-up leg; tag is p (PTAT) or c (CTAT), cancel the side of its rtop MIM.
+def core(x0, tag, q, rtop, bypass_side, cancel_side):
+    """One bootstrap core with its start-up leg; tag is p (PTAT) or c (CTAT), the sides those of its pc and rtop MIMs.
 
     Returns the left end of the PMOS band and the right ends of the PMOS band and of the NMOS rows.
     """
@@ -488,15 +487,15 @@ def core(x0, tag, q, rtop, cancel):
     # MIMs to VDDA on one met3 plate over the PMOS band, clear of the kick track, cancellation then bypass
     bottom = upper.top + 0.5
     left = x_n + 0.5
-    bypass = left + cancel + 1.0
-    mim(left, bottom, cancel)
-    mim(bypass, bottom, BYPASS)
-    rect("met3", left - 0.2, bottom - 0.2, bypass + BYPASS + 0.2, bottom + BYPASS + 0.2)
+    bypass = left + cancel_side + 1.0
+    mim(left, bottom, cancel_side)
+    mim(bypass, bottom, bypass_side)
+    rect("met3", left - 0.2, bottom - 0.2, bypass + bypass_side + 0.2, bottom + max(bypass_side, cancel_side) + 0.2)
     spines = {net: x0 + 0.5 + n * SPINE for n, net in enumerate(["VSSA", "q", "rtop", "sense", "pg", "kick", "pc", "VDDA"])}
     rect("met3", spines["VDDA"], Y_P + 2.5, left, Y_P + 3.5)
 
     # Take the top plates to their spines on met4, the bypass over the cancellation MIM
-    ties = {"rtop": bottom + cancel / 2, "pc": bottom + cancel + 3.0}
+    ties = {"rtop": bottom + cancel_side / 2, "pc": bottom + cancel_side + 3.0}
     for net, plate in (("rtop", left), ("pc", bypass)):
         rect("met4", spines[net] - 0.25, ties[net] - 0.5, plate + 1.0, ties[net] + 0.5)
         rect("via3", spines[net] - 0.1, ties[net] - 0.1, spines[net] + 0.1, ties[net] + 0.1)
@@ -515,9 +514,9 @@ def core(x0, tag, q, rtop, cancel):
 
 
 print("bias_core: drawing the PTAT core")
-p_left, _, p_right = core(0, "p", "q1", "r1_top", 13.3)
+p_left, _, p_right = core(0, "p", "q1", "r1_top", 50.0, 13.3)
 print("bias_core: drawing the CTAT core")
-_, c_end, c_right = core(round(p_right + 1.5), "c", "q3", "r2_top", 15.6)
+_, c_end, c_right = core(round(p_right + 1.5), "c", "q3", "r2_top", 50.0, 15.6)
 
 # Tap the well along the supply track
 rect("tap", p_left, supply.lane["VDDA"] - 0.225, c_end, supply.lane["VDDA"] + 0.225)
