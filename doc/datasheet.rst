@@ -414,7 +414,7 @@ Layout
 ------
 
 bias_core, the two cores with their start-up, is the one drawn cell. It is
-260.2 um wide and 175.7 um high. ``layout/bias_core.py`` draws it with
+260.2 um wide and 184.7 um high. ``layout/bias_core.py`` draws it with
 klayout.db, and ``make layout`` writes ``build/gds/bias_core.gds``. The PTAT
 PNPs form a 3 x 3 common-centroid group with Q1 in the centre of the eight Q2
 units, inside a ring of sixteen dummies, and Q3 sits in the centre of a 3 x 3
@@ -422,9 +422,10 @@ array of eight dummies. R1 and R2 are interdigitated in one row of 36
 res_high_po units (w = 1.41 um, l = 19.5 um) with a dummy at each end, and
 the Sooch strings share a second row of the same unit. Each core's NMOS pair
 is ABBA over BAAB, and its PMOS mirror is one row in the order DOODDOOD.
-Each core's two MIMs to VDDA (the 50 x 50 um cascode gate bypass on pc and
-the cancellation MIM on the top of R1 or R2) share one met3 plate over its
-PMOS row, clear of the NMOS rows and of the kick track.
+Each core's two MIMs to VDDA, the cascode gate bypass on pc (35 x 35 um in
+the PTAT core, 59 x 59 um in the CTAT core) and the cancellation MIM on the
+top of R1 or R2, share one met3 plate over its PMOS row, clear of the NMOS
+rows and of the kick track.
 
 Every matched row ends in a dummy at either end, spaced as the devices inside
 the row are. A dummy has every terminal on its rail (VSSA for the NMOS
@@ -439,6 +440,6 @@ the PNP rings on the GDS, and ``tests/test_layout.py`` runs it.
 
 ``signoff run signoff/bias_core.toml`` finds no DRC error in the kit's
 KLayout deck or in Magic's full rules, matches 199 devices and the six ports
-of the schematic, and extracts 1773 fF of wiring capacitance on 45,720 um2.
+of the schematic, and extracts 1764 fF of wiring capacitance on 48,062 um2.
 The extraction is capacitance only. ``layout/plot.py`` draws the picture
 from the GDS, with the ports named at the left and a 50 um scale bar.
