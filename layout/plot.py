@@ -9,7 +9,7 @@ GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias_core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/bias_core_layout.png"
 LABEL = (69, 5)
 SCALE_UM = 50
-WIDTH, HEIGHT = 1100, 600
+WIDTH = 1000
 
 # Layers shown, bottom up, with their colours
 SHOWN = [
@@ -78,5 +78,5 @@ view.insert_annotation(note(f"{SCALE_UM} um", db.DPoint(bounds.right - SCALE_UM,
 # Save a small picture of the cell and its notes
 frame = db.DBox(bounds.left - 1.5 * margin, bar_y - 0.06 * bounds.height(), bounds.right + 0.03 * bounds.width(),
                 bounds.top + 0.03 * bounds.height())
-view.save_image_with_options(PNG, WIDTH, HEIGHT, 0, 0, 0, frame, False)
+view.save_image_with_options(PNG, WIDTH, round(WIDTH * frame.height() / frame.width()), 0, 0, 0, frame, False)
 print(f"bias_core: wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
