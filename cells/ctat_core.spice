@@ -83,8 +83,18 @@ XMCO3 kick pc so VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16
 XMCO4 kick pc so VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cascode gate bypass to VDDA
-* The NMOS drain on pc has about 0.1 pF to ground, whose ripple current at
-* 1 MHz flows through Rb and shows up on pg and in every copy of the core.
-XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* pc follows VDDA but has 0.2 to 0.35 pF to VSSA (the drain of XMN2, which
+* nears triode at 3.0 V, and the cascode gates of the copies). That
+* capacitance's ripple current flows through Rb into the diode, and the loop
+* amplifies it. 7 pF shunts most of it to VDDA in the band and adds about
+* 4 us to the core's start-up at slow and 105 C.
+XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+
+* Ripple cancellation into the top of R2
+* This MIM feeds the loop a ripple current of the opposite sign to the one
+* that pc draws. It is sized between the corners, because the NMOS drain's
+* share grows as its headroom shrinks: larger over-cancels at fast, smaller
+* leaves the trough at slow_lowres.
+XCR r2_top VDDA sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
 .ends ctat_core

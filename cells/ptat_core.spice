@@ -61,8 +61,19 @@ XMCO3 kick pc so VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16
 XMCO4 kick pc so VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cascode gate bypass to VDDA
-* The NMOS drain on pc has about 0.1 pF to ground, whose ripple current at
-* 1 MHz flows through Rb and shows up on pg and in every copy of the core.
-XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* pc follows VDDA but has 0.2 to 0.35 pF to VSSA (the drain of XMN2, which
+* nears triode at 3.0 V, and the cascode gates of the copies). That
+* capacitance's ripple current flows through Rb into the diode, and the loop
+* amplifies it. 2.5 pF shunts part of it to VDDA. The PTAT loop is the
+* slower to start, so a larger bypass here costs ramp time: 5 pF added
+* 5 us at slow and 105 C, where 2.5 pF adds 2 us.
+XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* Ripple cancellation into the top of R1
+* This MIM feeds the loop a ripple current of the opposite sign to the one
+* that pc draws. It is sized between the corners, because the NMOS drain's
+* share grows as its headroom shrinks: larger over-cancels at fast, smaller
+* leaves the trough at slow_lowres.
+XCR r1_top VDDA sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
 
 .ends ptat_core

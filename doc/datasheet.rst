@@ -106,13 +106,62 @@ rises and after it has come up stays within half a trim step of its value at
 code 000000 (rows ``vccd_late_before`` and ``vccd_late_after`` below). Each core has its own start-up leg, which
 injects until the core's current passes a quarter to a half of its running
 value (rows ``startup_release_*``) and then turns off. On a 10 us supply ramp
-the output is within 1% of its final value 16 us after the ramp starts at the
-slowest corner. On a 1 ms ramp it is within 1% by the end of the ramp.
+the output is within 1% of its final value 17 us after the ramp starts at the
+slowest corner (schematic). On a 1 ms ramp it is within 1% by the end of the ramp.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
 new value in well under 1 us (row ``range_toggle_back``), because the output
 units stay saturated and only the gates of their steering cascodes move.
 
+
+Supply rejection
+----------------
+
+Supply rejection is the ratio of ripple on VDDA to ripple across the lane's
+diode. It is held at 40 dB or more at every frequency from 10 kHz to 1 MHz
+(row ``psrr_band``) and at 1 MHz (row ``psrr_1mhz``), as the lowest of both
+ranges and of codes 0, +31 and -31. Above 1 MHz it falls to a floor set by
+about 70 fF from IOUT to nodes that follow VDDA, against the 0.57 pF of the
+load and its route. The ``psrr`` bench gives, on the schematic of both
+leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, 10 kHz to 1 MHz
+     - 1 MHz
+     - 10 MHz
+     - 100 MHz
+   * - tt
+     - 46.3 dB at 335 kHz (20 uA, +31)
+     - 48.7 dB
+     - 32.3 dB
+     - 19.5 dB
+   * - slow
+     - 51.2 dB at 1 MHz (20 uA, -31)
+     - 51.2 dB
+     - 32.7 dB
+     - 19.2 dB
+   * - fast
+     - 45.3 dB at 376 kHz (20 uA, +31)
+     - 47.4 dB
+     - 32.1 dB
+     - 19.9 dB
+   * - slow_lowres
+     - 45.7 dB at 211 kHz (20 uA, +31)
+     - 53.6 dB
+     - 34.5 dB
+     - 19.1 dB
+
+The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
+the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
+gate of its local mirror with a first-order RC from the diode node, with its
+corner at 4 MHz or lower. That holds 40 dB at every frequency up to 100 MHz,
+and a corner at 2 MHz or lower holds 45 dB. The binding point lies near
+22 MHz (24.8 dB at tt, 20 uA range, code -31). For example, 200 kOhm of
+res_high_po into 0.4 pF at the mirror's gates gives 2 MHz. The filter carries
+no DC current, so it does not move the lane's bias.
 
 Trim procedure
 --------------
@@ -283,8 +332,8 @@ The drawn core alone, loaded by the real sum mirror, DAC and level shifters:
 
 .. include:: rows_bias_core.rst
 
-The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*`` and
-``cosim_*`` are the project's own, from the cases of the design review and the
+The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*``,
+``psrr_band`` and ``cosim_*`` are the project's own, from the cases of the design review and the
 co-simulation with the trim register, and ``signoff/ossira.toml`` gives the
 reason for each limit. Every other row is the specification's. The ``cosim``
 rows read IOUT after reset and after two writes over the bus: code +16 in the
@@ -400,9 +449,8 @@ that commit, is identical to the one committed.
 .. figure:: plots/rejection.png
 
    Supply rejection against frequency, both ranges at codes 0, +31 and -31
-   (``psrr`` bench). The specification's row is held at 1 MHz. Below 1 MHz
-   the rejection has a minimum between 150 and 300 kHz, lowest in the 20 uA
-   range at code +31: 40.5 dB at tt, 38.8 dB at slow, 38.9 dB at fast and 35.1 dB at slow_lowres (at 190 to 270 kHz). No row holds the rejection there.
+   (``psrr`` bench). The specification's row is held at 1 MHz, and the row
+   ``psrr_band`` holds 40 dB at every point from 10 kHz to 1 MHz.
 
 .. figure:: plots/startup.png
 

@@ -302,12 +302,50 @@ run now gives each parameter its own ``altermod`` line.
 Supply rejection dip below 1 MHz
 --------------------------------
 
-The specification's rejection row is held at 1 MHz, where the lowest case
-is 48.7 dB. Swept from 1 kHz to 100 MHz, the rejection falls to a minimum
-between 150 and 300 kHz, lowest in the 20 uA range at code +31, and at
-slow_lowres it reaches about 35 dB there. The 1 MHz point sits on a local
-maximum of the curve. The cause of the dip has not been traced, no row covers
-it, and it is open. The datasheet gives the whole curve.
+Swept from 1 kHz to 100 MHz, the rejection fell to a minimum between 150 and
+300 kHz while the 1 MHz point sat on a local maximum. On the schematic the
+lowest of the six cases was 43.6 dB at tt, 40.6 dB at slow, 42.3 dB at fast
+and 36.5 dB at slow_lowres (20 uA range, code +31, 266 kHz), in runs
+/work/runs/psrr/base_CORNER.
+
+The cause is each core's ``pc`` node. It follows VDDA but carries 0.2 to
+0.35 pF to VSSA: the drain of the NMOS pair device XMN2, whose gate-drain
+capacitance grows from 4 fF at tt to 74 fF at slow_lowres as its drain
+nears triode at 3.0 V, and the cascode gates of the copies. The ripple
+current of that capacitance runs through Rb into the core's diode, and the
+loop turns 1 uA of it into a 31% change of the PTAT current below 100 kHz.
+The injected current rises with frequency until the loop itself rolls off
+above 300 kHz, which makes the trough. Four repairs were tried, and the
+last is kept:
+
+#. The cascode bypass XCPC was raised from 1 pF to 20 pF. The band minimum
+   at slow_lowres rose to 44.4 dB, but the bypass slows the loop, and the
+   10 us ramp took 28.5 us at slow and -40 C and 35.6 us at 105 C to settle
+   within 1% (/work/runs/psrr/a1_psrr_slow_lowres, a1_ramp_fast_slow).
+#. A MIM from VDDA to the top of R1 (0.49 pF) and of R2 (0.81 pF) was added,
+   which feeds the loop a ripple current of the opposite sign. It nulled
+   the trough at slow_lowres (49.8 dB), but over-cancelled at tt, where
+   XMN2 is well saturated: 40.7 dB in the band and 43.9 dB at 1 MHz
+   (/work/runs/psrr/cx1_slow_lowres, cx1_tt).
+#. Both, sized between the corners: XCPC of 5 pF in each core, and
+   cancellation MIMs of 0.36 pF on R1 and 0.49 pF on R2. The band minimum
+   was 46.8 dB at tt, 51.3 dB at slow, 45.6 dB at fast and 45.5 dB at
+   slow_lowres (/work/runs/psrr/a3_psrr), but the PTAT core then took
+   15.5 us to settle at slow and 105 C, against 10.6 us before
+   (/work/runs/psrr/v_core, b_core).
+#. The PTAT bypass was brought back to 2.5 pF and the CTAT bypass raised
+   to 7 pF, with cancellation MIMs of 0.39 pF and 0.53 pF. The band minimum
+   is 46.3 dB at tt, 51.2 dB at slow, 45.3 dB at fast and 45.7 dB at
+   slow_lowres, and the core settles within 13.2 us at slow and 105 C
+   (/work/runs/psrr/a5_psrr, a5_core). The row ``psrr_band`` holds 40 dB
+   at every corner.
+
+With the cores quiet, the 1 MHz point at code -31 is set by the output
+stage's own path: 48.7 dB at tt and 47.4 dB at fast, against 53.7 dB and
+52.9 dB before, when a larger core term happened to cancel part of it. The
+50 dB stretch at 1 MHz is therefore missed at tt and fast on the schematic.
+A smaller cancellation raises the 1 MHz point by about 2 dB but drops the
+band minimum below 45 dB at slow_lowres.
 
 Thousands of operating points in one ngspice process
 ----------------------------------------------------

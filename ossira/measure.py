@@ -349,3 +349,65 @@ def transient_operating_points(text):
         if LADDER.search(line):
             raise MeasurementError(f"an operating point was not seeded: {line.strip()!r}")
     return sum(line.strip() == f"Note: {TRANSIENT_OP}" for line in text.splitlines())
+
+
+# Rejection sweeps, as the psrr deck writes them with wrdata
+SWEEP_START_HZ = 1e3
+SWEEP_STOP_HZ = 100e6
+SWEEP_PER_DECADE = 40
+
+# wrdata keeps about seven digits unless numdgt is raised, and the grid's
+# points lie 6% apart
+GRID_TOLERANCE = 1e-5
+
+
+def rejection_sweep_file(rng, code):
+    """File name of one case's sweep, as the psrr deck writes it."""
+    return f"rejection_rng{rng}_code{code}.txt"
+
+
+def read_rejection_sweep(path):
+    """Frequencies and rejection in dB of one case's sweep.
+
+    The sweep must hold every point of the deck's grid, 1 kHz to 100 MHz at
+    40 points per decade, so that a short or truncated file fails.
+    """
+    frequencies, columns = read_waveforms(path, ["rejection"], scale="frequency")
+    decades = math.log10(SWEEP_STOP_HZ / SWEEP_START_HZ)
+    expected = int(round(SWEEP_PER_DECADE * decades)) + 1
+    if len(frequencies) != expected:
+        raise MeasurementError(f"{path} holds {len(frequencies)} points, not {expected}")
+    for index, frequency in enumerate(frequencies):
+        wanted = SWEEP_START_HZ * 10 ** (index / SWEEP_PER_DECADE)
+        if abs(frequency / wanted - 1) > GRID_TOLERANCE:
+            raise MeasurementError(f"{path} point {index} lies at {frequency:g} Hz, not {wanted:g} Hz")
+    return frequencies, columns["rejection"]
+
+
+def rejection_at(frequencies, rejection, frequency):
+    """Rejection at one point of a sweep's grid; a frequency off the grid fails."""
+    frequencies, rejection = _record(frequencies, rejection)
+    for point, value in zip(frequencies, rejection):
+        if abs(point / frequency - 1) <= GRID_TOLERANCE:
+            return value
+    raise MeasurementError(f"the sweep has no point at {frequency:g} Hz")
+
+
+def band_minimum(frequencies, rejection, low, high):
+    """Lowest rejection on a sweep's points from low to high, ends included.
+
+    Returns the frequency and the rejection there. Both ends must be points
+    of the sweep, so that the band is covered to its edges.
+    """
+    frequencies, rejection = _record(frequencies, rejection)
+    if not low < high:
+        raise MeasurementError(f"the band {low:g} to {high:g} Hz is empty")
+    rejection_at(frequencies, rejection, low)
+    rejection_at(frequencies, rejection, high)
+    inside = [
+        (value, point)
+        for point, value in zip(frequencies, rejection)
+        if low * (1 - GRID_TOLERANCE) <= point <= high * (1 + GRID_TOLERANCE)
+    ]
+    value, point = min(inside)
+    return point, value

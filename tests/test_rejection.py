@@ -13,17 +13,24 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ossira.measure import (  # noqa: E402
+    REJECTION_CODES,
+    REJECTION_RANGES,
     MeasurementError,
     RejectionCase,
+    band_minimum,
     lowest_rejection,
+    read_rejection_sweep,
     read_waveforms,
+    rejection_at,
     rejection_cases,
+    rejection_sweep_file,
     transient_operating_points,
 )
-from test_posts import run_post  # noqa: E402
+from test_posts import figures_of, run_post, write_record  # noqa: E402
 
 STAND_IN = ROOT / "tests" / "cases" / "rejection_stand_in.sp"
-BENCH = ROOT / "benches" / "psrr.sp"
+BENCH = ROOT / "benches" / "rejection.inc"
+SWEEP = ROOT / "tests" / "cases" / "rejection_sweep.txt"
 
 # Six cases with unequal rejection, lowest in 20u_m31
 LINES = [
@@ -220,3 +227,182 @@ def test_post_fails_on_a_missing_log(tmp_path):
     assert result.returncode != 0
     assert "rejection_1mhz_db" not in result.stdout
 
+
+# Rejection sweeps
+# The sweep that tests/cases/rejection_sweep.py writes has dips of 37.5 dB
+# at 141 kHz and 39.0 dB at 316 kHz inside the band, deeper ones at 2.0 kHz
+# and 1.26 MHz outside it, and 40.0 dB at 10 MHz and 25.0 dB at 100 MHz.
+
+TROUGH_HZ = 1e3 * 10 ** (86 / 40)
+SECOND_TROUGH_HZ = 1e3 * 10 ** (100 / 40)
+
+
+def sweep_text(frequencies, rejection):
+    rows = [f"{frequency:.10e} {value:.10e}" for frequency, value in zip(frequencies, rejection)]
+    return "frequency rejection\n" + "\n".join(rows) + "\n"
+
+
+def test_sweep_is_read_on_its_grid():
+    frequencies, rejection = read_rejection_sweep(SWEEP)
+    assert len(frequencies) == 201
+    assert frequencies[0] == pytest.approx(1e3)
+    assert frequencies[-1] == pytest.approx(1e8)
+    assert rejection_at(frequencies, rejection, 10e6) == pytest.approx(40.0)
+    assert rejection_at(frequencies, rejection, 100e6) == pytest.approx(25.0)
+
+
+def test_band_minimum_of_a_known_sweep():
+    frequencies, rejection = read_rejection_sweep(SWEEP)
+    frequency, value = band_minimum(frequencies, rejection, 10e3, 1e6)
+    assert frequency == pytest.approx(TROUGH_HZ, rel=1e-9)
+    assert value == pytest.approx(37.5, abs=1e-6)
+
+
+def test_band_minimum_takes_the_deeper_trough_in_either_order():
+    frequencies, rejection = read_rejection_sweep(SWEEP)
+    low = frequencies.index(min(frequencies, key=lambda point: abs(point / TROUGH_HZ - 1)))
+    high = frequencies.index(min(frequencies, key=lambda point: abs(point / SECOND_TROUGH_HZ - 1)))
+    swapped = list(rejection)
+    swapped[low], swapped[high] = rejection[high], rejection[low]
+    frequency, value = band_minimum(frequencies, swapped, 10e3, 1e6)
+    assert frequency == pytest.approx(SECOND_TROUGH_HZ, rel=1e-9)
+    assert value == pytest.approx(37.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("edge", [10e3, 1e6])
+def test_band_minimum_includes_both_edges(edge):
+    frequencies, rejection = read_rejection_sweep(SWEEP)
+    index = frequencies.index(min(frequencies, key=lambda point: abs(point / edge - 1)))
+    lowered = list(rejection)
+    lowered[index] = 30.0
+    frequency, value = band_minimum(frequencies, lowered, 10e3, 1e6)
+    assert frequency == pytest.approx(edge, rel=1e-9)
+    assert value == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("low, high", [(12e3, 1e6), (10e3, 1.1e6), (1e6, 10e3), (10e3, 10e3)])
+def test_band_off_the_grid_or_empty_fails(low, high):
+    frequencies, rejection = read_rejection_sweep(SWEEP)
+    with pytest.raises(MeasurementError):
+        band_minimum(frequencies, rejection, low, high)
+
+
+def test_rejection_off_the_grid_fails():
+    frequencies, rejection = read_rejection_sweep(SWEEP)
+    with pytest.raises(MeasurementError):
+        rejection_at(frequencies, rejection, 12e6)
+
+
+def garble(text, how):
+    lines = text.splitlines()
+    if how == "header":
+        lines[0] = "frequency v(iout)"
+    elif how == "short":
+        lines = lines[:-1]
+    elif how == "long":
+        lines.append("1.1e8 20.0")
+    elif how == "nan":
+        lines[50] = lines[50].split()[0] + " nan"
+    elif how == "word":
+        lines[50] = lines[50].split()[0] + " 4x.5"
+    elif how == "off_grid":
+        lines[50] = f"{float(lines[50].split()[0]) * 1.01:.10e} " + lines[50].split()[1]
+    elif how == "empty":
+        lines = []
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("how", ["header", "short", "long", "nan", "word", "off_grid", "empty"])
+def test_garbled_sweep_fails(tmp_path, how):
+    path = tmp_path / "sweep.txt"
+    path.write_text(garble(SWEEP.read_text(), how))
+    with pytest.raises(MeasurementError):
+        read_rejection_sweep(path)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_rejection_sweep(tmp_path / "sweep.txt")
+
+
+# The post script on a written run, six cases with unequal band minima
+# Each case's sweep is the known sweep raised by its own offset, so the case
+# with the smallest offset holds the lowest band minimum, at 141 kHz.
+
+CASES = [(0, 0), (0, 31), (0, -31), (1, 0), (1, 31), (1, -31)]
+
+
+def write_run(folder, offsets, high_offsets=None):
+    """A psrr run folder: a log with six case lines and six sweeps."""
+    frequencies, rejection = read_rejection_sweep(SWEEP)
+    high_offsets = high_offsets or offsets
+    lines = []
+    for (rng, code), offset, high_offset in zip(CASES, offsets, high_offsets):
+        values = [
+            value + (high_offset if frequency > 1.001e6 else offset)
+            for frequency, value in zip(frequencies, rejection)
+        ]
+        (folder / rejection_sweep_file(rng, code)).write_text(sweep_text(frequencies, values))
+        at_1mhz = rejection_at(frequencies, values, 1e6)
+        lines.append(
+            f"case rng={rng} code={code} iout_op=2.0E-05 iout_tran=2.0E-05 rejection_db={at_1mhz:.6f}"
+        )
+    ops = "Note: Transient op finished successfully\n" * 18
+    (folder / "run.log").write_text(ops + "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", ["forward", "backward"])
+def test_post_prints_the_lowest_band_minimum_in_either_order(tmp_path, order):
+    offsets = [3.0, 2.0, 1.5, 4.0, 0.5, 5.0]
+    if order == "backward":
+        offsets = offsets[::-1]
+    write_run(tmp_path, offsets)
+    figures = figures_of(run_post("psrr_post.py", tmp_path))
+    lowest = min(range(6), key=lambda index: offsets[index])
+    rng, code = CASES[lowest]
+    name = f"{REJECTION_RANGES[rng]}_{REJECTION_CODES[code]}"
+    print(f"{order}: lowest band minimum in case {name}")
+    assert figures["band_min_db"] == pytest.approx(37.5 + offsets[lowest], abs=1e-3)
+    assert figures["band_min_hz"] == pytest.approx(TROUGH_HZ, rel=1e-3)
+    assert figures[f"band_min_{name}_db"] == pytest.approx(37.5 + offsets[lowest], abs=1e-3)
+    assert figures["rejection_10mhz_db"] == pytest.approx(40.0 + offsets[lowest], abs=1e-3)
+    assert figures["rejection_100mhz_db"] == pytest.approx(25.0 + offsets[lowest], abs=1e-3)
+
+
+def test_post_takes_the_high_frequencies_from_their_own_case(tmp_path):
+    # The lowest band minimum and the lowest 10 MHz point lie in different cases
+    write_run(tmp_path, [3.0, 2.0, 1.5, 4.0, 0.5, 5.0], [3.0, 2.0, 1.5, 4.0, 6.0, -1.0])
+    figures = figures_of(run_post("psrr_post.py", tmp_path))
+    assert figures["band_min_db"] == pytest.approx(38.0, abs=1e-3)
+    assert figures["rejection_10mhz_db"] == pytest.approx(39.0, abs=1e-3)
+    assert figures["rejection_100mhz_db"] == pytest.approx(24.0, abs=1e-3)
+
+
+def test_post_fails_without_a_sweep(tmp_path):
+    write_run(tmp_path, [3.0, 2.0, 1.5, 4.0, 0.5, 5.0])
+    (tmp_path / rejection_sweep_file(1, -31)).unlink()
+    result = run_post("psrr_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "band_min_db" not in result.stdout
+
+
+def test_post_fails_where_a_sweep_and_its_case_disagree(tmp_path):
+    write_run(tmp_path, [3.0, 2.0, 1.5, 4.0, 0.5, 5.0])
+    path = tmp_path / rejection_sweep_file(0, 31)
+    frequencies, rejection = read_rejection_sweep(path)
+    path.write_text(sweep_text(frequencies, [value + 0.1 for value in rejection]))
+    result = run_post("psrr_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "band_min_db" not in result.stdout
+
+
+def test_post_prints_the_band_of_the_stand_in(stand_in_run):
+    # The stand-in's rejection rises with frequency, so each band minimum is its 10 kHz point
+    figures = figures_of(run_post("psrr_post.py", stand_in_run))
+    lowest = min(stand_in(rng, code, 10e3)[1] for rng in (0, 1) for code in (0, 31, -31))
+    assert figures["band_min_db"] == pytest.approx(lowest, abs=0.01)
+    assert figures["band_min_hz"] == pytest.approx(10e3, rel=1e-3)
+    assert figures["band_min_20u_m31_db"] == pytest.approx(stand_in(0, -31, 10e3)[1], abs=0.01)
+    for key, frequency in [("rejection_10mhz_db", 10e6), ("rejection_100mhz_db", 100e6)]:
+        expected = min(stand_in(rng, code, frequency)[1] for rng in (0, 1) for code in (0, 31, -31))
+        assert figures[key] == pytest.approx(expected, abs=0.01)
