@@ -154,6 +154,15 @@ leaves:
      - 34.5 dB
      - 19.1 dB
 
+On the extraction of the drawn core, with the output stage still a
+schematic, the lowest points from 10 kHz to 1 MHz are 48.3 dB at tt
+(376 kHz), 51.9 dB at slow (1 MHz), 47.2 dB at fast (398 kHz) and 42.7 dB at
+slow_lowres (211 kHz), each in the 20 uA range, at code +31 except at slow
+(code -31). The 1 MHz figures are then 49.6, 51.9, 48.6 and 55.3 dB, and
+those at 10 MHz and 100 MHz differ from the table's by less than 0.1 dB. The
+extraction's wiring from each pc line to VSSA leaves slow_lowres short of
+cancellation, while tt and fast gain.
+
 The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
 the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
 gate of its local mirror with a first-order RC from the diode node, with its

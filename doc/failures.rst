@@ -390,12 +390,12 @@ and /work/runs/core/mim2.
 Rejection trough on the extracted core
 --------------------------------------
 
-With the settled MIMs drawn, the lowest rejection from 10 kHz to 1 MHz over
-the psrr bench's six cases moved from the schematic's figures to these on the
-extraction: 46.3 to 48.3 dB at tt, 51.2 to 51.9 dB at slow, 45.3 to 47.2 dB
-at fast, and 45.7 to 42.7 dB at slow_lowres (20 uA range, code +31, near
-211 kHz). The extraction adds about 25 fF of wiring from each pc line to
-VSSA, whose ripple current adds to the part that the cancellation MIM takes
-out, so slow_lowres is left short of cancellation while tt and fast gain. The
-rejection stays above 40 dB across the band at every corner. Output is in
-/work/runs/core/psrr_final_schematic and /work/runs/core/psrr_final_layout.
+With the settled MIMs drawn, the band minimum of the psrr bench moved from
+the schematic's figures to these on the extraction: 46.3 to 48.3 dB at tt,
+51.2 to 51.9 dB at slow, 45.3 to 47.2 dB at fast, and 45.7 to 42.7 dB at
+slow_lowres (20 uA range, code +31, 211 kHz). The extraction adds about
+25 fF of wiring from each pc line to VSSA, as the first drawn core did,
+whose ripple current adds to the part that the cancellation MIM takes out.
+slow_lowres is left short of cancellation while tt and fast gain. The row
+``psrr_band`` still holds 40 dB at every corner. Output is in
+/work/runs/core/psrr_final_schematic and /work/runs/core/psrr_merged_layout.
