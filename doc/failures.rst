@@ -338,7 +338,11 @@ last is kept:
    is 46.3 dB at tt, 51.2 dB at slow, 45.3 dB at fast and 45.7 dB at
    slow_lowres, and the core settles within 13.2 us at slow and 105 C
    (/work/runs/psrr/a5_psrr, a5_core). The row ``psrr_band`` holds 40 dB
-   at every corner.
+   at every corner. Because the cancellation depends on the headroom of
+   XMN2, the bench was also run at crossings of supply and temperature
+   (fast at 3.0 V and at -40 C, slow_lowres at 3.6 V, tt at -40 C and
+   105 C, slow and slow_lowres at 105 C), where the band minimum stayed
+   between 45.2 and 47.7 dB (/work/runs/psrr/cross).
 
 With the cores quiet, the 1 MHz point at code -31 is set by the output
 stage's own path: 48.7 dB at tt and 47.4 dB at fast, against 53.7 dB and
