@@ -333,9 +333,9 @@ The drawn core alone, loaded by the real sum mirror, DAC and level shifters:
 .. include:: rows_bias_core.rst
 
 The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*``,
-``psrr_band`` and ``cosim_*`` are the project's own, from the cases of the design review and the
-co-simulation with the trim register, and ``signoff/ossira.toml`` gives the
-reason for each limit. Every other row is the specification's. The ``cosim``
+``psrr_band`` and ``cosim_*`` are the project's own, from the cases of the
+design review and the co-simulation with the trim register, and
+``signoff/ossira.toml`` gives the reason for each limit. Every other row is the specification's. The ``cosim``
 rows read IOUT after reset and after two writes over the bus: code +16 in the
 20 uA range must raise IOUT by 16 steps within one step, and code -16 in the 5
 uA range must give a quarter of 0.84 times the reset current within the range
