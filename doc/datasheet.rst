@@ -106,13 +106,71 @@ rises and after it has come up stays within half a trim step of its value at
 code 000000 (rows ``vccd_late_before`` and ``vccd_late_after`` below). Each core has its own start-up leg, which
 injects until the core's current passes a quarter to a half of its running
 value (rows ``startup_release_*``) and then turns off. On a 10 us supply ramp
-the output is within 1% of its final value 16 us after the ramp starts at the
-slowest corner. On a 1 ms ramp it is within 1% by the end of the ramp.
+the output is within 1% of its final value 17 us after the ramp starts at the
+slowest corner (schematic). On a 1 ms ramp it is within 1% by the end of the ramp.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
 new value in well under 1 us (row ``range_toggle_back``), because the output
 units stay saturated and only the gates of their steering cascodes move.
 
+
+Supply rejection
+----------------
+
+Supply rejection is the ratio of ripple on VDDA to ripple across the lane's
+diode. It is held at 40 dB or more at every frequency from 10 kHz to 1 MHz
+(row ``psrr_band``) and at 1 MHz (row ``psrr_1mhz``), as the lowest of both
+ranges and of codes 0, +31 and -31. Above 1 MHz it falls to a floor set by
+about 70 fF from IOUT to nodes that follow VDDA, against the 0.57 pF of the
+load and its route. The ``psrr`` bench gives, on the schematic of both
+leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, 10 kHz to 1 MHz
+     - 1 MHz
+     - 10 MHz
+     - 100 MHz
+   * - tt
+     - 46.3 dB at 335 kHz (20 uA, +31)
+     - 48.7 dB
+     - 32.3 dB
+     - 19.5 dB
+   * - slow
+     - 51.2 dB at 1 MHz (20 uA, -31)
+     - 51.2 dB
+     - 32.7 dB
+     - 19.2 dB
+   * - fast
+     - 45.3 dB at 376 kHz (20 uA, +31)
+     - 47.4 dB
+     - 32.1 dB
+     - 19.9 dB
+   * - slow_lowres
+     - 45.7 dB at 211 kHz (20 uA, +31)
+     - 53.6 dB
+     - 34.5 dB
+     - 19.1 dB
+
+On the extraction of the drawn core, with the output stage still a
+schematic, the lowest points from 10 kHz to 1 MHz are 48.3 dB at tt
+(376 kHz), 51.9 dB at slow (1 MHz), 47.2 dB at fast (398 kHz) and 42.7 dB at
+slow_lowres (211 kHz), each in the 20 uA range, at code +31 except at slow
+(code -31). The 1 MHz figures are then 49.6, 51.9, 48.6 and 55.3 dB, and
+those at 10 MHz and 100 MHz differ from the table's by less than 0.1 dB. The
+extraction's wiring from each pc line to VSSA leaves slow_lowres short of
+cancellation, while tt and fast gain.
+
+The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
+the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
+gate of its local mirror with a first-order RC from the diode node, with its
+corner at 4 MHz or lower. That holds 40 dB at every frequency up to 100 MHz,
+and a corner at 2 MHz or lower holds 45 dB. The binding point lies near
+22 MHz (24.8 dB at tt, 20 uA range, code -31). For example, 200 kOhm of
+res_high_po into 0.4 pF at the mirror's gates gives 2 MHz. The filter carries
+no DC current, so it does not move the lane's bias.
 
 Trim procedure
 --------------
@@ -283,10 +341,10 @@ The drawn core alone, loaded by the real sum mirror, DAC and level shifters:
 
 .. include:: rows_bias_core.rst
 
-The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*`` and
-``cosim_*`` are the project's own, from the cases of the design review and the
-co-simulation with the trim register, and ``signoff/ossira.toml`` gives the
-reason for each limit. Every other row is the specification's. The ``cosim``
+The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*``,
+``psrr_band`` and ``cosim_*`` are the project's own, from the cases of the
+design review and the co-simulation with the trim register, and
+``signoff/ossira.toml`` gives the reason for each limit. Every other row is the specification's. The ``cosim``
 rows read IOUT after reset and after two writes over the bus: code +16 in the
 20 uA range must raise IOUT by 16 steps within one step, and code -16 in the 5
 uA range must give a quarter of 0.84 times the reset current within the range
@@ -400,9 +458,8 @@ that commit, is identical to the one committed.
 .. figure:: plots/rejection.png
 
    Supply rejection against frequency, both ranges at codes 0, +31 and -31
-   (``psrr`` bench). The specification's row is held at 1 MHz. Below 1 MHz
-   the rejection has a minimum between 150 and 300 kHz, lowest in the 20 uA
-   range at code +31: 40.5 dB at tt, 38.8 dB at slow, 38.9 dB at fast and 35.1 dB at slow_lowres (at 190 to 270 kHz). No row holds the rejection there.
+   (``psrr`` bench). The specification's row is held at 1 MHz, and the row
+   ``psrr_band`` holds 40 dB at every point from 10 kHz to 1 MHz.
 
 .. figure:: plots/startup.png
 
@@ -413,18 +470,33 @@ that commit, is identical to the one committed.
 Layout
 ------
 
-bias_core, the two cores with their start-up, is the one drawn cell.
-``layout/bias_core.py`` draws it with klayout.db, and ``make layout`` writes
-``build/gds/bias_core.gds``. The PTAT PNPs form a 3 x 3 common-centroid
-array with Q1 in the centre of the eight Q2 units, and Q3 sits in the centre
-of a second array of eight dummies. R1 and R2 are interdigitated in one row of
-36 res_high_po units (w = 1.41 um, l = 19.5 um) with a dummy at each end, and
+bias_core, the two cores with their start-up, is the one drawn cell. It is
+260.2 um wide and 184.7 um high. ``layout/bias_core.py`` draws it with
+klayout.db, and ``make layout`` writes ``build/gds/bias_core.gds``. The PTAT
+PNPs form a 3 x 3 common-centroid group with Q1 in the centre of the eight Q2
+units, inside a ring of sixteen dummies, and Q3 sits in the centre of a 3 x 3
+array of eight dummies. R1 and R2 are interdigitated in one row of 36
+res_high_po units (w = 1.41 um, l = 19.5 um) with a dummy at each end, and
 the Sooch strings share a second row of the same unit. Each core's NMOS pair
 is ABBA over BAAB, and its PMOS mirror is one row in the order DOODDOOD.
+Each core's two MIMs to VDDA, the cascode gate bypass on pc (35 x 35 um in
+the PTAT core, 59 x 59 um in the CTAT core) and the cancellation MIM on the
+top of R1 or R2, share one met3 plate over its PMOS row, clear of the NMOS
+rows and of the kick track.
+
+Every matched row ends in a dummy at either end, spaced as the devices inside
+the row are. A dummy has every terminal on its rail (VSSA for the NMOS
+and the PNPs, VDDA for the PMOS) and shares no diffusion with a working
+device, so LVS drops it as a shorted device. Every diffusion inside the
+n-well lies at least 3 um from its edge, and every diffusion outside it at
+least 3 um away. The kit models neither well proximity nor stress, so these
+rules are the layout's own. ``layout/rules.py`` checks the well margins and
+the PNP rings on the GDS, and ``tests/test_layout.py`` runs it.
 
 .. image:: plots/bias_core_layout.png
 
 ``signoff run signoff/bias_core.toml`` finds no DRC error in the kit's
-KLayout deck or in Magic's full rules, matches 197 devices and the six ports
-of the schematic, and extracts 1538 fF of wiring capacitance on 36,677 um2.
-The extraction is capacitance only.
+KLayout deck or in Magic's full rules, matches 199 devices and the six ports
+of the schematic, and extracts 1764 fF of wiring capacitance on 48,062 um2.
+The extraction is capacitance only. ``layout/plot.py`` draws the picture
+from the GDS, with the ports named at the left and a 50 um scale bar.
