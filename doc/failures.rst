@@ -403,3 +403,31 @@ whose ripple current adds to the part that the cancellation MIM takes out.
 slow_lowres is left short of cancellation while tt and fast gain. The row
 ``psrr_band`` still holds 40 dB at every corner. Output is in
 /work/runs/core/psrr_final_schematic and /work/runs/core/psrr_merged_layout.
+
+Summing weights that move with the current at fast
+--------------------------------------------------
+
+The model's weights are fitted with one core's copies held off at the output
+stage, so the stage carries half its current. The model bench compares IOUT
+with both cores on against the sum of the two halves, and at fast (ff,
+3.6 V, 105 C) the halves add up to 0.121% more than the whole (row
+``model_weight_move``, limit 0.1%). Operating points of the block deck at
+-40 C and 105 C show why: each mirror in the path from nsum to IOUT adds a
+few nA of its own, 14 nA in all with both cores on and 19 to 22 nA with one,
+so the error is an offset rather than a change of gain. Three attempts,
+each a model bench at fast (``signoff sim signoff/ossira.toml model
+--corner fast``) on the schematic of output_stage:
+
+1. Compare every current at one pin voltage, moved along the output
+   conductance, because the pin falls 0.075 V at half current. 0.114% became
+   0.121%, so the pin is not the cause.
+2. The copies' PMOS cascodes from L = 1 um to L = 2 um, for less output
+   conductance into nsum_c, which falls 0.14 V at half current. 0.128%.
+3. The nsum diode's and the nsum leg's NMOS cascodes from L = 2 um to
+   L = 8 um. 0.140%.
+
+Neither cascode change helped, so both were left out. The row stays open at
+fast with 0.121%, while tt gives 0.095% and slow 0.073%. The model still
+agrees with the transistors within 0.1% at every corner (row
+``model_agreement``), because the offset is in both the fitted sweeps and
+the compared ones.
