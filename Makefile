@@ -13,9 +13,10 @@ sim: layout
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# Draw the bias core; the GDS is built, never committed
+# Draw the bias core and the output stage; the GDS is built, never committed
 layout:
 	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
+	$(PYTHON_EXE) layout/output_stage.py build/gds/output_stage.gds
 
 # Compile the trim register for the co-simulation bench
 cosim: build/cosim/trim_register.vvp
