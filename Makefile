@@ -31,9 +31,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off the drawn core, then the whole reference on its extraction
+# Sign off the drawn cells, then the whole reference on their extractions
 signoff: layout cosim
-	@status=0; for config in signoff/bias_core.toml $(CONFIG); do \
+	@status=0; for config in signoff/bias_core.toml signoff/output_stage.toml $(CONFIG); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
 

@@ -413,9 +413,11 @@ that commit, is identical to the one committed.
 Layout
 ------
 
-bias_core, the two cores with their start-up, is the one drawn cell.
-``layout/bias_core.py`` draws it with klayout.db, and ``make layout`` writes
-``build/gds/bias_core.gds``. The PTAT PNPs form a 3 x 3 common-centroid
+Two cells are drawn: bias_core, the two cores with their start-up, and
+output_stage, the summing mirror, the trim DAC and the seven level shifters.
+``layout/bias_core.py`` and ``layout/output_stage.py`` draw them with
+klayout.db, and ``make layout`` writes ``build/gds/bias_core.gds`` and
+``build/gds/output_stage.gds``. The PTAT PNPs form a 3 x 3 common-centroid
 array with Q1 in the centre of the eight Q2 units, and Q3 sits in the centre
 of a second array of eight dummies. R1 and R2 are interdigitated in one row of
 36 res_high_po units (w = 1.41 um, l = 19.5 um) with a dummy at each end, and
@@ -428,3 +430,21 @@ is ABBA over BAAB, and its PMOS mirror is one row in the order DOODDOOD.
 KLayout deck or in Magic's full rules, matches 197 devices and the six ports
 of the schematic, and extracts 1538 fF of wiring capacitance on 36,677 um2.
 The extraction is capacitance only.
+
+The output stage is drawn in rows of like devices between channels of met2
+tracks. The four output units are split into eight halves in the order
+1 2 3 4 4 3 2 1, each half over its own pair of steering devices, with a
+dummy at each end, so the 4:1 range ratio rests on a common centroid. The
+DAC's units (W = 1 um) are arrayed from one table of unit counts per leg, the
+sink units (L = 16 um) in one row and the source units (L = 20 um) in another,
+each leg mirrored about the row's centre between end dummies. Each core's
+copies form one row between dummies. Cf and the filter resistors sit over
+n-wells tied to VDDA, and the level shifters share one row, each input PMOS
+in an n-well of its own at VCCD. Every diffusion lies at least 3 um inside
+its well, and each row has a tap strip along both sides.
+
+.. image:: plots/output_stage_layout.png
+
+``signoff run signoff/output_stage.toml`` finds no DRC error in either rule
+deck, matches 304 devices and the 33 ports of the schematic, and extracts
+9614 fF of wiring capacitance. The cell is 491.35 um wide and 382.75 um high.

@@ -318,3 +318,25 @@ about 200 to under 60 points a second. Destroying each plot was not enough
 on its own. The run now destroys every plot and starts a new ngspice process
 for each batch of 500 samples, and a corner of 10,000 samples takes about two
 minutes.
+
+Output stage rows without latch-up taps
+---------------------------------------
+
+The first drawing of the output stage tapped each row only at its left end.
+Magic's full rules then found 209 n-diffusions and 307 p-diffusions more than
+15 um from a tap of the other kind (LU.2, LU.3), because the rows reach 450 um,
+and two nets' tracks sat 0.1 um apart where the IOUT channel overlapped the
+channel of the core copies (run folder /work/runs/stage/drc1). Each row now
+has a tap strip above and below it, contacted in li so that the stubs cross
+it, and IOUT shares one channel with the copies' gate lines, with VSSA
+between them.
+
+Output stage fingers lost in the layout
+---------------------------------------
+
+The first LVS of the output stage found the core copies and the pout diode
+one finger wide: XMP1 was W = 8 um in the layout against 56 um in the
+schematic, and XMD1 W = 9 um against 72 um (run folder
+/work/runs/stage/lvs1). The layout script takes a device's finger count from
+its list of source or drain nets, and those rows gave one net instead of a
+list. Each now lists one net for each finger.

@@ -22,7 +22,7 @@ ROW_GAP = 1.0    # channel edge to the nearest diffusion
 GUARD = 0.4      # diffusion edge to a guard tap strip
 STRIP = 0.45     # height of a guard tap strip
 PAD = 0.9        # diffusion edge to the centre of a gate contact
-STUB_PITCH = 0.5  # closest approach of two met1 stubs of different nets
+LABEL_PITCH = 16.0  # stagger of the port labels within a channel
 
 # Unit counts per DAC leg, one W = 1 unit each
 SOURCE_UNITS = {"pref_mid": 50, "nfeed_mid": 16, "src4_mid": 16, "src3_mid": 8, "src2_mid": 4,
@@ -711,13 +711,16 @@ if max(spines.values()) > X0 - 4:
     raise RuntimeError("the spine field runs into the rows")
 
 # Label the ports on their tracks
+# Labels in one channel are staggered along x, so that the picture can show every name.
+placed = {}
 for net in PORTS:
-    for channel in CHANNELS:
-        if channel.pins.get(net):
-            label(net, min(channel.pins[net]), channel.lane[net])
-            break
-    else:
+    channel = next((channel for channel in CHANNELS if channel.pins.get(net)), None)
+    if channel is None:
         raise RuntimeError(f"port {net} has no track")
+    count = placed.get(id(channel), 0)
+    placed[id(channel)] = count + 1
+    left, right = min(channel.pins[net]), max(channel.pins[net])
+    label(net, min(left + LABEL_PITCH * count, right), channel.lane[net])
 
 box = top.bbox()
 print(f"output_stage: {box.width() / 1000:.2f} um wide, {box.height() / 1000:.2f} um high")

@@ -23,7 +23,7 @@ from ossira.measure import (  # noqa: E402
 from test_posts import run_post  # noqa: E402
 
 STAND_IN = ROOT / "tests" / "cases" / "rejection_stand_in.sp"
-BENCH = ROOT / "benches" / "psrr.sp"
+BENCH = ROOT / "benches" / "rejection.inc"
 
 # Six cases with unequal rejection, lowest in 20u_m31
 LINES = [

@@ -32,17 +32,18 @@ and `signoff`, the project's sign-off command.
     python3 -m pip install pytest numpy matplotlib
     make test
 
-`make test` runs the unit tests, draws the bias core (`make layout`),
-compiles the trim register for co-simulation (`make cosim`), and then runs
-`signoff run` on `signoff/bias_core.toml` and on `signoff/ossira.toml`. Only a
-last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN`
-means that every failing item is on the pending list, `signoff/pending`,
-which also names every part not built yet.
+`make test` runs the unit tests, draws the bias core and the output stage
+(`make layout`), compiles the trim register for co-simulation (`make cosim`),
+and then runs `signoff run` on `signoff/bias_core.toml`,
+`signoff/output_stage.toml` and `signoff/ossira.toml`. Only a last line of
+`SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that
+every failing item is on the pending list, `signoff/pending`, which also names
+every part not built yet.
 
 | Target | What it does |
 |---|---|
 | `make sim` | prints the whole reference's figures at typical |
-| `make layout` | writes `build/gds/bias_core.gds` (never committed) |
+| `make layout` | writes `build/gds/bias_core.gds` and `build/gds/output_stage.gds` (never committed) |
 | `make model` | compiles the Verilog-A model into `build/model/ossira.osdi` |
 | `make logic` | runs the trim register's testbench and reset test in Icarus |
 | `make flow` | places and routes the trim register with the stock flow |
@@ -60,7 +61,7 @@ which also names every part not built yet.
 | rtl/ | the trim register |
 | tb/ | the register's testbench, reset test and co-simulation wrapper |
 | flow/ | the register's flow settings, constraints and checks |
-| layout/ | the bias_core layout script and its picture script |
+| layout/ | the layout scripts of bias_core and output_stage, and their picture script |
 | signoff/ | the configurations, the copied limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design failures and plots |
