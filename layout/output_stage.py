@@ -21,6 +21,10 @@ SPINE = 1.2      # pitch of the vertical met3 lines
 ROW_GAP = 1.0    # channel edge to the nearest diffusion
 GUARD = 0.4      # diffusion edge to a guard tap strip
 STRIP = 0.45     # height of a guard tap strip
+DEVICE_GAP = 2.6  # diffusion to diffusion between devices in a row, with a gate contact between
+ROW_START = 3.0   # row tap to the first diffusion of the row
+WELL_MARGIN = 3.0  # least distance of a diffusion inside its well's edge
+WELL_SPACE = 3.0  # between n-wells on different supplies
 PAD = 0.9        # diffusion edge to the centre of a gate contact
 LABEL_PITCH = 16.0  # stagger of the port labels within a channel
 
@@ -447,13 +451,13 @@ def row_above(channel):
 Y = row_above(heads)
 N1_LENGTHS = [16, 2]
 above = Channel(Y + height(N1_LENGTHS) + ROW_GAP, ["nsum_c", "nsum", "pout_c", "pref_c", "VSSA"])
-x = X0 + 3
+x = X0 + ROW_START
 tap("p", X0, Y, Y + height(N1_LENGTHS), (heads, "VSSA"))
-x = dummy(x, Y, 25, N1_LENGTHS, (heads, "VSSA"), "left") + 2.6
+x = dummy(x, Y, 25, N1_LENGTHS, (heads, "VSSA"), "left") + DEVICE_GAP
 tops = [(above, "nsum")] * 4 + [(above, "pout_c")] * 4 + [(above, "pref_c")] * 2
 x = device(x, Y, 25, N1_LENGTHS, (heads, "VSSA"), tops, [(heads, "nsum", "left"), (above, "nsum_c", "left")])
-x = dummy(x + 2.6, Y, 25, N1_LENGTHS, (heads, "VSSA"), "right")
-implant("n", X0 + 3, Y, x, Y + height(N1_LENGTHS))
+x = dummy(x + DEVICE_GAP, Y, 25, N1_LENGTHS, (heads, "VSSA"), "right")
+implant("n", X0 + ROW_START, Y, x, Y + height(N1_LENGTHS))
 guard("p", X0, x, Y, Y + height(N1_LENGTHS))
 width_used = max(width_used, x)
 
@@ -461,7 +465,7 @@ width_used = max(width_used, x)
 Y = row_above(above)
 legs = Channel(Y + height([16]) + ROW_GAP, list(SINK_UNITS) + ["nref", "nsum_c", "VSSA"])
 tap("p", X0, Y, Y + height([16]), (above, "VSSA"))
-x = unit_array(X0 + 3, Y, 1, 16, SINK_UNITS, "n", "nref", (above, "VSSA"), legs)
+x = unit_array(X0 + ROW_START, Y, 1, 16, SINK_UNITS, "n", "nref", (above, "VSSA"), legs)
 guard("p", X0, x, Y, Y + height([16]))
 width_used = max(width_used, x)
 
@@ -469,12 +473,12 @@ width_used = max(width_used, x)
 Y = row_above(legs)
 switches = Channel(Y + height([2]) + ROW_GAP, [f"snk{bit}_cas" for bit in range(5)] + ["nref", "s_n", "VSSA"])
 tap("p", X0, Y, Y + height([2]), (legs, "VSSA"))
-x = X0 + 3
+x = X0 + ROW_START
 first = x
 for drain, source, fingers, width in (("nref", "nref_mid", 8, 2), ("snk4_cas", "snk4_mid", 8, 2),
                                       ("snk3_cas", "snk3_mid", 4, 2), ("snk2_cas", "snk2_mid", 2, 2),
                                       ("snk1_cas", "snk1_mid", 1, 2), ("snk0_cas", "snk0_mid", 1, 1)):
-    x = device(x + 2.6, Y, width, [2], [(legs, source)] * fingers, [(switches, drain)] * fingers,
+    x = device(x + DEVICE_GAP, Y, width, [2], [(legs, source)] * fingers, [(switches, drain)] * fingers,
                [(legs, "nsum_c", "left")])
 implant("n", first, Y, x, Y + height([2]))
 guard("p", X0, x, Y, Y + height([2]))
@@ -485,10 +489,10 @@ Y = row_above(switches)
 SWITCH = [0.5, 0.5]
 pout_lane = Channel(Y + height(SWITCH) + ROW_GAP + 1.5, ["pout", "t0", "t1", "t2", "t3", "t4", "s_n", "VDDA"])
 tap("p", X0, Y, Y + height(SWITCH), (switches, "VSSA"))
-x = X0 + 3
+x = X0 + ROW_START
 first = x
 for bit in range(5):
-    x = device(x + 2.6, Y, 4, SWITCH, (switches, f"snk{bit}_cas"), (pout_lane, "pout"),
+    x = device(x + DEVICE_GAP, Y, 4, SWITCH, (switches, f"snk{bit}_cas"), (pout_lane, "pout"),
                [(switches, "s_n", "left"), (pout_lane, f"t{bit}", "right")]) + 1.0
 implant("n", first, Y, x, Y + height(SWITCH))
 guard("p", X0, x, Y, Y + height(SWITCH))
@@ -502,10 +506,10 @@ Y = row_above(pout_lane) + 1.5
 cascodes = Channel(Y + height(SWITCH) + ROW_GAP, [f"src{bit}_cas" for bit in range(5)]
                    + [f"t{bit}_n" for bit in range(5)] + ["pref_c", "pref", "nref", "VDDA"])
 tap("n", X0, Y, Y + height(SWITCH), (pout_lane, "VDDA"))
-x = X0 + 3
+x = X0 + ROW_START
 first = x
 for bit in range(5):
-    x = device(x + 2.6, Y, 1, SWITCH, (pout_lane, "pout"), (cascodes, f"src{bit}_cas"),
+    x = device(x + DEVICE_GAP, Y, 1, SWITCH, (pout_lane, "pout"), (cascodes, f"src{bit}_cas"),
                [(pout_lane, "s_n", "left"), (cascodes, f"t{bit}_n", "right")]) + 1.0
 implant("p", first, Y, x, Y + height(SWITCH))
 guard("n", X0, x, Y, Y + height(SWITCH))
@@ -515,14 +519,14 @@ width_used = max(width_used, x)
 Y = row_above(cascodes)
 units = Channel(Y + height([8]) + ROW_GAP, list(SOURCE_UNITS) + ["pref", "VDDA"])
 tap("n", X0, Y, Y + height([8]), (cascodes, "VDDA"))
-x = X0 + 3
+x = X0 + ROW_START
 first = x
 for drain, source, fingers, width, length in (("pref", "pref_mid", 5, 10, 4), ("nref", "nfeed_mid", 2, 8, 4),
                                               ("src4_cas", "src4_mid", 2, 8, 4), ("src3_cas", "src3_mid", 1, 8, 4),
                                               ("src2_cas", "src2_mid", 1, 4, 4), ("src1_cas", "src1_mid", 1, 2, 4),
                                               ("src0_cas", "src0_mid", 1, 2, 8)):
     bottoms, tops = [(cascodes, drain)] * fingers, [(units, source)] * fingers
-    x = device(x + 2.6, Y, width, [length], bottoms, tops, [(cascodes, "pref_c", "left")])
+    x = device(x + DEVICE_GAP, Y, width, [length], bottoms, tops, [(cascodes, "pref_c", "left")])
 implant("p", first, Y, x, Y + height([8]))
 guard("n", X0, x, Y, Y + height([8]))
 width_used = max(width_used, x)
@@ -531,7 +535,7 @@ width_used = max(width_used, x)
 Y = row_above(units)
 diode_lane = Channel(Y + height([20]) + ROW_GAP, ["VDDA", "pout"])
 tap("n", X0, Y, Y + height([20]), (units, "VDDA"))
-x = unit_array(X0 + 3, Y, 1, 20, SOURCE_UNITS, "p", "pref", (diode_lane, "VDDA"), units, flip=True)
+x = unit_array(X0 + ROW_START, Y, 1, 20, SOURCE_UNITS, "p", "pref", (diode_lane, "VDDA"), units, flip=True)
 guard("n", X0, x, Y, Y + height([20]))
 width_used = max(width_used, x)
 
@@ -543,11 +547,11 @@ Y = row_above(diode_lane)
 output_lane = Channel(Y + height(STACK) + ROW_GAP, ["pout", "pout_c", "VDDA", "gate", "unit1", "unit2", "unit3",
                                                       "unit4"])
 tap("n", X0, Y, Y + height(STACK), (diode_lane, "VDDA"))
-x = dummy(X0 + 3, Y, 9, STACK, (diode_lane, "VDDA"), "left") + 2.6
+x = dummy(X0 + ROW_START, Y, 9, STACK, (diode_lane, "VDDA"), "left") + DEVICE_GAP
 x = device(x, Y, 9, STACK, [(diode_lane, "VDDA")] * 8, (output_lane, "pout"),
            [(diode_lane, "pout", "left"), (output_lane, "pout_c", "left")])
-x = dummy(x + 2.6, Y, 9, STACK, (diode_lane, "VDDA"), "right")
-implant("p", X0 + 3, Y, x, Y + height(STACK))
+x = dummy(x + DEVICE_GAP, Y, 9, STACK, (diode_lane, "VDDA"), "right")
+implant("p", X0 + ROW_START, Y, x, Y + height(STACK))
 guard("n", X0, x, Y, Y + height(STACK))
 width_used = max(width_used, x)
 
@@ -559,7 +563,7 @@ steer_lane = Channel(Y + height(STACK) + ROW_GAP, ["steer1", "steer2", "steer3",
 ORDER = [1, 2, 3, 4, 4, 3, 2, 1]
 HALF_GAP = 2.0
 tap("n", X0, Y, Y + height(STACK), (output_lane, "VDDA"))
-x = dummy(X0 + 3, Y, 9, STACK, (output_lane, "VDDA"), "left") + 2.6
+x = dummy(X0 + ROW_START, Y, 9, STACK, (output_lane, "VDDA"), "left") + DEVICE_GAP
 halves = x
 x = device(x, Y, 9, STACK, (output_lane, "VDDA"), [(steer_lane, f"steer{unit}") for unit in ORDER],
            [(output_lane, "gate", "left"), (steer_lane, "pout_c", "left")], gap=HALF_GAP)
@@ -569,8 +573,8 @@ for n, unit in enumerate(ORDER):
     jog = start + 9 + HALF_GAP / 2
     rect("met1", start + 8, inner - 0.115, jog + 0.15, inner + 0.115)
     stub(output_lane, f"unit{unit}", jog, inner)
-x = dummy(x + 2.6 + HALF_GAP / 2, Y, 9, STACK, (output_lane, "VDDA"), "right")
-implant("p", X0 + 3, Y, x, Y + height(STACK))
+x = dummy(x + DEVICE_GAP + HALF_GAP / 2, Y, 9, STACK, (output_lane, "VDDA"), "right")
+implant("p", X0 + ROW_START, Y, x, Y + height(STACK))
 guard("n", X0, x, Y, Y + height(STACK))
 width_used = max(width_used, x)
 
@@ -578,14 +582,14 @@ width_used = max(width_used, x)
 Y = row_above(steer_lane)
 iout_lane = Channel(Y + height([1]) + ROW_GAP, ["pg_p_filtered", "pg_c_filtered", "VDDA", "VSSA", "IOUT"])
 tap("n", X0, Y, Y + height([1]), (steer_lane, "VDDA"))
-dummy(X0 + 3, Y, 2, [1], (steer_lane, "VDDA"), "left")
+dummy(X0 + ROW_START, Y, 2, [1], (steer_lane, "VDDA"), "left")
 for n, unit in enumerate(ORDER):
     start = halves + n * (9 + HALF_GAP)
     on, off = ("VSSA", "VDDA") if unit == 1 else ("range_hv", "range_hv_n")
     device(start + 1.0, Y, 2, [1], (steer_lane, f"steer{unit}"), (iout_lane, "IOUT"), [(steer_lane, on, "left")])
     device(start + 4.0, Y, 2, [1], (steer_lane, f"steer{unit}"), (iout_lane, "VSSA"), [(steer_lane, off, "right")])
 x = dummy(halves + 8 * (9 + HALF_GAP) + 1.6, Y, 2, [1], (steer_lane, "VDDA"), "right")
-implant("p", X0 + 3, Y, x, Y + height([1]))
+implant("p", X0 + ROW_START, Y, x, Y + height([1]))
 guard("n", X0, x, Y, Y + height([1]))
 width_used = max(width_used, x)
 
@@ -600,20 +604,20 @@ for tag, count, lower, upper_lane in (("p", 7, copies_lane, ctat_lane), ("c", 8,
         upper_lane = Channel(Y + height(STACK) + ROW_GAP + 1.5, ["nsum_c", "pc_c", "VDDA", "VCCD", "VSSA"])
         top_lane = upper_lane
     tap("n", X0, Y, Y + height(STACK), (lower, "VDDA"))
-    x = dummy(X0 + 3, Y, 8, STACK, (lower, "VDDA"), "left") + 2.6
+    x = dummy(X0 + ROW_START, Y, 8, STACK, (lower, "VDDA"), "left") + DEVICE_GAP
     x = device(x, Y, 8, STACK, [(lower, "VDDA")] * count, (upper_lane, "nsum_c"),
                [(lower, f"pg_{tag}_filtered", "left"), (upper_lane, f"pc_{tag}", "left")])
-    x = dummy(x + 2.6, Y, 8, STACK, (lower, "VDDA"), "right")
-    implant("p", X0 + 3, Y, x, Y + height(STACK))
+    x = dummy(x + DEVICE_GAP, Y, 8, STACK, (lower, "VDDA"), "right")
+    implant("p", X0 + ROW_START, Y, x, Y + height(STACK))
     guard("n", X0, x, Y, Y + height(STACK))
     width_used = max(width_used, x)
-    well_top = Y + height(STACK) + GUARD + STRIP + 3.0
+    well_top = Y + height(STACK) + GUARD + STRIP + WELL_MARGIN
     Y = row_above(upper_lane)
 rect("nwell", X0 - 3, well_bottom, width_used + 3, well_top)
 
 print("output_stage: drawing the level shifters")
 Y = row_above(top_lane) + 2.2
-WELL_EDGE = GUARD + STRIP + 3.0
+WELL_EDGE = GUARD + STRIP + WELL_MARGIN
 SHIFTER_HEIGHT = height([2])
 pins = Channel(Y + SHIFTER_HEIGHT + ROW_GAP, [[f"in_n_{pin}" for pin, _, _ in SHIFTERS], [pin for pin, _, _ in SHIFTERS]]
                + [net for _, out, out_n in SHIFTERS for net in (out, out_n)] + ["VDDA", "gate"])
@@ -627,31 +631,31 @@ for pin, out, out_n in SHIFTERS:
     # NMOS input inverter, pull-downs and keeper
     tap("p", x, Y, Y + SHIFTER_HEIGHT, rail)
     slice_left = x
-    x = first = x + 3.0
+    x = first = x + ROW_START
     x = device(x, Y, 1, [0.5], rail, (pins, in_n), [(pins, pin, "left")])
-    x = device(x + 2.6, Y, 6, [0.5], rail, (pins, out_n), [(pins, pin, "left")])
-    x = device(x + 2.6, Y, 6, [0.5], rail, (pins, out), [(pins, in_n, "left")])
-    x = device(x + 2.6, Y, 1, [1], rail, (pins, out), [(pins, out_n, "left")])
+    x = device(x + DEVICE_GAP, Y, 6, [0.5], rail, (pins, out_n), [(pins, pin, "left")])
+    x = device(x + DEVICE_GAP, Y, 6, [0.5], rail, (pins, out), [(pins, in_n, "left")])
+    x = device(x + DEVICE_GAP, Y, 1, [1], rail, (pins, out), [(pins, out_n, "left")])
     implant("n", first, Y, x, Y + height([1]))
     guard("p", slice_left, x, Y, Y + SHIFTER_HEIGHT)
 
     # Cross-coupled loads in an n-well at VDDA
     well = x + 1.5
-    x = first = well + 3.0
+    x = first = well + WELL_MARGIN
     x = device(x, Y, 1, [1], (top_lane, "VDDA"), (pins, out_n), [(pins, out, "left")])
-    x = device(x + 2.6, Y, 1, [2], (top_lane, "VDDA"), (pins, out), [(pins, out_n, "left")])
+    x = device(x + DEVICE_GAP, Y, 1, [2], (top_lane, "VDDA"), (pins, out), [(pins, out_n, "left")])
     implant("p", first, Y, x, Y + height([2]))
     tap("n", x + 1.2, Y, Y + SHIFTER_HEIGHT, (top_lane, "VDDA"))
-    x += 1.7 + 3.0
+    x += 1.7 + WELL_MARGIN
     rect("nwell", well, Y - WELL_EDGE, x, Y + SHIFTER_HEIGHT + WELL_EDGE)
 
     # Input PMOS in an n-well of its own at VCCD
-    well = x + 3.0
-    x = first = well + 3.0
+    well = x + WELL_SPACE
+    x = first = well + WELL_MARGIN
     x = device(x, Y, 2, [0.5], (top_lane, "VCCD"), (pins, in_n), [(pins, pin, "left")])
     implant("p", first, Y, x, Y + height([0.5]))
     tap("n", x + 1.2, Y, Y + SHIFTER_HEIGHT, (top_lane, "VCCD"))
-    x += 1.7 + 3.0
+    x += 1.7 + WELL_MARGIN
     rect("nwell", well, Y - WELL_EDGE, x, Y + SHIFTER_HEIGHT + WELL_EDGE)
     x += 1.5
 width_used = max(width_used, x)
