@@ -87,6 +87,8 @@ def write_model_deck(settings, parameters):
         f".include {ROOT / 'model' / 'ossira.spice'}\n"
         f".include {card}\n"
         f".include {ROOT / 'benches' / 'lane.inc'}\n"
+        "* Device under test\n"
+        "XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira\n"
         ".control\n"
         f"pre_osdi {compiled}\n"
         ".endc\n"

@@ -441,7 +441,9 @@ each leg mirrored about the row's centre between end dummies. Each core's
 copies form one row between dummies. Cf and the filter resistors sit over
 n-wells tied to VDDA, and the level shifters share one row, each input PMOS
 in an n-well of its own at VCCD. Every diffusion lies at least 3 um inside
-its well, and each row has a tap strip along both sides.
+its well, and the rows of the mirror and the DAC and the shifters' NMOS have
+a tap strip along both sides, which keeps every diffusion within 15 um of a
+tap.
 
 .. image:: plots/output_stage_layout.png
 
