@@ -392,48 +392,47 @@ def resistor(x, y, width, length):
     return centres
 
 
-def resistor_string(x, y, pitch, count, width, length, first, last, below, above):
-    """Units in series at a fixed pitch under shared implant, rpm and npc; returns the right edge."""
+def resistor_string(x, y, pitch, count, width, length, first, last, below, above, down=False):
+    """Units in series at a fixed pitch under shared implant, rpm and npc; returns the right edge.
+
+    The first end leaves the top head of the first unit for the channel above, or with down
+    its bottom head for the channel below.
+    """
     units = [(x + n * pitch, *resistor(x + n * pitch, y, width, length)) for n in range(count)]
     left, right = x - width / 2, x + (count - 1) * pitch + width / 2
     bottom, upper = y - 2.08, y + length + 2.08
     rect("psdm", left - 0.11, bottom - 0.11, right + 0.11, upper + 0.11)
     rect("npc", left - 0.095, bottom - 0.095, right + 0.095, upper + 0.095)
     rect("rpm", left - 0.46, bottom - 0.2, right + 0.46, upper + 0.2)
+    start, turn = (1, 2) if down else (2, 1)
+    near, far = (below, above) if down else (above, below)
     for n in range(count - 1):
-        head = 1 if n % 2 == 0 else 2
+        head = turn if n % 2 == 0 else start
         rect("met1", units[n][0], units[n][head] - 0.3, units[n + 1][0], units[n][head] + 0.3)
-    stub(above, first, units[0][0], units[0][2])
+    stub(near, first, units[0][0], units[0][start])
     if count % 2:
-        stub(below, last, units[-1][0], units[-1][1])
+        stub(far, last, units[-1][0], units[-1][turn])
     else:
-        stub(above, last, units[-1][0], units[-1][2])
+        stub(near, last, units[-1][0], units[-1][start])
     return right
 
 
-R_LONG = 50.0
-base = Channel(0, ["pref"])
-R_Y = base.top + 3.0
-heads = Channel(R_Y + 56 + 2.08 + 1.5, ["pg_p", "pg_p_filtered", "pg_c", "pg_c_filtered", "gate", "pout", "pout_c",
-                                        "nsum_c", "nsum", "pref_c", "VDDA", "VSSA"])
+def mim(x, y, width, length):
+    """A MIM with its top plate contacted over the whole area."""
+    rect("capm", x, y, x + width, y + length)
+    rect("met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
+    rect("met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    cuts("via3", x + 0.5, y + 0.5, x + width - 0.5, y + length - 0.5, 0.2, 1.0)
 
-# Gate line filters and Rf over their own n-well at VDDA
-x = X0 + 4
-well_left = x - 3
-x = resistor_string(x, R_Y, 1.0, 8, 0.35, R_LONG, "pg_p", "pg_p_filtered", base, heads) + 3
-x = resistor_string(x, R_Y, 1.0, 8, 0.35, R_LONG, "pg_c", "pg_c_filtered", base, heads) + 3
-x = resistor_string(x, R_Y, 1.4, 4, 0.69, R_LONG, "pout", "gate", base, heads) + 2
-rect("nwell", well_left, R_Y - 4.0, x + 3.5, R_Y + R_LONG + 4.0)
-rect("tap", x, R_Y, x + 0.5, R_Y + R_LONG)
-rect("nsdm", x - 0.125, R_Y - 0.125, x + 0.625, R_Y + R_LONG + 0.125)
-contacts(x + 0.165, R_Y + 0.14, x + 0.335, R_Y + R_LONG - 0.14)
-stub(heads, "VDDA", x + 0.25, R_Y + R_LONG - 0.6)
+
+R_Y = 3.0
+heads = Channel(R_Y + 20 + 2.08 + 1.5, ["pout", "pout_c", "nsum_c", "nsum", "pref_c", "pref", "VSSA"])
 
 # Cascode bias strings over the substrate
-x += 8
-x = resistor_string(x, R_Y, 2.0, 2, 1.41, 20, "nsum_c", "nsum", base, heads) + 3
-x = resistor_string(x, R_Y, 2.0, 4, 1.41, 20, "pout", "pout_c", base, heads) + 3
-x = resistor_string(x, R_Y, 1.0, 1, 0.35, 56, "pref_c", "pref", base, heads) + 3
+x = X0 + 4
+x = resistor_string(x, R_Y, 2.0, 2, 1.41, 20, "nsum_c", "nsum", None, heads) + 3
+x = resistor_string(x, R_Y, 2.0, 4, 1.41, 20, "pout", "pout_c", None, heads) + 3
+x = resistor_string(x, R_Y, 1.0, 4, 0.35, 14, "pref_c", "pref", None, heads) + 3
 rect("tap", x, R_Y, x + 0.5, R_Y + 20)
 rect("psdm", x - 0.125, R_Y - 0.125, x + 0.625, R_Y + 20.125)
 contacts(x + 0.165, R_Y + 0.14, x + 0.335, R_Y + 20 - 0.14)
@@ -540,6 +539,7 @@ guard("n", X0, x, Y, Y + height([20]))
 width_used = max(width_used, x)
 
 print("output_stage: drawing the summing mirror")
+mirror_right = 0.0
 STACK = [8, 1]
 
 # pout diode, eight W = 9 fingers between dummies
@@ -553,7 +553,7 @@ x = device(x, Y, 9, STACK, [(diode_lane, "VDDA")] * 8, (output_lane, "pout"),
 x = dummy(x + DEVICE_GAP, Y, 9, STACK, (diode_lane, "VDDA"), "right")
 implant("p", X0 + ROW_START, Y, x, Y + height(STACK))
 guard("n", X0, x, Y, Y + height(STACK))
-width_used = max(width_used, x)
+mirror_right = max(mirror_right, x)
 
 # Output units, halves of W = 9 in the order 1 2 3 4 4 3 2 1 between dummies
 # Each half's inner node leaves through the gap on its right, down to its unit's track.
@@ -576,11 +576,11 @@ for n, unit in enumerate(ORDER):
 x = dummy(x + DEVICE_GAP + HALF_GAP / 2, Y, 9, STACK, (output_lane, "VDDA"), "right")
 implant("p", X0 + ROW_START, Y, x, Y + height(STACK))
 guard("n", X0, x, Y, Y + height(STACK))
-width_used = max(width_used, x)
+mirror_right = max(mirror_right, x)
 
 # Range steering under the halves, IOUT side and dump side of each
 Y = row_above(steer_lane)
-iout_lane = Channel(Y + height([1]) + ROW_GAP, ["pg_p_filtered", "pg_c_filtered", "VDDA", "VSSA", "IOUT"])
+iout_lane = Channel(Y + height([1]) + ROW_GAP, ["pg_p_filtered", "pg_p", "VDDA", "VSSA", "IOUT"])
 tap("n", X0, Y, Y + height([1]), (steer_lane, "VDDA"))
 dummy(X0 + ROW_START, Y, 2, [1], (steer_lane, "VDDA"), "left")
 for n, unit in enumerate(ORDER):
@@ -591,13 +591,13 @@ for n, unit in enumerate(ORDER):
 x = dummy(halves + 8 * (9 + HALF_GAP) + 1.6, Y, 2, [1], (steer_lane, "VDDA"), "right")
 implant("p", X0 + ROW_START, Y, x, Y + height([1]))
 guard("n", X0, x, Y, Y + height([1]))
-width_used = max(width_used, x)
+mirror_right = max(mirror_right, x)
 
 # PTAT and CTAT copies, one row each between dummies
 # VSSA runs between IOUT and the tracks that follow VDDA, to keep their coupling low.
 copies_lane = iout_lane
 Y = row_above(copies_lane)
-ctat_lane = Channel(Y + height(STACK) + ROW_GAP, ["nsum_c", "pc_p", "pg_c_filtered", "VDDA"])
+ctat_lane = Channel(Y + height(STACK) + ROW_GAP, ["nsum_c", "pc_p", "pg_c", "pg_c_filtered", "VDDA"])
 top_lane = None
 for tag, count, lower, upper_lane in (("p", 7, copies_lane, ctat_lane), ("c", 8, ctat_lane, None)):
     if upper_lane is None:
@@ -610,9 +610,36 @@ for tag, count, lower, upper_lane in (("p", 7, copies_lane, ctat_lane), ("c", 8,
     x = dummy(x + DEVICE_GAP, Y, 8, STACK, (lower, "VDDA"), "right")
     implant("p", X0 + ROW_START, Y, x, Y + height(STACK))
     guard("n", X0, x, Y, Y + height(STACK))
-    width_used = max(width_used, x)
+    mirror_right = max(mirror_right, x)
     well_top = Y + height(STACK) + GUARD + STRIP + WELL_MARGIN
     Y = row_above(upper_lane)
+# Rf, Cf and the line filters beside the mirror, over its n-well at VDDA
+# They sit next to the nodes that they filter, so the gate line and the copies' gate lines stay
+# short and over the well: wiring from those lines to VSSA lowers the supply rejection.
+print("output_stage: drawing the filters")
+CF = 53.5
+x = mirror_right + 8.0
+x = resistor_string(x, output_lane.top + 1.0 + 2.08, 1.4, 20, 0.69, 10, "pout", "gate", output_lane, None,
+                    down=True) + 4.0
+cf_x, cf_y = x + 3.0, diode_lane.top + 1.5
+mim(cf_x, cf_y, CF, CF)
+
+# Bottom plate to VDDA through a tab, since no via2 may sit under the MIM
+via2(cf_x - 0.6, output_lane.lane["VDDA"])
+rect("met3", cf_x - 0.85, output_lane.lane["VDDA"] - 0.25, cf_x, output_lane.lane["VDDA"] + 0.25)
+output_lane.pins["VDDA"].append(cf_x - 0.6)
+
+# Top plate to the gate line
+via2(cf_x - 2.6, output_lane.lane["gate"])
+via3(cf_x - 2.6, output_lane.lane["gate"])
+output_lane.pins["gate"].append(cf_x - 2.6)
+rect("met4", cf_x - 2.85, output_lane.lane["gate"] - 0.4, cf_x + 1.0, output_lane.lane["gate"] + 0.4)
+x = cf_x + CF + 4.0
+x = resistor_string(x, iout_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_p", "pg_p_filtered", None,
+                    iout_lane) + 3.0
+x = resistor_string(x, ctat_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_c", "pg_c_filtered", None,
+                    ctat_lane)
+width_used = max(width_used, x + 3.0)
 rect("nwell", X0 - 3, well_bottom, width_used + 3, well_top)
 
 print("output_stage: drawing the level shifters")
@@ -620,7 +647,7 @@ Y = row_above(top_lane) + 2.2
 WELL_EDGE = GUARD + STRIP + WELL_MARGIN
 SHIFTER_HEIGHT = height([2])
 pins = Channel(Y + SHIFTER_HEIGHT + ROW_GAP, [[f"in_n_{pin}" for pin, _, _ in SHIFTERS], [pin for pin, _, _ in SHIFTERS]]
-               + [net for _, out, out_n in SHIFTERS for net in (out, out_n)] + ["VDDA", "gate"])
+               + [net for _, out, out_n in SHIFTERS for net in (out, out_n)] + ["VDDA"])
 rail = (top_lane, "VSSA")
 x = X0
 slices = []
@@ -664,14 +691,6 @@ rect("hvi", X0 - 4, heads.top - 0.3, width_used + 4, Y + SHIFTER_HEIGHT + WELL_E
 print("output_stage: drawing the capacitors")
 
 
-def mim(x, y, width, length):
-    """A MIM with its top plate contacted over the whole area; returns the plate's corners."""
-    rect("capm", x, y, x + width, y + length)
-    rect("met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
-    rect("met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
-    cuts("via3", x + 0.5, y + 0.5, x + width - 0.5, y + length - 0.5, 0.2, 1.0)
-
-
 def riser(x, lane_net, y_top, top_plate=False):
     """A met3 finger from a track up to a plate; with top_plate it ends in a via3 to met4."""
     lane = pins.lane[lane_net]
@@ -693,21 +712,6 @@ for x, _ in slices:
     rect("met4", x + 7, CAP_Y + 3, x + 8, CAP_Y + 6.3)
 riser(X0 + 4.0, "VDDA", CAP_Y + 6.3, top_plate=True)
 rect("met4", X0 + 3.75, CAP_Y + 5.5, X0 + 5.5, CAP_Y + 6.3)
-
-# Cf over its n-well at VDDA, gate on the top plate
-CF = 53.5
-cf_x = width_used + 6
-mim(cf_x, CAP_Y, CF, CF)
-riser(cf_x + 1.0, "VDDA", CAP_Y)
-riser(cf_x - 2.0, "gate", CAP_Y + 10.5, top_plate=True)
-rect("met4", cf_x - 2.25, CAP_Y + 9.7, cf_x + 1.0, CAP_Y + 10.5)
-rect("nwell", cf_x - 3.5, CAP_Y - 5.0, cf_x + CF + 3.0, CAP_Y + CF + 3.0)
-rect("tap", cf_x + 3.0, CAP_Y - 2.0, cf_x + CF - 1.0, CAP_Y - 1.5)
-rect("nsdm", cf_x + 2.875, CAP_Y - 2.125, cf_x + CF - 0.875, CAP_Y - 1.375)
-contacts(cf_x + 3.165, CAP_Y - 1.835, cf_x + CF - 1.165, CAP_Y - 1.665)
-for x in (cf_x + 10, cf_x + 30, cf_x + 50):
-    stub(pins, "VDDA", x, CAP_Y - 1.75)
-width_used = max(width_used, cf_x + CF + 3.0)
 
 spines = finish(FIELD)
 print(f"output_stage: {len(spines)} spines, last at x = {max(spines.values()):.1f}")
