@@ -340,3 +340,17 @@ schematic, and XMD1 W = 9 um against 72 um (run folder
 /work/runs/stage/lvs1). The layout script takes a device's finger count from
 its list of source or drain nets, and those rows gave one net instead of a
 list. Each now lists one net for each finger.
+
+Gate line on the substrate in the drawn output stage
+----------------------------------------------------
+
+The first drawing of the output stage placed Rf, Cf and the line filters far
+from the mirror, so the output gate line crossed most of the cell over the
+substrate and gathered 32 fF to VSSA, where it must follow VDDA. The extracted
+stage then gave 40.5 dB of rejection at 1 MHz at fast against 52.9 dB on the
+schematic (run folders /work/runs/stage/run1 and
+/work/runs/stage/stage_fast_schematic), and the same netlist without the gate
+line's wiring capacitance gave 46.3 dB. Rf, Cf and the two line filters now
+sit beside the mirror rows in their n-well at VDDA, the gate line has 4.9 fF
+to VSSA, and the rejection at fast is 45.6 dB
+(/work/runs/stage/stage_fast_v2).

@@ -613,9 +613,10 @@ for tag, count, lower, upper_lane in (("p", 7, copies_lane, ctat_lane), ("c", 8,
     mirror_right = max(mirror_right, x)
     well_top = Y + height(STACK) + GUARD + STRIP + WELL_MARGIN
     Y = row_above(upper_lane)
+
 # Rf, Cf and the line filters beside the mirror, over its n-well at VDDA
-# They sit next to the nodes that they filter, so the gate line and the copies' gate lines stay
-# short and over the well: wiring from those lines to VSSA lowers the supply rejection.
+# Keep the gate line and the copies' gate lines short and over the well, because their
+# wiring to VSSA lowers the supply rejection.
 print("output_stage: drawing the filters")
 CF = 53.5
 x = mirror_right + 8.0
@@ -634,6 +635,8 @@ via2(cf_x - 2.6, output_lane.lane["gate"])
 via3(cf_x - 2.6, output_lane.lane["gate"])
 output_lane.pins["gate"].append(cf_x - 2.6)
 rect("met4", cf_x - 2.85, output_lane.lane["gate"] - 0.4, cf_x + 1.0, output_lane.lane["gate"] + 0.4)
+
+# Line filters, each under the channel of its copies
 x = cf_x + CF + 4.0
 x = resistor_string(x, iout_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_p", "pg_p_filtered", None,
                     iout_lane) + 3.0
