@@ -432,19 +432,18 @@ of the schematic, and extracts 1538 fF of wiring capacitance on 36,677 um2.
 The extraction is capacitance only.
 
 The output stage is drawn in rows of like devices between channels of met2
-tracks. The four output units are split into eight halves in the order
-1 2 3 4 4 3 2 1, each half over its own pair of steering devices, with a
-dummy at each end, so the 4:1 range ratio rests on a common centroid. The
-DAC's units (W = 1 um) are arrayed from one table of unit counts per leg, the
-sink units (L = 16 um) in one row and the source units (L = 20 um) in another,
-each leg mirrored about the row's centre between end dummies. Each core's
-copies form one row between dummies. Rf, Cf and the two line filters sit
-beside the mirror rows, in their n-well at VDDA, so that the lines which must
-follow VDDA stay short and off the substrate. The level shifters share one
-row, each input PMOS in an n-well of its own at VCCD. Every diffusion lies at least 3 um inside
-its well, and the rows of the mirror and the DAC and the shifters' NMOS have
-a tap strip along both sides, which keeps every diffusion within 15 um of a
-tap.
+tracks. The four output units are split into eight halves in the order 1 2 3 4
+4 3 2 1, each half over its own pair of steering devices, with a dummy at each
+end, so the 4:1 range ratio rests on a common centroid. The DAC's units (W = 1
+um) are arrayed from one table of unit counts per leg, the sink units (L = 16
+um) in one row and the source units (L = 20 um) in another, each leg mirrored
+about the row's centre between end dummies. Each core's copies form one row
+between dummies. Rf, Cf and the two line filters sit beside the mirror rows,
+in their n-well at VDDA, so that the lines which must follow VDDA stay short
+and off the substrate. The level shifters share one row, each input PMOS in an
+n-well of its own at VCCD. Every diffusion lies at least 3 um inside its well,
+and the rows of the mirror and the DAC and the shifters' NMOS have a tap strip
+along both sides, which keeps every diffusion within 15 um of a tap.
 
 .. image:: plots/output_stage_layout.png
 
