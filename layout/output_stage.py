@@ -15,17 +15,17 @@ LAYERS = {
 }
 LABEL = (69, 5)
 
-SD = 0.29        # contacted source or drain strip
-LANE = 0.9       # track pitch in a channel
-SPINE = 1.2      # pitch of the vertical met3 lines
-ROW_GAP = 1.0    # channel edge to the nearest diffusion
-GUARD = 0.4      # diffusion edge to a guard tap strip
-STRIP = 0.45     # height of a guard tap strip
-DEVICE_GAP = 2.6  # diffusion to diffusion between devices in a row, with a gate contact between
-ROW_START = 3.0   # row tap to the first diffusion of the row
-WELL_MARGIN = 3.0  # least distance of a diffusion inside its well's edge
-WELL_SPACE = 3.0  # between n-wells on different supplies
-PAD = 0.9        # diffusion edge to the centre of a gate contact
+SD = 0.29           # contacted source or drain strip
+LANE = 0.9          # track pitch in a channel
+SPINE = 1.2         # pitch of the vertical met3 lines
+ROW_GAP = 1.0       # channel edge to the nearest diffusion
+GUARD = 0.4         # diffusion edge to a guard tap strip
+STRIP = 0.45        # height of a guard tap strip
+DEVICE_GAP = 2.6    # diffusion to diffusion between devices in a row, with a gate contact between
+ROW_START = 3.0     # row tap to the first diffusion of the row
+WELL_MARGIN = 3.0   # least distance of a diffusion inside its well's edge
+WELL_SPACE = 3.0    # between n-wells on different supplies
+PAD = 0.9           # diffusion edge to the centre of a gate contact
 LABEL_PITCH = 16.0  # stagger of the port labels within a channel
 
 # Unit counts per DAC leg, one W = 1 unit each
@@ -186,6 +186,10 @@ def stub(channel, net, x, y, span=None):
 
 def finish(field_left):
     """Draw the tracks and the spines that join each net's channels."""
+    ordered = sorted(CHANNELS, key=lambda channel: channel.bottom)
+    for below, above in zip(ordered, ordered[1:]):
+        if above.bottom < below.top:
+            raise RuntimeError(f"channels at y = {below.bottom:.2f} and {above.bottom:.2f} overlap")
     spread = {}
     for channel in CHANNELS:
         for net, pins in channel.pins.items():
