@@ -26,6 +26,7 @@ ROW_START = 3.0     # row tap to the first diffusion of the row
 WELL_MARGIN = 3.0   # least distance of a diffusion inside its well's edge
 WELL_SPACE = 3.0    # between n-wells on different supplies
 PAD = 0.9           # diffusion edge to the centre of a gate contact
+LINK_PITCH = 1.0    # pitch of the met2 links between split groups of fingers
 LABEL_PITCH = 16.0  # stagger of the port labels within a channel
 
 # Unit counts per DAC leg, one W = 1 unit each
@@ -274,6 +275,24 @@ def device(x, y, width, lengths, bottoms, tops, gates, gap=1.0):
                          nodes[0][k] + 0.115)
             first = n
 
+    # Link the separate groups of one pair on met2 over the gate below each inner node
+    places = {}
+    first = 0
+    for n in range(1, count + 1):
+        if n == count or (bottoms[n], tops[n]) != (bottoms[first], tops[first]):
+            places.setdefault((bottoms[first], tops[first]), []).append(starts[first] + width / 2)
+            first = n
+    split = [centres for centres in places.values() if len(centres) > 1]
+    for step, centres in enumerate(split, 1):
+        for k in range(1, len(lengths)):
+            if LINK_PITCH * (len(split) + 1) > lengths[k - 1]:
+                raise RuntimeError("no room over the gate for the links of split groups")
+            link = nodes[0][k] - SD / 2 - LINK_PITCH * step
+            for centre in centres:
+                rect("met1", centre - 0.15, link, centre + 0.15, nodes[0][k])
+                via1(centre, link)
+            rect("met2", min(centres) - 0.16, link - 0.15, max(centres) + 0.16, link + 0.15)
+
     for start, centres, bottom, top_net in zip(starts, nodes, bottoms, tops):
         span = (start - 0.35, start + width + 0.35)
         if bottom:
@@ -450,14 +469,15 @@ def row_above(channel):
     return channel.top + ROW_GAP
 
 
-# nsum, leg and pref feeder stacks, W = 25 fingers, L = 16 under L = 2
+# nsum, leg and pref feeder stacks, W = 25 fingers, L = 16 under L = 2, in a common centroid
 Y = row_above(heads)
 N1_LENGTHS = [16, 2]
 above = Channel(Y + height(N1_LENGTHS) + ROW_GAP, ["nsum_c", "nsum", "pout_c", "pref_c", "VSSA"])
 x = X0 + ROW_START
 tap("p", X0, Y, Y + height(N1_LENGTHS), (heads, "VSSA"))
 x = dummy(x, Y, 25, N1_LENGTHS, (heads, "VSSA"), "left") + DEVICE_GAP
-tops = [(above, "nsum")] * 4 + [(above, "pout_c")] * 4 + [(above, "pref_c")] * 2
+tops = [(above, net) for net in ("nsum", "nsum", "pout_c", "pout_c", "pref_c", "pref_c", "pout_c", "pout_c", "nsum",
+                                  "nsum")]
 x = device(x, Y, 25, N1_LENGTHS, (heads, "VSSA"), tops, [(heads, "nsum", "left"), (above, "nsum_c", "left")])
 x = dummy(x + DEVICE_GAP, Y, 25, N1_LENGTHS, (heads, "VSSA"), "right")
 implant("n", X0 + ROW_START, Y, x, Y + height(N1_LENGTHS))
