@@ -438,9 +438,11 @@ end, so the 4:1 range ratio rests on a common centroid. The DAC's units (W = 1
 um) are arrayed from one table of unit counts per leg, the sink units (L = 16
 um) in one row and the source units (L = 20 um) in another, each leg mirrored
 about the row's centre between end dummies. Each core's copies form one row
-between dummies. Rf, Cf and the two line filters sit beside the mirror rows,
-in their n-well at VDDA, so that the lines which must follow VDDA stay short
-and off the substrate. The level shifters share one row, each input PMOS in an
+between dummies. The nsum diode (A), its leg into pout (B) and the pref feeder
+(C) share one NMOS row of W = 25 um fingers in the common-centroid order
+AABBCCBBAA. Rf, Cf and the two line filters sit beside the mirror rows, in
+their n-well at VDDA, so that the lines which must follow VDDA stay short and
+off the substrate. The level shifters share one row, each input PMOS in an
 n-well of its own at VCCD. Every diffusion lies at least 3 um inside its well,
 and the rows of the mirror and the DAC and the shifters' NMOS have a tap strip
 along both sides, which keeps every diffusion within 15 um of a tap.
@@ -449,4 +451,4 @@ along both sides, which keeps every diffusion within 15 um of a tap.
 
 ``signoff run signoff/output_stage.toml`` finds no DRC error in either rule
 deck, matches 304 devices and the 33 ports of the schematic, and extracts
-8830 fF of wiring capacitance. The cell is 432.85 um wide and 290.33 um high.
+8875 fF of wiring capacitance. The cell is 432.85 um wide and 290.33 um high.
