@@ -470,13 +470,15 @@ that commit, is identical to the one committed.
 Layout
 ------
 
-bias_core, the two cores with their start-up, is the one drawn cell. It is
-260.2 um wide and 184.7 um high. ``layout/bias_core.py`` draws it with
-klayout.db, and ``make layout`` writes ``build/gds/bias_core.gds``. The PTAT
-PNPs form a 3 x 3 common-centroid group with Q1 in the centre of the eight Q2
-units, inside a ring of sixteen dummies, and Q3 sits in the centre of a 3 x 3
-array of eight dummies. R1 and R2 are interdigitated in one row of 36
-res_high_po units (w = 1.41 um, l = 19.5 um) with a dummy at each end, and
+Two cells are drawn: bias_core, the two cores with their start-up, and
+output_stage, the summing mirror, the trim DAC and the seven level shifters.
+``layout/bias_core.py`` and ``layout/output_stage.py`` draw them with
+klayout.db, and ``make layout`` writes ``build/gds/bias_core.gds`` and
+``build/gds/output_stage.gds``. bias_core is 260.2 um wide and 184.7 um high.
+Its PTAT PNPs form a 3 x 3 common-centroid group with Q1 in the centre of the
+eight Q2 units, inside a ring of sixteen dummies, and Q3 sits in the centre
+of a 3 x 3 array of eight dummies. R1 and R2 are interdigitated in one row of
+36 res_high_po units (w = 1.41 um, l = 19.5 um) with a dummy at each end, and
 the Sooch strings share a second row of the same unit. Each core's NMOS pair
 is ABBA over BAAB, and its PMOS mirror is one row in the order DOODDOOD.
 Each core's two MIMs to VDDA, the cascode gate bypass on pc (35 x 35 um in
@@ -498,5 +500,27 @@ the PNP rings on the GDS, and ``tests/test_layout.py`` runs it.
 ``signoff run signoff/bias_core.toml`` finds no DRC error in the kit's
 KLayout deck or in Magic's full rules, matches 199 devices and the six ports
 of the schematic, and extracts 1764 fF of wiring capacitance on 48,062 um2.
-The extraction is capacitance only. ``layout/plot.py`` draws the picture
-from the GDS, with the ports named at the left and a 50 um scale bar.
+The extraction is capacitance only. ``layout/plot.py`` draws each picture
+from its GDS, with the ports named and a scale bar.
+
+The output stage is drawn in rows of like devices between channels of met2
+tracks. The four output units are split into eight halves in the order 1 2 3 4
+4 3 2 1, each half over its own pair of steering devices, with a dummy at each
+end, so the 4:1 range ratio rests on a common centroid. The DAC's units (W = 1
+um) are arrayed from one table of unit counts per leg, the sink units (L = 16
+um) in one row and the source units (L = 20 um) in another, each leg mirrored
+about the row's centre between end dummies. Each core's copies form one row
+between dummies. The nsum diode (A), its leg into pout (B) and the pref feeder
+(C) share one NMOS row of W = 25 um fingers in the common-centroid order
+AABBCCBBAA. Rf, Cf and the two line filters sit beside the mirror rows, in
+their n-well at VDDA, so that the lines which must follow VDDA stay short and
+off the substrate. The level shifters share one row, each input PMOS in an
+n-well of its own at VCCD. Every diffusion lies at least 3 um inside its well,
+and the rows of the mirror and the DAC and the shifters' NMOS have a tap strip
+along both sides, which keeps every diffusion within 15 um of a tap.
+
+.. image:: plots/output_stage_layout.png
+
+``signoff run signoff/output_stage.toml`` finds no DRC error in either rule
+deck, matches 304 devices and the 33 ports of the schematic, and extracts
+8875 fF of wiring capacitance. The cell is 432.85 um wide and 290.33 um high.

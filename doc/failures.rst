@@ -431,3 +431,39 @@ fast with 0.121%, while tt gives 0.095% and slow 0.073%. The model still
 agrees with the transistors within 0.1% at every corner (row
 ``model_agreement``), because the offset is in both the fitted sweeps and
 the compared ones.
+
+Output stage rows without latch-up taps
+---------------------------------------
+
+The first drawing of the output stage tapped each row only at its left end.
+Magic's full rules then found 209 n-diffusions and 307 p-diffusions more than
+15 um from a tap of the other kind (LU.2, LU.3), because the rows reach 450 um,
+and two nets' tracks sat 0.1 um apart where the IOUT channel overlapped the
+channel of the core copies (run folder /work/runs/stage/drc1). Each row now
+has a tap strip above and below it, contacted in li so that the stubs cross
+it, and IOUT shares one channel with the copies' gate lines, with VSSA
+between them.
+
+Output stage fingers lost in the layout
+---------------------------------------
+
+The first LVS of the output stage found the core copies and the pout diode
+one finger wide: XMP1 was W = 8 um in the layout against 56 um in the
+schematic, and XMD1 W = 9 um against 72 um (run folder
+/work/runs/stage/lvs1). The layout script takes a device's finger count from
+its list of source or drain nets, and those rows gave one net instead of a
+list. Each now lists one net for each finger.
+
+Gate line on the substrate in the drawn output stage
+----------------------------------------------------
+
+The first drawing of the output stage placed Rf, Cf and the line filters far
+from the mirror, so the output gate line crossed most of the cell over the
+substrate and gathered 32 fF to VSSA, where it must follow VDDA. The extracted
+stage then gave 40.5 dB of rejection at 1 MHz at fast against 52.9 dB on the
+schematic (run folders /work/runs/stage/run1 and
+/work/runs/stage/stage_fast_schematic), and the same netlist without the gate
+line's wiring capacitance gave 46.3 dB. Rf, Cf and the two line filters now
+sit beside the mirror rows in their n-well at VDDA, the gate line has 4.9 fF
+to VSSA, and the rejection at fast is 45.6 dB
+(/work/runs/stage/stage_fast_v2).
