@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/ossira.toml
-TYPICAL_BENCHES := whole supply ratio psrr noise loop
+TYPICAL_BENCHES := whole supply ratio psrr noise loop pins
 
 .PHONY: sim test pytest signoff pending clean layout logic flow model card yield cosim plots
 
