@@ -5,8 +5,12 @@ Ossira is a trimmed, temperature-compensated current reference for the
 receive lanes of a serial-link chip on SKY130. It sources 20 uA, or 5 uA in a
 low-rate mode, into a lane's diode-connected nfet mirror input. It runs from
 a 3.0 to 3.6 V analog supply over -40 to 105 C. After one trim at 27 C and
-3.3 V the 20 uA output is within 1% there, and within 1.3% at the corners of
-process, supply and temperature.
+3.3 V, the 20 uA output of 30 mismatch samples at each of tt, slow and fast
+is within 0.60% (-0.60% to +0.55%) there (row ``trim_error_20u``). A trimmed typical part
+stays within 1.25% (-1.25% at fast) at the four sign-off corners (row
+``function_corners``), which pair each process with one end of the supply
+and temperature ranges. One run at a crossing outside them (ff, 3.0 V,
+105 C) gave -1.57% (see the crossing corners in the design review).
 
 The output is the weighted sum of two self-biased bootstrap cores::
 
@@ -84,7 +88,7 @@ Operating conditions
    * - VDDA
      - 3.0 to 3.6 V
    * - VCCD
-     - 1.62 to 1.95 V (1.8 V in every bench)
+     - 1.62 to 1.95 V (1.8 V at tt, 1.62 V at slow, 1.95 V at fast)
    * - Junction temperature
      - -40 to 105 C
    * - Load
@@ -99,11 +103,18 @@ Operating conditions
 Supply order
 ------------
 
-Bring VDDA up first or together with VCCD. While VCCD is absent every level
+VDDA and VCCD may come up in either order. While VCCD is absent every level
 shifter rests at its logic 0, so the reference runs at code 000000 in the
 20 uA range. With VCCD held at 0 V for 50 us after VDDA, IOUT before VCCD
 rises and after it has come up stays within half a trim step of its value at
-code 000000 (rows ``vccd_late_before`` and ``vccd_late_after`` below). Each core has its own start-up leg, which
+code 000000 (rows ``vccd_late_before`` and ``vccd_late_after`` below). No
+junction joins VCCD to VDDA, because the input PMOS of each level shifter
+sits in an n-well of its own tied to VCCD. With VCCD up first and VDDA held
+at 0 V, VCCD draws 2.0 nA at most (fast) (row ``vccd_first_current``, at most
+1 uA), and a floating VDDA pin stays below 3.0 uV (fast) (row
+``vccd_first_float``, at most 0.2 V). When VDDA then comes up 50 us after
+VCCD with code +16 on the pins, IOUT rises by 16.00 to 16.01 steps
+(row ``vccd_first_steps``, 15 to 17), so every shifter takes its pin's state. Each core has its own start-up leg, which
 injects until the core's current passes a quarter to a half of its running
 value (rows ``startup_release_*``) and then turns off. On a 10 us supply ramp
 the output is within 1% of its final value 17 us after the ramp starts at the
@@ -114,6 +125,96 @@ new value in well under 1 us (row ``range_toggle_back``), because the output
 units stay saturated and only the gates of their steering cascodes move.
 
 
+Connecting the reference
+------------------------
+
+IOUT is a cascoded PMOS source, so it must see a load that sinks current,
+normally a lane's diode-connected nfet. There is no power-down input: the
+reference runs whenever VDDA is up, and its only states are the trim code and
+the range. One part serves one lane. To serve eight lanes today, place eight
+parts, each with its own IOUT to its own lane diode and each trimmed once,
+rather than mirroring one IOUT into eight lanes, because a shared mirror
+adds its own mismatch and its gate line's coupling to every lane.
+
+The ``pins`` bench ramps the IOUT pin from 0 V towards VDDA in each range and
+ramps TRIM4 and RANGE up and back at 9 mV/us, and the ``supply`` bench reads
+both supplies at code 000000 in each range. The figures below come from the
+run named under Electrical characteristics, at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_lowres
+   * - Compliance, 20 uA range (V)
+     - 0.02 to 2.81
+     - 0.02 to 2.58
+     - 0.02 to 3.03
+     - 0.02 to 2.54
+   * - Compliance, 5 uA range (V)
+     - 0.00 to 2.82
+     - 0.00 to 2.58
+     - 0.00 to 3.03
+     - 0.00 to 2.55
+   * - Output resistance, 20 uA range (GOhm)
+     - 6.3
+     - 9.5
+     - 3.0
+     - 7.1
+   * - Output resistance, 5 uA range (GOhm)
+     - 18.4
+     - 24.6
+     - 10.1
+     - 19.8
+   * - VDDA current, 20 uA range (uA)
+     - 95.3
+     - 83.1
+     - 110.3
+     - 110.6
+   * - VDDA current, 5 uA range (uA)
+     - 95.3
+     - 83.1
+     - 110.3
+     - 110.6
+   * - VCCD current, 20 / 5 uA range (nA)
+     - 0.031 / 0.028
+     - 0.011 / 0.011
+     - 2.316 / 1.993
+     - 0.011 / 0.011
+   * - TRIM4 threshold, rising / falling (V)
+     - 1.017 / 0.833
+     - 1.099 / 0.690
+     - 0.929 / 0.920
+     - 1.099 / 0.691
+   * - RANGE threshold, rising / falling (V)
+     - 1.017 / 0.833
+     - 1.099 / 0.691
+     - 0.929 / 0.920
+     - 1.099 / 0.693
+   * - VDDA / VCCD (V)
+     - 3.3 / 1.8
+     - 3 / 1.62
+     - 3.6 / 1.95
+     - 3 / 1.62
+
+Output compliance is the pin range over which IOUT stays within 0.5% of its
+value with the pin at 1.0 V. The lower ends are where each ramp begins, with
+IOUT already inside 0.5%: 0.02 V in the 20 uA range, and below 0 V in the
+5 uA range (shown as 0.00). Output resistance is the slope
+of IOUT over the pin at 1.0 V plus or minus 50 mV. The supply current
+includes the load current, and it is the same in both ranges, because RANGE
+steers three output units to VSSA rather than turning them off. VCCD feeds
+only the input inverters of the seven level shifters, so with the pins static
+it carries leakage alone. Each shifter switches where its input crosses the
+threshold of its input inverter, with some hysteresis from the latch
+behind it. Drive TRIM and RANGE rail to rail from VCCD logic, so that a high
+input clears the highest rising threshold and a low input the lowest falling
+one.
+
+
 Supply rejection
 ----------------
 
@@ -121,8 +222,8 @@ Supply rejection is the ratio of ripple on VDDA to ripple across the lane's
 diode. It is held at 40 dB or more at every frequency from 10 kHz to 1 MHz
 (row ``psrr_band``) and at 1 MHz (row ``psrr_1mhz``), as the lowest of both
 ranges and of codes 0, +31 and -31. Above 1 MHz it falls to a floor set by
-about 70 fF from IOUT to nodes that follow VDDA, against the 0.57 pF of the
-load and its route. The ``psrr`` bench gives, on the schematic of both
+the capacitance from IOUT to nodes that follow VDDA, against the 0.57 pF of
+the load and its route. The ``psrr`` bench gives, on the extractions of both
 leaves:
 
 .. list-table::
@@ -134,43 +235,30 @@ leaves:
      - 10 MHz
      - 100 MHz
    * - tt
-     - 46.3 dB at 335 kHz (20 uA, +31)
-     - 48.7 dB
-     - 32.3 dB
-     - 19.5 dB
+     - 42.9 dB at 335 kHz (20 uA, code +31)
+     - 45.1 dB
+     - 27.8 dB
+     - 16.6 dB
    * - slow
-     - 51.2 dB at 1 MHz (20 uA, -31)
-     - 51.2 dB
-     - 32.7 dB
-     - 19.2 dB
+     - 44.8 dB at 237 kHz (20 uA, code +31)
+     - 47.2 dB
+     - 28.4 dB
+     - 16.5 dB
    * - fast
-     - 45.3 dB at 376 kHz (20 uA, +31)
-     - 47.4 dB
-     - 32.1 dB
-     - 19.9 dB
+     - 41.3 dB at 355 kHz (20 uA, code +31)
+     - 43.7 dB
+     - 27.4 dB
+     - 16.7 dB
    * - slow_lowres
-     - 45.7 dB at 211 kHz (20 uA, +31)
-     - 53.6 dB
-     - 34.5 dB
-     - 19.1 dB
-
-On the extraction of the drawn core, with the output stage still a
-schematic, the lowest points from 10 kHz to 1 MHz are 48.3 dB at tt
-(376 kHz), 51.9 dB at slow (1 MHz), 47.2 dB at fast (398 kHz) and 42.7 dB at
-slow_lowres (211 kHz), each in the 20 uA range, at code +31 except at slow
-(code -31). The 1 MHz figures are then 49.6, 51.9, 48.6 and 55.3 dB, and
-those at 10 MHz and 100 MHz differ from the table's by less than 0.1 dB. The
-extraction's wiring from each pc line to VSSA leaves slow_lowres short of
-cancellation, while tt and fast gain.
+     - 40.0 dB at 211 kHz (20 uA, code +31)
+     - 47.7 dB
+     - 30.2 dB
+     - 16.4 dB
 
 The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
 the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
-gate of its local mirror with a first-order RC from the diode node, with its
-corner at 4 MHz or lower. That holds 40 dB at every frequency up to 100 MHz,
-and a corner at 2 MHz or lower holds 45 dB. The binding point lies near
-22 MHz (24.8 dB at tt, 20 uA range, code -31). For example, 200 kOhm of
-res_high_po into 0.4 pF at the mirror's gates gives 2 MHz. The filter carries
-no DC current, so it does not move the lane's bias.
+gate of its local mirror with a first-order RC from the diode node: a corner at 2.3 MHz or lower holds 40 dB at every frequency up to 100 MHz, while 45 dB would need a filter inside the band, where the lowest points lie below it. The binding point lies near 17 MHz (22.7 dB at fast, 20 uA range, code -31). For example, 200 kOhm of res_high_po into 0.69 pF at the mirror's gates gives 1.2 MHz.
+The filter carries no DC current, so it does not move the lane's bias.
 
 Trim procedure
 --------------
@@ -261,22 +349,37 @@ IOUT only. It draws no quiescent supply current and has no noise or dynamics.
 Compile it with ``make model`` (OpenVAF, into ``build/model/ossira.osdi``),
 load it in ngspice with ``pre_osdi build/model/ossira.osdi`` in a
 ``.control`` block, include ``model/ossira.spice`` (the ``ossira`` subcircuit
-with the model inside) and a card named ``ossira_fitted``. The model bench
-writes the card for each corner into its run folder
-(``spec/model/CORNER/ossira_fitted.lib``), so take it from the sign-off run of
-the release you use.
+with the model inside) and a card named ``ossira_fitted``. The typical card
+is committed as ``model/ossira_typical.lib``. It is generated by the model
+bench at tt (``make card``), so do not edit it. The bench writes the card of
+every other corner into its run folder (``spec/model/CORNER/ossira_fitted.lib``).
 
-The model bench fits the card at each corner from runs of the transistors
-made in the same bench: a temperature sweep of the whole reference at code
-000000 in the 20 uA range, with the voltages across R1 and R2 and a replica
-of the resistor unit, and single points at 27 C for the step gain (codes +16
-and -16), the range ratio, the output conductance (IOUT pin raised by 0.5 V)
-and the supply coefficient (VDDA moved by 0.3 V). It then sweeps the model and
-the transistors from -40 to 105 C at codes 0, +31 and -31 in both ranges, and
-prints the largest difference as ``model.error_pct``. The comparison codes
-use DAC legs that the fit never drives alone.
+The model bench fits the card at each corner from block runs, with bias_core
+and output_stage instanced at the top of a deck of their own. Three
+temperature sweeps from -40 to 105 C at code 000000 in the 20 uA range hold
+one core's gate pair at output_stage to VDDA, the other core's, or neither.
+a1 is IOUT with the CTAT copies held off, over the PTAT core's own current
+VR1/R1, and a2 likewise with VR2/R2. Each current is first moved along the
+output conductance to one pin voltage, because the pin falls by about 0.07 V
+at half current. The core terms come from the voltages across R1 and R2 and
+from a replica of the resistor unit in the same sweeps. Single points at
+27 C in the same deck give the step gain (codes +16 and -16), the range
+ratio, the output conductance (IOUT pin raised by 0.5 V) and the supply
+coefficient (VDDA moved by 0.3 V). The bench prints which runs fed the fit.
+It then sweeps the whole reference afresh at codes 0, +31 and -31 in both
+ranges, none of which enters the fit, sweeps the model at the same codes,
+and prints the largest difference as ``model.error_pct``.
 
-The fitted card at tt, from the run named under Electrical characteristics:
+The bench also prints how far the weights move between half and full
+current, as IOUT with both cores on over the sum of the two halves, less one
+(row ``model_weight_move``, at most 0.1%). It is 0.092% at tt,
+0.072% at slow and 0.117% at fast, so the row is open at fast
+(see "Summing weights that move with the current at fast" in the design
+failures). The move is an offset of a few nA in the mirrors from nsum to
+IOUT, which the fitted weights carry at every code, so the model still
+agrees with the transistors.
+
+The typical card, ``model/ossira_typical.lib``:
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +391,7 @@ The fitted card at tt, from the run named under Electrical characteristics:
      - 9.552 kOhm, 152.83 kOhm
      - R1 (2 units) and R2 (32 units) at 30 C, from the replica unit
    * - tc1, tc2
-     - 4.902e-4 /K, 1.164e-6 /K^2
+     - 0.0004902 /K, 1.164e-06 /K^2
      - resistor law, from the replica unit over temperature
    * - ln_n, vos
      - 2.1539, -1.114 mV
@@ -297,29 +400,27 @@ The fitted card at tt, from the run named under Electrical characteristics:
      - 1.0532 V, 0.7147 V, 8.76
      - VEB(T), fitted to the voltage across R2
    * - a1, a2
-     - 1.7522, 1.9991
-     - weights of the two modelled core currents, fitted to IOUT at code 000000
+     - 1.7519, 2.0023
+     - IOUT over each core's own current, from the block runs
    * - step_gain
-     - 1.00014
+     - 1.00019
      - measured step over 1% of the untrimmed current, codes +16 and -16
    * - ratio
      - 3.99999
      - 20 uA over 5 uA range current at code 000000
    * - gout, vout0
-     - 3e-10 S (about 7% resolution), 1.003 V
+     - 3.4e-10 S, 1.0029 V
      - output conductance in the 20 uA range, and the pin voltage it refers to
    * - kvdd, vdd0
      - 0.415 %/V, 3.3 V
      - relative change of IOUT per volt of VDDA, and the supply it refers to
 
 The largest difference of model and transistors over -40 to 105 C, codes 0,
-+31 and -31 and both ranges, is 0.062% at tt, 0.058% at slow, 0.078% at fast
-and 0.065% at slow_lowres, against the specification's 1%. The fit's own
-residuals are below 0.13% at every corner (the voltage across R1; 0.07% on
-IOUT at code 000000) of the fitted records. The ``model_agreement`` row's planted fault
++31 and -31 and both ranges, is 0.097% at tt, 0.078% at slow, 0.117% at fast, 0.082% at slow_lowres, against the
+specification's 1%. The ``model_agreement`` row's planted fault
 (``tests/faults/dac_bit3_sink_units.patch``) gives the bit 3 sink leg sixteen
-units instead of eight. The fit never drives that leg alone, and the row fails
-with 5.58% to 5.67% over the four corners at code +31.
+units instead of eight. Neither the block runs nor the single points drive
+that leg, and the row fails with 5.52% to 5.57% over its corners at code +31.
 
 
 Electrical characteristics
@@ -330,33 +431,80 @@ tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high resistance and capacitance),
 fast (ff, 3.6 V, 105 C, low resistance and capacitance) and slow_lowres (ss,
 3.0 V, -40 C, low resistance and capacitance). Each row lists its worst
 figure with the least and greatest over its corners and samples. The trim and
-range-ratio rows run on signoff's 30 fixed-seed mismatch samples. bias_core
-is simulated from its extracted layout in every row of the whole reference,
-and signoff's status calls these rows "on the schematic" because the other
-blocks are not drawn. Rows named ``stretch`` gate nothing.
+range-ratio rows run on signoff's 30 fixed-seed mismatch samples. Both drawn
+leaves, bias_core and output_stage, are simulated from their extracted
+layouts in every row of the whole reference. Rows named ``stretch`` gate
+nothing.
 
 .. include:: rows_ossira.rst
 
-The drawn core alone, loaded by the real sum mirror, DAC and level shifters:
+The drawn core alone, loaded by the schematic of the output stage:
 
 .. include:: rows_bias_core.rst
 
+The drawn output stage alone, fed by the schematic of the core in the lane:
+
+.. include:: rows_output_stage.rst
+
 The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*``,
-``psrr_band`` and ``cosim_*`` are the project's own, from the cases of the
-design review and the co-simulation with the trim register, and
-``signoff/ossira.toml`` gives the reason for each limit. Every other row is the specification's. The ``cosim``
-rows read IOUT after reset and after two writes over the bus: code +16 in the
-20 uA range must raise IOUT by 16 steps within one step, and code -16 in the 5
-uA range must give a quarter of 0.84 times the reset current within the range
-ratio's 2% and one step.
+``vccd_first_*``, ``psrr_band``, ``cosim_*``, ``model_weight_move``,
+``output_compliance_*``, ``supply_current_corners*`` and ``vccd_current``
+are the project's own, from the cases of the design review, the
+co-simulation with the trim register and the connection figures above, and
+``signoff/ossira.toml`` gives the reason for each limit. Every other row is
+the specification's. The ``cosim`` rows read IOUT after reset and after two
+writes over the bus: code +16 in the 20 uA range must raise IOUT by 16 steps
+within one step, and code -16 in the 5 uA range must give a quarter of 0.84
+times the reset current within the range ratio's 2% and one step.
 
-The stretch row of rejection at 1 MHz (50 dB) is missed: 48.7 dB at fast,
-49.9 dB at tt, 49.5 dB at slow_lowres and 53.5 dB at slow. The lowest case is
-the 20 uA range at code -31 at tt, slow and fast, and at code +31 at
-slow_lowres. A stretch row gates nothing. The stretch row of drift at typical
-(80 ppm/C) is met with 67.0 ppm/C in both ranges.
+The stretch row of rejection at 1 MHz (50 dB) is missed: 45.1 dB at tt, 47.2 dB at slow, 43.7 dB at fast, 47.7 dB at slow_lowres. A stretch row gates nothing. The stretch rows of drift at typical (80 ppm/C) are met with 67.0 ppm/C in the 20 uA range and 67.0 ppm/C in the 5 uA range.
 
-Each planted fault of ``signoff/ossira.toml`` and ``signoff/bias_core.toml``
+Output noise is integrated from 10 kHz to 10 MHz in the 20 uA range at codes
+0, +31 and -31 (``noise`` bench). At codes +31 and -31 the switches of the
+DAC legs are on, and the kit gives a fully-on nfet_g5v0d10v5 negative
+thermal noise, so ``.noise`` alone could read low. Each on switch sits in
+series with a cascoded leg, so a noise current across it reaches pout
+through a divider of at most one, and pout reaches IOUT through the gate
+filter with a gain of at most one. The bench therefore bounds the switches
+by the thermal noise of their on-conductance, 4kT gds over the band for each
+of the ten switches that are on, with gds read from a lone copy of the
+switch biased at pout with no drain-source voltage, and adds that in
+quadrature to the ``.noise`` figure. The row's figure is the largest of the
+three codes with the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code +31, .noise / bound / both
+     - Code -31, .noise / bound / both
+     - Row figure
+   * - tt
+     - 0.0296%
+     - 0.0355% / 0.1144% / 0.1198%
+     - 0.0241% / 0.0497% / 0.0552%
+     - 0.1198%
+   * - slow
+     - 0.0261%
+     - 0.0314% / 0.1211% / 0.1251%
+     - 0.0212% / 0.0255% / 0.0331%
+     - 0.1251%
+   * - fast
+     - 0.0337%
+     - 0.0404% / 0.1102% / 0.1174%
+     - 0.0274% / 0.0662% / 0.0717%
+     - 0.1174%
+   * - slow_lowres
+     - 0.0314%
+     - 0.0381% / 0.1340% / 0.1394%
+     - 0.0252% / 0.0227% / 0.0339%
+     - 0.1394%
+
+Each figure is in percent of 20 uA, rms over 10 kHz to 10 MHz.
+
+Each planted fault of ``signoff/ossira.toml``, ``signoff/bias_core.toml`` and
+``signoff/output_stage.toml``
 is applied to a copy of the project by the same runs, and each was caught:
 
 .. list-table::
@@ -377,6 +525,10 @@ is applied to a copy of the project by the same runs, and each was caught:
    * - ``layout_r1_r2_swap``
      - the tops of the R1 and R2 strings swapped in the layout script
      - LVS of bias_core
+   * - ``layout_unit4_steering``
+     - one output unit's steering cascode gate on the wrong line in the
+       output stage's layout script
+     - LVS of output_stage
 
 
 Trim yield
@@ -400,30 +552,30 @@ ranges.
      - Rejected
      - Worst error, 20 uA / 5 uA
    * - tt
-     - 1.120%, 0.615%, 0.438%
+     - 0.927%, 0.592%, 0.474%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.530% / 1.996%
+     - 0.533% / 2.024%
    * - slow
-     - 1.158%, 0.638%, 0.434%
+     - 0.953%, 0.614%, 0.469%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.665% / 1.787%
+     - 0.704% / 2.105%
    * - fast
-     - 1.073%, 0.584%, 0.442%
+     - 0.895%, 0.561%, 0.478%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.788% / 2.028%
+     - 0.827% / 2.130%
 
 These figures come from ``make yield`` on the model cards and trim samples of
-the sign-off run named under Electrical characteristics (commit 152ecdd), with
-the yield script of the commit that records them. The corners stand for the
+the sign-off run named under Electrical characteristics, with the yield
+script of the same commit. The corners stand for the
 process spread, and the samples spread only by mismatch about each corner, so
 the run has no distribution of process between the corners. The untrimmed
-currents (16.46 to 23.61 uA) lie well inside the span of 15.27 to 28.99 uA,
+currents (16.607 to 23.464 uA) lie well inside the span of 15.27 to 28.99 uA,
 which is why no sample is rejected. The 5 uA range is closest to its limit at
 fast, where the range ratio's spread adds to the quantisation of half a step.
 

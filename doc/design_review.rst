@@ -1,12 +1,12 @@
 Design review
 =============
 
-The architecture of Ossira was reviewed before design by reviewers who had no
-part in it, working from the specification and the architecture alone. A
-second reading of the architecture against the specification added three
-cases (S1 to S3), and a review of the first cut, read as netlists, benches
-and logs, added nine more (C1 to C9). A review of the complete reference,
-read as netlists, layout script, benches and documents, added the D cases.
+The architecture of Ossira was reviewed against the specification before
+design (R cases). A second reading of the architecture added three cases (S1
+to S3), and a review of the first cut, read as netlists, benches and logs,
+added nine more (C1 to C9). A review of the complete reference, read as
+netlists, layout script, benches and documents, added the D cases, and a
+review of the planned repair added the A cases.
 The table gives each failing case, its severity, the fix, and the bench,
 row or test that covers it now. Rows of the locked limits are named by their
 row name, and rows of the project's own are those in ``signoff/ossira.toml``.
@@ -197,6 +197,40 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
      - moderate
      - Each is a short bench with rows of the project's own.
      - ``toggle``, ``release`` and ``vccd_late`` (R3, R4 and R6 above).
+   * - D1
+     - Supply rejection had a trough below 1 MHz, 35.1 dB at 190 to 270 kHz
+       at slow_lowres (20 uA range, code +31), while the 1 MHz point sat on a
+       local maximum. Ripple on pc, the cores' cascode gate node, ran through
+       the Sooch resistor into each core's diode, and the loop amplified it.
+     - serious
+     - A larger cascode gate bypass in each core and a MIM from VDDA to the
+       top of R1 or R2 that feeds the loop ripple of the opposite sign
+       (see "Supply rejection dip below 1 MHz" in the design failures).
+     - ``psrr`` at every corner, row ``psrr_band`` (at least 40 dB on every
+       sweep point from 10 kHz to 1 MHz, both ranges, codes 0, +31 and
+       -31), besides ``psrr_1mhz`` and its stretch row.
+   * - D2
+     - Above 1 MHz the rejection falls to a capacitive floor, about 32 dB at
+       10 MHz and 19 to 20 dB at 100 MHz.
+     - moderate
+     - The psrr bench prints the 10 MHz and 100 MHz figures, and the
+       datasheet gives them with the gate filter that a lane's local mirror
+       needs.
+     - ``psrr`` at every corner, figures ``rejection_10mhz_db`` and
+       ``rejection_100mhz_db`` (no row), and the output stage's
+       ``stage_rejection`` row on its extraction.
+   * - D3
+     - The level shifters' input PMOS had its body on VDDA, so VCCD before
+       VDDA forward-biased seven junctions: 40 mA from VCCD at fast, and a
+       floating VDDA back-powered to 1.23 V.
+     - serious
+     - The input PMOS sits in an n-well of its own tied to VCCD, drawn so in
+       output_stage.
+     - ``vccd_first`` at slow and fast, rows ``vccd_first_current``,
+       ``vccd_first_float`` and ``vccd_first_steps``. The bench was run once
+       on a copy with the old body connection, where it gave 40,035 uA and
+       1.44 V at fast, so both rows fail there. LVS of output_stage holds the
+       n-well on VCCD. No planted fault covers it.
    * - D4
      - Matched rows of the drawn core ended without dummies, the first PMOS
        stack sat 1.5 um inside the n-well, and every Q2 sat on the edge of
@@ -208,6 +242,82 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
        around both PNP arrays.
      - ``layout/rules.py`` through ``tests/test_layout.py``, LVS in
        ``signoff run signoff/bias_core.toml``.
+   * - D5
+     - The model's agreement row compared the model with the very sweep to
+       which a1 and a2 had been fitted, and every fitting run was a run of
+       the whole reference.
+     - moderate
+     - The weights come from block runs of bias_core and output_stage with
+       one core's gate pair at output_stage held at VDDA, the core terms from
+       the cores' voltages and a resistor replica, the step and ratio from
+       single points. The six compared sweeps are run afresh and enter no
+       fit, and the bench names the runs that fed it.
+     - ``model`` at tt, slow and fast, rows ``model_agreement`` and
+       ``model_weight_move`` (the second is open at fast),
+       ``tests/test_model.py`` (a garbled or missing block run fails the
+       fit), and the planted fault ``dac_bit3_sink_units``.
+   * - D6
+     - Only the core was drawn, while the output stage sets the range ratio
+       and the coupling onto IOUT.
+     - serious
+     - output_stage (sum_mirror, trim_dac and the level shifters) is the
+       second drawn leaf, with its own analog configuration, and every row
+       of the whole reference runs on both extractions.
+     - ``signoff run signoff/output_stage.toml`` (DRC, LVS, capacitance and
+       the row ``stage_rejection``), its layout fault, and every row of
+       ``signoff/ossira.toml``.
+   * - D7
+     - The README had no block diagram or results table, and the datasheet
+       lacked output compliance, output resistance, supply current at each
+       corner, VCCD current, input thresholds, a power-down statement and
+       the size of each drawn cell. Its opening claimed 1.3% at the corners,
+       while a crossing of the supply and temperature ranges gave -1.57%.
+     - moderate
+     - README and datasheet rewritten, the figures taken from the ``pins``
+       and ``supply`` benches of the sign-off run.
+     - ``pins`` and ``supply`` at every corner, rows
+       ``output_compliance_high``, ``output_compliance_low``,
+       ``supply_current_corners``, ``supply_current_corners_5u`` and
+       ``vccd_current``. The thresholds, output resistance and figures of
+       the 5 uA range are printed with no row.
+   * - D8
+     - Noise was estimated at code 000000 only, and a fully-on nfet switch
+       in the DAC reads negative thermal noise in the kit.
+     - moderate
+     - The noise bench also runs codes +31 and -31, and bounds the on
+       switches by the thermal noise of their on-conductance.
+     - ``noise`` at every corner, row ``noise`` on the largest of the three
+       codes with the bound.
+   * - A1
+     - A bypass of the output gate filter released by the start-up legs lets
+       go too early to meet the settling row.
+     - moderate
+     - No bypass is used. The fix of D1 sits inside bias_core.
+     - ``ramp_fast`` at every corner and both temperature ends.
+   * - A2
+     - A stage row at code 000000 is blind to the DAC's wiring.
+     - moderate
+     - ``stage_rejection`` is the lowest of both ranges and of codes 0, +31
+       and -31, with the extracted stage fed by the schematic of bias_core.
+     - ``stage`` bench in ``signoff/output_stage.toml``.
+   * - A3
+     - The weights cannot come from a run of the sum mirror alone.
+     - moderate
+     - Both leaves at the top of the deck, one core's copies held off.
+     - As D5.
+   * - A4
+     - Nets that benches read are lost inside a flat extraction.
+     - moderate
+     - The gate line, pout, nsum, nsum_c and the shifted code lines are
+       ports of output_stage.
+     - Every bench of ``signoff/ossira.toml`` on the extraction of
+       output_stage.
+   * - A5
+     - End dummies that share diffusion with an active device, or tie a
+       terminal to a signal net, are extra devices to LVS.
+     - moderate
+     - Every dummy has its terminals on its rail and shares no diffusion.
+     - LVS of bias_core and output_stage.
 
 Crossing corners
 ----------------

@@ -3,17 +3,55 @@
 Ossira is a trimmed, temperature-compensated bias current reference for the
 receive lanes of a serial-link chip on SKY130. It sources 20 uA, or 5 uA in a
 low-rate mode, into a lane's diode-connected nfet mirror input, from a 3.0 to
-3.6 V analog supply over -40 to 105 C.
-
-The current is the weighted sum of two self-biased bootstrap cores,
+3.6 V analog supply over -40 to 105 C. The current is the weighted sum of a
+PTAT and a CTAT self-biased bootstrap core,
 
     Isum = a1 * VT ln(n) / R1 + a2 * VEB / R2
 
 trimmed once at 27 C by a 6-bit sign-magnitude DAC in steps of 1%, and
-switched 4:1 by its output mirror. The datasheet, `doc/datasheet.rst`, is the
-user guide: pins, operating conditions, supply order, the trim procedure, the
-trim register, the Verilog-A model, every row of the specification with its
-figure and the run that made it, the trim yield, and the plots.
+switched 4:1 by its output mirror. Both leaves are drawn: bias_core (the two
+cores and their start-up) and output_stage (the summing and output mirror,
+the trim DAC and the seven level shifters).
+
+```
+          +------------------ bias_core ------------------+
+  VDDA -->| ptat_core   startup (two legs)   ctat_core    |
+          +--pg_p, pc_p---------------------pg_c, pc_c----+
+                 |                               |
+          +------v---------- output_stage -------v--------+
+          | a1 copies + a2 copies -> nsum diode -> pout   |
+          | trim_dac (+/-31 steps of 1%) joins at pout    |---> IOUT
+          | Rf Cf gate filter -> 4 output units, RANGE    |     (lane diode)
+          | steers 3 of 4 to VSSA                         |
+          | 7 level shifters, VCCD -> VDDA                |
+          +-----^----------------------^------------------+
+           TRIM[5:0] (VCCD logic)   RANGE (VCCD logic)
+```
+
+## Results
+
+| Figure | Result | Limit | View | Run |
+|---|---|---|---|---|
+| Error after trim, 20 uA range | -0.5987 % (worst, fast temp=27 vdd=3.3 sample 20) | at least -1, at most 1 | transistors, both leaves extracted, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Error after trim, 5 uA range | 1.6263 % (worst, fast temp=27 vdd=3.3 sample 28) | at least -2.5, at most 2.5 | transistors, both leaves extracted, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Drift, -40 to 105 C, 20 uA range | 69.83 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Trimmed error at the four corners | -1.247 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Range ratio 4:1 | 1.1951 % (worst, slow sample 28) | at least -2, at most 2 | transistors, both leaves extracted, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Supply rejection at 1 MHz | 43.702 dB (worst, fast) | at least 40 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Supply rejection, 10 kHz to 1 MHz | 40.002 dB (worst, slow_lowres) | at least 40 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Noise, 10 kHz to 10 MHz | 0.13935 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Settling after a 10 us supply ramp | 17.829 us (worst, slow temp=-40) | at most 20 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| VDDA current, typical | 95.266 uA (worst, tt) | at most 150 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Model against transistors | 0.1169 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Output stage rejection at 1 MHz | 43.129 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, commit 3e879ef |
+| Core start-up | 13.267 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, commit 3e879ef |
+| Weight move, half to full current (open) | 0.1168 % (worst, fast) | at most 0.1 | block runs, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+
+The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating
+conditions, supply order, connection, supply rejection, the trim procedure,
+the trim register, the Verilog-A model, every row of the specification with
+its figure and the run that made it, the trim yield, the plots and the
+layout.
 
 | Document | Contents |
 |---|---|
@@ -27,23 +65,25 @@ You need the SKY130 PDK in `$PDK_ROOT`, ngspice 45 with its Icarus shim
 (ivlng), Icarus Verilog, OpenVAF, Magic, Netgen, Python 3.11 with pytest,
 numpy and matplotlib, a Python with the klayout module (given as
 `PYTHON_EXE`), OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD,
-and `signoff`, the project's sign-off command.
+and `signoff`, the project's sign-off command. Two commands cover the work:
 
-    python3 -m pip install pytest numpy matplotlib
-    make test
+    make sim     # about 5 minutes: draws both leaves, prints the typical figures
+    make test    # about 27 minutes on 8 cores: unit tests, then sign-off of all three configurations
 
-`make test` runs the unit tests, draws the bias core and the output stage
-(`make layout`), compiles the trim register for co-simulation (`make cosim`),
-and then runs `signoff run` on `signoff/bias_core.toml`,
-`signoff/output_stage.toml` and `signoff/ossira.toml`. Only a last line of
-`SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that
-every failing item is on the pending list, `signoff/pending`, which also names
-every part not built yet.
+`make sim` draws both leaves and runs the benches `whole`, `supply`, `ratio`,
+`psrr`, `noise`, `loop` and `pins` at tt on their extractions. `make test`
+runs the unit tests, draws both leaves (`make layout`), compiles the trim
+register for co-simulation (`make cosim`), and then runs `signoff run` on
+`signoff/bias_core.toml`, `signoff/output_stage.toml` and
+`signoff/ossira.toml`. Only a last line of `SIGNOFF PASS` from `signoff`
+means signed off. `SIGNOFF OPEN` means that every failing item is on the
+pending list, `signoff/pending`, which CI prints.
 
 | Target | What it does |
 |---|---|
 | `make sim` | prints the whole reference's figures at typical |
 | `make layout` | writes `build/gds/bias_core.gds` and `build/gds/output_stage.gds` (never committed) |
+| `make card` | fits the model at tt and writes `model/ossira_typical.lib` |
 | `make model` | compiles the Verilog-A model into `build/model/ossira.osdi` |
 | `make logic` | runs the trim register's testbench and reset test in Icarus |
 | `make flow` | places and routes the trim register with the stock flow |
@@ -61,7 +101,7 @@ every part not built yet.
 | rtl/ | the trim register |
 | tb/ | the register's testbench, reset test and co-simulation wrapper |
 | flow/ | the register's flow settings, constraints and checks |
-| layout/ | the layout scripts of bias_core and output_stage, and their picture script |
+| layout/ | one layout script per drawn leaf, the matching rules check and the picture script |
 | signoff/ | the configurations, the copied limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design failures and plots |
