@@ -95,6 +95,6 @@ XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 * that pc draws. It is sized between the corners, because the NMOS drain's
 * share grows as its headroom shrinks: larger over-cancels at fast, smaller
 * leaves the trough at slow_lowres.
-XCR r2_top VDDA sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+XCR r2_top VDDA sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 .ends ctat_core

@@ -74,6 +74,6 @@ XCPC pc VDDA sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * that pc draws. It is sized between the corners, because the NMOS drain's
 * share grows as its headroom shrinks: larger over-cancels at fast, smaller
 * leaves the trough at slow_lowres.
-XCR r1_top VDDA sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+XCR r1_top VDDA sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
 .ends ptat_core

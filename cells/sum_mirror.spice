@@ -72,11 +72,14 @@ XRP4 pout_bias3 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 
 
 * Output gate filter
-* tau = Rf (Cf + Cgs of the units) is about 0.49 us at tt (pole at 330 kHz),
-* under 0.7 us for the ramp rows, and the gates still follow VDDA at 1 MHz.
+* tau = Rf (Cf + Cgs of the units) is under 0.6 us at tt, under 0.7 us for
+* the ramp rows, and the gates still follow VDDA at 1 MHz. Cf is sized for the
+* rejection trough near 350 kHz at fast, where the extracted stage's wiring
+* to VSSA adds to the ripple. Each um more of its side costs the 10 us ramp
+* about 0.2 us at slow and -40 C.
 * Rf sits over an n-well tied to VDDA, like the line filters.
 XRF pout gate VDDA sky130_fd_pr__res_high_po w=0.69 l=200
-XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5
+XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=58 l=58
 
 * Output units, 5 uA each
 XMO1 unit1 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58

@@ -106,8 +106,8 @@ rises and after it has come up stays within half a trim step of its value at
 code 000000 (rows ``vccd_late_before`` and ``vccd_late_after`` below). Each core has its own start-up leg, which
 injects until the core's current passes a quarter to a half of its running
 value (rows ``startup_release_*``) and then turns off. On a 10 us supply ramp
-the output is within 1% of its final value 17 us after the ramp starts at the
-slowest corner (schematic). On a 1 ms ramp it is within 1% by the end of the ramp.
+the output is within 1% of its final value 18.8 us after the ramp starts at
+the slowest corner (slow, -40 C). On a 1 ms ramp it is within 1% by the end of the ramp.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
 new value in well under 1 us (row ``range_toggle_back``), because the output
@@ -154,14 +154,13 @@ leaves:
      - 34.5 dB
      - 19.1 dB
 
-On the extraction of the drawn core, with the output stage still a
-schematic, the lowest points from 10 kHz to 1 MHz are 48.3 dB at tt
-(376 kHz), 51.9 dB at slow (1 MHz), 47.2 dB at fast (398 kHz) and 42.7 dB at
-slow_lowres (211 kHz), each in the 20 uA range, at code +31 except at slow
-(code -31). The 1 MHz figures are then 49.6, 51.9, 48.6 and 55.3 dB, and
-those at 10 MHz and 100 MHz differ from the table's by less than 0.1 dB. The
-extraction's wiring from each pc line to VSSA leaves slow_lowres short of
-cancellation, while tt and fast gain.
+On the extractions of both leaves, the lowest points from 10 kHz to 1 MHz
+are 43.8 dB at tt (335 kHz), 46.5 dB at slow (299 kHz), 42.3 dB at fast
+(355 kHz) and 42.4 dB at slow_lowres (211 kHz), each in the 20 uA range at
+code +31. The 1 MHz figures are then 45.9, 47.8, 44.6 and 48.6 dB. The
+extracted wiring from nets that follow VDDA to VSSA and to the output
+stage's NMOS side adds to the ripple, which is why these figures lie below
+the schematic's.
 
 The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
 the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the

@@ -404,6 +404,49 @@ slow_lowres is left short of cancellation while tt and fast gain. The row
 ``psrr_band`` still holds 40 dB at every corner. Output is in
 /work/runs/core/psrr_final_schematic and /work/runs/core/psrr_merged_layout.
 
+With output_stage drawn as well, the band minimum fell to 42.9 dB at tt,
+44.8 dB at slow, 41.3 dB at fast and 40.0 dB at slow_lowres, each at 20 uA
+and code +31 (/work/runs/main/final/ossira/spec/psrr). Capacitors were
+deleted in groups from copies of the flat deck (/work/runs/psrr2/exp, case
+20 uA, +31). No single net was the cause. Without any extracted capacitor
+of output_stage, fast gave 47.9 dB and slow_lowres 43.1 dB, and without
+those of bias_core, 41.0 dB and 41.7 dB. Inside output_stage most of the
+loss came from capacitance between nets that follow VDDA (pout, pout_c,
+pref, pref_c, the output gate and the filtered core gate lines) and VSSA,
+nsum, nsum_c or nref. Without those 36 capacitors fast gave 45.3 dB. The
+filtered gate lines carry only about 10 fF of it, but behind 400 kOhm it
+cost 1.1 dB, and pout_c had 42 fF to nsum and nsum_c, where their spines
+and tracks ran side by side. The pc lines inside output_stage carry under
+1 fF to VSSA.
+
+The cancellation MIMs and Cf could not be tuned alone: slow_lowres is short
+of cancellation on both extractions, while tt and fast are over-cancelled,
+and raising both MIMs by 20% in area gained 1 dB at slow_lowres and lost
+0.4 dB at fast. The PTAT MIM moves slow_lowres about three times as far as
+it moves fast, the CTAT MIM about twice. Three changes were kept:
+
+#. In output_stage the spines are grouped by the rail that each net
+   follows, with two empty pitches between the groups, and the channels of
+   the NMOS stacks and of the copies keep an empty lane between the tracks
+   of the two groups. The capacitance of that group of pairs fell from
+   207 fF to 162 fF, and fast rose from 41.3 dB to 42.1 dB
+   (/work/runs/psrr2/spines_psrr_fast, lanes_psrr_fast, lanes2_psrr_fast).
+#. The cancellation MIMs went from 13.9 um to 16.5 um square in the PTAT
+   core and from 16.1 um to 17 um in the CTAT core.
+#. Cf went from 53.5 um to 58 um square. The 10 us ramp then settles in
+   18.8 us at slow and -40 C, against 17.8 us.
+
+The band minimum is now 43.8 dB at tt (335 kHz), 42.3 dB at fast
+(355 kHz) and 42.4 dB at slow_lowres (211 kHz), each at 20 uA and code +31
+(/work/runs/psrr2/final). The 45 dB target is not reached at fast and
+slow_lowres. These were tried and left out: a CTAT bypass of 75 um square
+gained 0.4 dB at slow_lowres but took the ramp to 19.9 us, Cf of 62 um took
+it to 19.6 us, and line filters of 510 kOhm gained under 0.1 dB. The
+remaining loss at fast is the capacitance to VSSA of pout and pout_c (64
+fF, whose resistor string and tracks lie over the substrate),
+of pref and pref_c (32 fF), and of the filtered gate lines and the output
+gate (4 fF each).
+
 Summing weights that move with the current at fast
 --------------------------------------------------
 

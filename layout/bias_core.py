@@ -514,9 +514,9 @@ def core(x0, tag, q, rtop, bypass_side, cancel_side):
 
 
 print("bias_core: drawing the PTAT core")
-p_left, _, p_right = core(0, "p", "q1", "r1_top", 35.0, 13.9)
+p_left, _, p_right = core(0, "p", "q1", "r1_top", 35.0, 16.5)
 print("bias_core: drawing the CTAT core")
-_, c_end, c_right = core(round(p_right + 1.5), "c", "q3", "r2_top", 59.0, 16.1)
+_, c_end, c_right = core(round(p_right + 1.5), "c", "q3", "r2_top", 59.0, 17.0)
 
 # Tap the well along the supply track
 rect("tap", p_left, supply.lane["VDDA"] - 0.225, c_end, supply.lane["VDDA"] + 0.225)

@@ -185,8 +185,11 @@ def stub(channel, net, x, y, span=None):
     return x
 
 
-def finish(field_left):
-    """Draw the tracks and the spines that join each net's channels."""
+def finish(field_left, order):
+    """Draw the tracks and the spines that join each net's channels, left to right in order.
+
+    None in order leaves a spine's pitch empty.
+    """
     ordered = sorted(CHANNELS, key=lambda channel: channel.bottom)
     for below, above in zip(ordered, ordered[1:]):
         if above.bottom < below.top:
@@ -196,10 +199,19 @@ def finish(field_left):
         for net, pins in channel.pins.items():
             if pins:
                 spread.setdefault(net, []).append(channel)
+    joined = {net for net, channels in spread.items() if len(channels) > 1}
+    missing = joined - set(order)
+    if missing:
+        raise RuntimeError(f"no place in the spine order for {', '.join(sorted(missing))}")
     spines = {}
-    for net, channels in spread.items():
-        if len(channels) > 1:
-            x = field_left + SPINE * len(spines)
+    slot = 0
+    for net in order:
+        if net is not None and net not in joined:
+            continue
+        x = field_left + SPINE * slot
+        slot += 1
+        if net is not None:
+            channels = spread[net]
             spines[net] = x
             for channel in channels:
                 channel.pins[net].append(x)
@@ -449,7 +461,8 @@ def mim(x, y, width, length):
 
 
 R_Y = 3.0
-heads = Channel(R_Y + 20 + 2.08 + 1.5, ["pout", "pout_c", "nsum_c", "nsum", "pref_c", "pref", "VSSA"])
+# Keep an empty lane between the tracks that follow VDDA and those that follow VSSA
+heads = Channel(R_Y + 20 + 2.08 + 1.5, ["pout", "pout_c", "pref_c", "pref", "gap", "nsum_c", "nsum", "VSSA"])
 
 # Cascode bias strings over the substrate
 x = X0 + 4
@@ -472,7 +485,7 @@ def row_above(channel):
 # nsum, leg and pref feeder stacks, W = 25 fingers, L = 16 under L = 2, in a common centroid
 Y = row_above(heads)
 N1_LENGTHS = [16, 2]
-above = Channel(Y + height(N1_LENGTHS) + ROW_GAP, ["nsum_c", "nsum", "pout_c", "pref_c", "VSSA"])
+above = Channel(Y + height(N1_LENGTHS) + ROW_GAP, ["pout_c", "pref_c", "gap", "nsum_c", "nsum", "VSSA"])
 x = X0 + ROW_START
 tap("p", X0, Y, Y + height(N1_LENGTHS), (heads, "VSSA"))
 x = dummy(x, Y, 25, N1_LENGTHS, (heads, "VSSA"), "left") + DEVICE_GAP
@@ -604,7 +617,7 @@ mirror_right = max(mirror_right, x)
 
 # Range steering under the halves, IOUT side and dump side of each
 Y = row_above(steer_lane)
-iout_lane = Channel(Y + height([1]) + ROW_GAP, ["pg_p_filtered", "pg_p", "VDDA", "VSSA", "IOUT"])
+iout_lane = Channel(Y + height([1]) + ROW_GAP, ["pg_p_filtered", "VDDA", "pg_p", "VSSA", "IOUT"])
 tap("n", X0, Y, Y + height([1]), (steer_lane, "VDDA"))
 dummy(X0 + ROW_START, Y, 2, [1], (steer_lane, "VDDA"), "left")
 for n, unit in enumerate(ORDER):
@@ -621,7 +634,7 @@ mirror_right = max(mirror_right, x)
 # VSSA runs between IOUT and the tracks that follow VDDA, to keep their coupling low.
 copies_lane = iout_lane
 Y = row_above(copies_lane)
-ctat_lane = Channel(Y + height(STACK) + ROW_GAP, ["nsum_c", "pc_p", "pg_c", "pg_c_filtered", "VDDA"])
+ctat_lane = Channel(Y + height(STACK) + ROW_GAP, ["pc_p", "pg_c", "pg_c_filtered", "VDDA", "gap", "nsum_c"])
 top_lane = None
 for tag, count, lower, upper_lane in (("p", 7, copies_lane, ctat_lane), ("c", 8, ctat_lane, None)):
     if upper_lane is None:
@@ -642,7 +655,7 @@ for tag, count, lower, upper_lane in (("p", 7, copies_lane, ctat_lane), ("c", 8,
 # Keep the gate line and the copies' gate lines short and over the well, because their
 # wiring to VSSA lowers the supply rejection.
 print("output_stage: drawing the filters")
-CF = 53.5
+CF = 58.0
 x = mirror_right + 8.0
 x = resistor_string(x, output_lane.top + 1.0 + 2.08, 1.4, 20, 0.69, 10, "pout", "gate", output_lane, None,
                     down=True) + 4.0
@@ -740,7 +753,13 @@ for x, _ in slices:
 riser(X0 + 4.0, "VDDA", CAP_Y + 6.3, top_plate=True)
 rect("met4", X0 + 3.75, CAP_Y + 5.5, X0 + 5.5, CAP_Y + 6.3)
 
-spines = finish(FIELD)
+# Group the spines by the rail that each net follows, with two empty pitches between the groups
+# Coupling from a net that follows VDDA to one that follows VSSA carries supply ripple into the
+# mirror, and the spines run side by side for up to 200 um.
+FOLLOW_VDDA = ["pout", "pout_c", "pref_c", "pref", "VDDA"]
+FOLLOW_VSSA = ["VSSA", "nsum_c", "nsum", "nref", "s_n", "t0", "t1", "t2", "t3", "t4", "t0_n", "t1_n", "t2_n",
+               "t3_n", "t4_n", "range_hv", "range_hv_n"]
+spines = finish(FIELD, FOLLOW_VDDA + [None, None] + FOLLOW_VSSA)
 print(f"output_stage: {len(spines)} spines, last at x = {max(spines.values()):.1f}")
 if max(spines.values()) > X0 - 4:
     raise RuntimeError("the spine field runs into the rows")
