@@ -510,3 +510,15 @@ line's wiring capacitance gave 46.3 dB. Rf, Cf and the two line filters now
 sit beside the mirror rows in their n-well at VDDA, the gate line has 4.9 fF
 to VSSA, and the rejection at fast is 45.6 dB
 (/work/runs/stage/stage_fast_v2).
+
+Rejection above 1 MHz on the drawn output stage
+-----------------------------------------------
+
+With the output stage a schematic, the psrr bench gave 32 to 34.5 dB at
+10 MHz and 19 to 20 dB at 100 MHz. On its extraction it gives 27 to 30 dB and
+16.4 to 16.9 dB (``signoff run signoff/ossira.toml``, figures
+``rejection_10mhz_db`` and ``rejection_100mhz_db``), because the drawn
+wiring adds capacitance from IOUT and the steering nodes to nets that follow
+VDDA, beyond the roughly 70 fF of the schematic's devices. These figures
+have no row. The datasheet gives the first-order filter that a lane's local
+mirror needs against them, worked out from the extracted sweeps.
