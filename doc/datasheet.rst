@@ -6,7 +6,7 @@ receive lanes of a serial-link chip on SKY130. It sources 20 uA, or 5 uA in a
 low-rate mode, into a lane's diode-connected nfet mirror input. It runs from
 a 3.0 to 3.6 V analog supply over -40 to 105 C. After one trim at 27 C and
 3.3 V, the 20 uA output of 30 mismatch samples at each of tt, slow and fast
-is within 0.60% (-0.60% to +0.55%) there (row ``trim_error_20u``). A trimmed typical part
+is within 0.59% (-0.54% to +0.59%) there (row ``trim_error_20u``). A trimmed typical part
 stays within 1.25% (-1.25% at fast) at the four sign-off corners (row
 ``function_corners``), which pair each process with one end of the supply
 and temperature ranges. One run at a crossing outside them (ff, 3.0 V,
@@ -111,14 +111,15 @@ code 000000 (rows ``vccd_late_before`` and ``vccd_late_after`` below). No
 junction joins VCCD to VDDA, because the input PMOS of each level shifter
 sits in an n-well of its own tied to VCCD. With VCCD up first and VDDA held
 at 0 V, VCCD draws 2.0 nA at most (fast) (row ``vccd_first_current``, at most
-1 uA), and a floating VDDA pin stays below 3.0 uV (fast) (row
+1 uA), and a floating VDDA pin stays below 2.8 uV (fast) (row
 ``vccd_first_float``, at most 0.2 V). When VDDA then comes up 50 us after
 VCCD with code +16 on the pins, IOUT rises by 16.00 to 16.01 steps
 (row ``vccd_first_steps``, 15 to 17), so every shifter takes its pin's state. Each core has its own start-up leg, which
 injects until the core's current passes a quarter to a half of its running
 value (rows ``startup_release_*``) and then turns off. On a 10 us supply ramp
-the output is within 1% of its final value 17 us after the ramp starts at the
-slowest corner (schematic). On a 1 ms ramp it is within 1% by the end of the ramp.
+the output is within 1% of its final value 18.8 us after the ramp starts at
+the slowest corner (slow, -40 C, row ``settle_fast_ramp``). On a 1 ms ramp it is within 1% by the end
+of the ramp.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
 new value in well under 1 us (row ``range_toggle_back``), because the output
@@ -162,7 +163,7 @@ run named under Electrical characteristics, at each corner.
    * - Output resistance, 20 uA range (GOhm)
      - 6.3
      - 9.5
-     - 3.0
+     - 3.1
      - 7.1
    * - Output resistance, 5 uA range (GOhm)
      - 18.4
@@ -185,15 +186,15 @@ run named under Electrical characteristics, at each corner.
      - 2.316 / 1.993
      - 0.011 / 0.011
    * - TRIM4 threshold, rising / falling (V)
-     - 1.017 / 0.833
+     - 1.016 / 0.833
      - 1.099 / 0.690
      - 0.929 / 0.920
-     - 1.099 / 0.691
+     - 1.099 / 0.690
    * - RANGE threshold, rising / falling (V)
-     - 1.017 / 0.833
+     - 1.016 / 0.833
      - 1.099 / 0.691
      - 0.929 / 0.920
-     - 1.099 / 0.693
+     - 1.100 / 0.691
    * - VDDA / VCCD (V)
      - 3.3 / 1.8
      - 3 / 1.62
@@ -235,29 +236,35 @@ leaves:
      - 10 MHz
      - 100 MHz
    * - tt
-     - 42.9 dB at 335 kHz (20 uA, code +31)
-     - 45.1 dB
-     - 27.8 dB
-     - 16.6 dB
+     - 43.8 dB at 335 kHz (20 uA, code +31)
+     - 45.9 dB
+     - 27.9 dB
+     - 16.8 dB
    * - slow
-     - 44.8 dB at 237 kHz (20 uA, code +31)
-     - 47.2 dB
-     - 28.4 dB
-     - 16.5 dB
-   * - fast
-     - 41.3 dB at 355 kHz (20 uA, code +31)
-     - 43.7 dB
-     - 27.4 dB
+     - 46.5 dB at 299 kHz (20 uA, code +31)
+     - 47.8 dB
+     - 28.5 dB
      - 16.7 dB
+   * - fast
+     - 42.3 dB at 355 kHz (20 uA, code +31)
+     - 44.6 dB
+     - 27.5 dB
+     - 16.9 dB
    * - slow_lowres
-     - 40.0 dB at 211 kHz (20 uA, code +31)
-     - 47.7 dB
-     - 30.2 dB
-     - 16.4 dB
+     - 42.4 dB at 211 kHz (20 uA, code +31)
+     - 48.6 dB
+     - 30.3 dB
+     - 16.6 dB
+
+The extracted wiring from nets that follow VDDA to VSSA and to the output
+stage's NMOS side adds to the ripple, so these figures lie below those of the
+schematics (45.3 to 51.2 dB from 10 kHz to 1 MHz at the four corners, from
+the psrr bench on the schematics of both leaves). See "Rejection trough on the extracted core" in
+the design failures.
 
 The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
 the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
-gate of its local mirror with a first-order RC from the diode node: a corner at 2.3 MHz or lower holds 40 dB at every frequency up to 100 MHz, while 45 dB would need a filter inside the band, where the lowest points lie below it. The binding point lies near 17 MHz (22.7 dB at fast, 20 uA range, code -31). For example, 200 kOhm of res_high_po into 0.69 pF at the mirror's gates gives 1.2 MHz.
+gate of its local mirror with a first-order RC from the diode node: a corner at 2.4 MHz or lower holds 40 dB at every frequency up to 100 MHz, while 45 dB would need a filter inside the band, where the lowest points lie below it. The binding point lies near 16 MHz (23.3 dB at fast, 20 uA range, code -31). For example, 200 kOhm of res_high_po into 0.68 pF at the mirror's gates gives 1.2 MHz.
 The filter carries no DC current, so it does not move the lane's bias.
 
 Trim procedure
@@ -457,7 +464,7 @@ writes over the bus: code +16 in the 20 uA range must raise IOUT by 16 steps
 within one step, and code -16 in the 5 uA range must give a quarter of 0.84
 times the reset current within the range ratio's 2% and one step.
 
-The stretch row of rejection at 1 MHz (50 dB) is missed: 45.1 dB at tt, 47.2 dB at slow, 43.7 dB at fast, 47.7 dB at slow_lowres. A stretch row gates nothing. The stretch rows of drift at typical (80 ppm/C) are met with 67.0 ppm/C in the 20 uA range and 67.0 ppm/C in the 5 uA range.
+The stretch row of rejection at 1 MHz (50 dB) is missed: 45.9 dB at tt, 47.8 dB at slow, 44.6 dB at fast, 48.6 dB at slow_lowres. A stretch row gates nothing. The stretch rows of drift at typical (80 ppm/C) are met with 67.0 ppm/C in the 20 uA range and 67.0 ppm/C in the 5 uA range.
 
 Output noise is integrated from 10 kHz to 10 MHz in the 20 uA range at codes
 0, +31 and -31 (``noise`` bench). At codes +31 and -31 the switches of the
@@ -481,25 +488,25 @@ three codes with the bound:
      - Code -31, .noise / bound / both
      - Row figure
    * - tt
-     - 0.0296%
-     - 0.0355% / 0.1144% / 0.1198%
-     - 0.0241% / 0.0497% / 0.0552%
-     - 0.1198%
+     - 0.0286%
+     - 0.0343% / 0.1144% / 0.1195%
+     - 0.0233% / 0.0497% / 0.0549%
+     - 0.1195%
    * - slow
-     - 0.0261%
-     - 0.0314% / 0.1211% / 0.1251%
-     - 0.0212% / 0.0255% / 0.0331%
-     - 0.1251%
+     - 0.0252%
+     - 0.0302% / 0.1211% / 0.1248%
+     - 0.0205% / 0.0255% / 0.0327%
+     - 0.1248%
    * - fast
-     - 0.0337%
-     - 0.0404% / 0.1102% / 0.1174%
-     - 0.0274% / 0.0662% / 0.0717%
-     - 0.1174%
+     - 0.0326%
+     - 0.0390% / 0.1102% / 0.1169%
+     - 0.0266% / 0.0662% / 0.0713%
+     - 0.1169%
    * - slow_lowres
-     - 0.0314%
-     - 0.0381% / 0.1340% / 0.1394%
-     - 0.0252% / 0.0227% / 0.0339%
-     - 0.1394%
+     - 0.0303%
+     - 0.0367% / 0.1340% / 0.1390%
+     - 0.0243% / 0.0227% / 0.0332%
+     - 0.1390%
 
 Each figure is in percent of 20 uA, rms over 10 kHz to 10 MHz.
 
@@ -552,30 +559,30 @@ ranges.
      - Rejected
      - Worst error, 20 uA / 5 uA
    * - tt
-     - 0.927%, 0.592%, 0.474%
+     - 1.381%, 0.488%, 0.435%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.533% / 2.024%
+     - 0.524% / 1.734%
    * - slow
-     - 0.953%, 0.614%, 0.469%
+     - 1.424%, 0.504%, 0.430%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.704% / 2.105%
+     - 0.625% / 1.750%
    * - fast
-     - 0.895%, 0.561%, 0.478%
+     - 1.326%, 0.465%, 0.439%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.827% / 2.130%
+     - 0.757% / 2.346%
 
 These figures come from ``make yield`` on the model cards and trim samples of
 the sign-off run named under Electrical characteristics, with the yield
 script of the same commit. The corners stand for the
 process spread, and the samples spread only by mismatch about each corner, so
 the run has no distribution of process between the corners. The untrimmed
-currents (16.607 to 23.464 uA) lie well inside the span of 15.27 to 28.99 uA,
+currents (16.287 to 23.856 uA) lie well inside the span of 15.27 to 28.99 uA,
 which is why no sample is rejected. The 5 uA range is closest to its limit at
 fast, where the range ratio's spread adds to the quantisation of half a step.
 
@@ -651,7 +658,7 @@ the PNP rings on the GDS, and ``tests/test_layout.py`` runs it.
 
 ``signoff run signoff/bias_core.toml`` finds no DRC error in the kit's
 KLayout deck or in Magic's full rules, matches 199 devices and the six ports
-of the schematic, and extracts 1764 fF of wiring capacitance on 48,062 um2.
+of the schematic, and extracts 1769 fF of wiring capacitance on 48,062 um2.
 The extraction is capacitance only. ``layout/plot.py`` draws each picture
 from its GDS, with the ports named and a scale bar.
 
@@ -675,4 +682,5 @@ along both sides, which keeps every diffusion within 15 um of a tap.
 
 ``signoff run signoff/output_stage.toml`` finds no DRC error in either rule
 deck, matches 304 devices and the 33 ports of the schematic, and extracts
-8875 fF of wiring capacitance. The cell is 432.85 um wide and 290.33 um high.
+8946 fF of wiring capacitance. The cell is 432.85 um wide and 293.03 um high
+(126,838 um2).

@@ -229,8 +229,9 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
      - ``vccd_first`` at slow and fast, rows ``vccd_first_current``,
        ``vccd_first_float`` and ``vccd_first_steps``. The bench was run once
        on a copy with the old body connection, where it gave 40,035 uA and
-       1.44 V at fast, so both rows fail there. LVS of output_stage holds the
-       n-well on VCCD. No planted fault covers it.
+       1.44 V at fast, so both rows fail there. The rows run on the
+       extraction of output_stage, whose input PMOS sit in n-wells tied to
+       VCCD. No planted fault covers it.
    * - D4
      - Matched rows of the drawn core ended without dummies, the first PMOS
        stack sat 1.5 um inside the n-well, and every Q2 sat on the edge of

@@ -470,10 +470,11 @@ each a model bench at fast (``signoff sim signoff/ossira.toml model
    L = 8 um. 0.140%.
 
 Neither cascode change helped, so both were left out. The row stays open at
-fast with 0.121%, while tt gives 0.095% and slow 0.073%. The model still
-agrees with the transistors within 0.1% at every corner (row
-``model_agreement``), because the offset is in both the fitted sweeps and
-the compared ones.
+fast: 0.121% on the schematic of output_stage, and 0.117% on both
+extractions in the sign-off run, against 0.072% to 0.092% at the other
+corners. The model still agrees with the transistors within 0.12% at every
+corner, far inside the 1% of row ``model_agreement``, because the offset is in
+both the fitted sweeps and the compared ones.
 
 Output stage rows without latch-up taps
 ---------------------------------------

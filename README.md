@@ -32,20 +32,20 @@ the trim DAC and the seven level shifters).
 
 | Figure | Result | Limit | View | Run |
 |---|---|---|---|---|
-| Error after trim, 20 uA range | -0.5987 % (worst, fast temp=27 vdd=3.3 sample 20) | at least -1, at most 1 | transistors, both leaves extracted, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Error after trim, 5 uA range | 1.6263 % (worst, fast temp=27 vdd=3.3 sample 28) | at least -2.5, at most 2.5 | transistors, both leaves extracted, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Drift, -40 to 105 C, 20 uA range | 69.83 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Trimmed error at the four corners | -1.247 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Range ratio 4:1 | 1.1951 % (worst, slow sample 28) | at least -2, at most 2 | transistors, both leaves extracted, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Supply rejection at 1 MHz | 43.702 dB (worst, fast) | at least 40 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Supply rejection, 10 kHz to 1 MHz | 40.002 dB (worst, slow_lowres) | at least 40 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Noise, 10 kHz to 10 MHz | 0.13935 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Settling after a 10 us supply ramp | 17.829 us (worst, slow temp=-40) | at most 20 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| VDDA current, typical | 95.266 uA (worst, tt) | at most 150 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Model against transistors | 0.1169 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
-| Output stage rejection at 1 MHz | 43.129 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, commit 3e879ef |
-| Core start-up | 13.267 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, commit 3e879ef |
-| Weight move, half to full current (open) | 0.1168 % (worst, fast) | at most 0.1 | block runs, both leaves extracted | `signoff run signoff/ossira.toml`, commit 3e879ef |
+| Error after trim, 20 uA range | 0.587 % (worst, fast temp=27 vdd=3.3 sample 4) | at least -1, at most 1 | transistors, both leaves extracted, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Error after trim, 5 uA range | -1.1971 % (worst, fast temp=27 vdd=3.3 sample 1) | at least -2.5, at most 2.5 | transistors, both leaves extracted, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Drift, -40 to 105 C, 20 uA range | 69.83 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Trimmed error at the four corners | -1.247 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Range ratio 4:1 | 1.4313 % (worst, slow sample 23) | at least -2, at most 2 | transistors, both leaves extracted, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Supply rejection at 1 MHz | 44.612 dB (worst, fast) | at least 40 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Supply rejection, 10 kHz to 1 MHz | 42.323 dB (worst, fast) | at least 40 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Noise, 10 kHz to 10 MHz | 0.13899 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Settling after a 10 us supply ramp | 18.793 us (worst, slow temp=-40) | at most 20 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| VDDA current, typical | 95.266 uA (worst, tt) | at most 150 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Model against transistors | 0.1169 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Output stage rejection at 1 MHz | 44.015 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, commit 6e5b649 |
+| Core start-up | 13.288 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, commit 6e5b649 |
+| Weight move, half to full current (open) | 0.1168 % (worst, fast) | at most 0.1 | block runs, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
 
 The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating
 conditions, supply order, connection, supply rejection, the trim procedure,
