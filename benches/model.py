@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.fit import BlockRuns, fit, fit_residuals_pct, model_card, weight_move_pct  # noqa: E402
 from ossira.bench import (  # noqa: E402
+    DEVICE_UNDER_TEST,
     TRIM_TEMP,
     Reference,
     pin_code,
@@ -141,7 +142,7 @@ def write_model_deck(settings, parameters):
         f".include {card}\n"
         f".include {ROOT / 'benches' / 'lane.inc'}\n"
         "* Device under test\n"
-        "XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira\n"
+        f"{DEVICE_UNDER_TEST}\n"
         ".control\n"
         f"pre_osdi {compiled}\n"
         ".endc\n"

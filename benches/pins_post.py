@@ -11,11 +11,12 @@ from ossira.measure import (  # noqa: E402
     MeasurementError,
     compliance_point,
     compliance_window,
-    output_resistance,
     crossing_time,
+    output_resistance,
     read_waveforms,
     value_at,
 )
+from ossira.spice import parse_figures  # noqa: E402
 
 # Compliance tolerance on IOUT, and the nominal pin voltage the figures refer to
 TOLERANCE_PCT = 0.5
@@ -28,21 +29,8 @@ RAMP_START = 61e-6
 RANGE_SANITY_PCT = 5.0
 
 
-def figures(text):
-    """The name = value lines that the deck echoed."""
-    values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip().isidentifier():
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                continue
-    return values
-
-
 def body(folder, argv):
-    echoed = figures((folder / "run.log").read_text())
+    echoed = parse_figures((folder / "run.log").read_text())
     for name in ("op_differ_pct", "iout_op", "pin_op", "vdda_v", "vccd_v"):
         if name not in echoed:
             raise MeasurementError(f"the deck printed no {name}")
@@ -50,7 +38,7 @@ def body(folder, argv):
         raise MeasurementError(f"the operating point differs from the ramp transient by {echoed['op_differ_pct']:.3f}%")
 
     # Compliance and output resistance in each range
-    # Keep the ramp from 60 us on, and hold it to the seeded operating point
+    # Keep the ramp from 1 us after its start, and hold it to the seeded operating point
     expected = {"20u": (echoed["iout_op"], OP_TOLERANCE_PCT), "5u": (echoed["iout_op"] / 4, RANGE_SANITY_PCT)}
     for name in ("20u", "5u"):
         times, columns = read_waveforms(folder / f"compliance_{name}.txt", ["v(iout)", "i(vlane)", "@croute[i]"])

@@ -20,11 +20,9 @@ SWEEP_HOT = 105.0
 SWEEP_STEP = 5.0
 SWEEP_AGREEMENT_PCT = 0.1
 
-# The whole reference on the lane's pins
-WHOLE_REFERENCE = (
-    f".include {ROOT / 'cells' / 'ossira.spice'}",
-    "XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira",
-)
+# The reference, transistors or model, on the lane's pins
+DEVICE_UNDER_TEST = "XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira"
+WHOLE_REFERENCE = (f".include {ROOT / 'cells' / 'ossira.spice'}", DEVICE_UNDER_TEST)
 
 # echo prints six digits (0.1 nA at 20 uA), and print shows all seven that meas keeps
 DIGITS = 12
