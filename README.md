@@ -68,7 +68,7 @@ numpy and matplotlib, a Python with the klayout module (given as
 and `signoff`, the project's sign-off command. Two commands cover the work:
 
     make sim     # about 5 minutes: draws both leaves, prints the typical figures
-    make test    # about 25 minutes on 8 cores: unit tests, then sign-off of all three configurations
+    make test    # 25 to 29 minutes on 8 cores: unit tests, then sign-off of all three configurations
 
 `make sim` draws both leaves and runs the benches `whole`, `supply`, `ratio`,
 `psrr`, `noise`, `loop` and `pins` at tt on their extractions. `make test`
