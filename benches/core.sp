@@ -1,10 +1,11 @@
 * Bias core start-up on a 10 us supply ramp
 .include cells/ossira.spice
 .include cells/output_stage.spice
+.include cells/lane_array.spice
 .include benches/lane.inc
 
 * Device under test
-XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira
+XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 ossira
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ VHOLD hold 0 PWL(0 1 {tfloat} 1 {tfloat+1n} 0 {tvdda-1n} 0 {tvdda} 1)
 .model supply_switch sw vt=0.5 vh=0 ron=0.01 roff=1e13
 
 * Device under test
-XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira
+XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 ossira
 
 * Lane diode and its route
 VLANE IOUT lane 0

@@ -5,11 +5,11 @@
 .include trim_dac.spice
 .include level_shifter.spice
 
-.subckt output_stage VDDA VSSA VCCD pg_p pc_p pg_c pc_c IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ gate pout nsum nsum_c s s_n t4 t4_n t3 t3_n t2 t2_n t1 t1_n t0 t0_n range_hv range_hv_n
+.subckt output_stage VDDA VSSA VCCD pg_p pc_p pg_c pc_c RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ gate pout pout_c nsum nsum_c s s_n t4 t4_n t3 t3_n t2 t2_n t1 t1_n t0 t0_n range_hv range_hv_n
 
-* Weighted sum and output
-XSUM VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range_hv range_hv_n IOUT gate sum_mirror
+* Weighted sum, pout diode and gate line
+XSUM VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout pout_c gate sum_mirror
 
 * Trim DAC
 XDAC VDDA VSSA nsum nsum_c pout t4 t3 t2 t1 t0 t4_n t3_n t2_n t1_n t0_n s s_n trim_dac

@@ -1,5 +1,5 @@
 * Summing and output mirror
-.subckt sum_mirror VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout range range_n IOUT gate
+.subckt sum_mirror VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout pout_c gate
 
 * Core gate line filters
 * Each core's gate line reaches its copies through 400 kOhm, and the copies'
@@ -55,51 +55,26 @@ XMN nsum_mid nsum VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=100 L=16 ad=29.0 as=2
 XMLC pout_c nsum_c leg_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=100 L=2 ad=29.0 as=29.0 pd=200.58 ps=200.58
 XML leg_mid nsum VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=100 L=16 ad=29.0 as=29.0 pd=200.58 ps=200.58
 
-* pout diode, four output units wide
+* pout diode, four lane units wide
+* One lane's four units in one diode, so the pout diode and every lane mirror 1:1.
 * The DAC legs join at pout, above the bias resistors, so the cascode bias sees Isum alone.
-XMD1 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMD2 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMD3 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMD4 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMDC1 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMDC2 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMDC3 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMDC4 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMD1 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMD2 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMD3 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMD4 pdiode_mid pout VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMDC1 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMDC2 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMDC3 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMDC4 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRP1 pout pout_bias1 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP2 pout_bias1 pout_bias2 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP3 pout_bias2 pout_bias3 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP4 pout_bias3 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 
-
-* Output gate filter
-* tau = Rf (Cf + Cgs of the units) is under 0.6 us at tt, under 0.7 us for
-* the ramp rows, and the gates still follow VDDA at 1 MHz. Cf is sized for the
-* rejection trough near 350 kHz at fast, where the extracted stage's wiring
-* to VSSA adds to the ripple. Each um more of its side costs the 10 us ramp
-* about 0.2 us at slow and -40 C.
-* Rf sits over an n-well tied to VDDA, like the line filters.
-XRF pout gate VDDA sky130_fd_pr__res_high_po w=0.69 l=200
-XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=58 l=58
-
-* Output units, 5 uA each
-XMO1 unit1 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMO2 unit2 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMO3 unit3 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMO4 unit4 gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMOC1 steer1 pout_c unit1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMOC2 steer2 pout_c unit2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMOC3 steer3 pout_c unit3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMOC4 steer4 pout_c unit4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-
-* Range steering, a second cascode
-* Unit 1 always feeds IOUT, and its dummy keeps the four stacks alike.
-XMS1 IOUT VSSA steer1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSD1 VSSA VDDA steer1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 IOUT range steer2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSD2 VSSA range_n steer2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 IOUT range steer3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSD3 VSSA range_n steer3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS4 IOUT range steer4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSD4 VSSA range_n steer4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Output gate line resistor
+* The 32 lane units hold about 24 pF of Cgs to VDDA, so no Cf is needed.
+* Rf keeps the line from slewing at start-up (C VSG under 3.5 Isum tau) and
+* sets tau near 0.7 us at tt with the pout diode's 1/gm.
+XRF pout gate VDDA sky130_fd_pr__res_high_po w=0.69 l=32
 
 .ends sum_mirror

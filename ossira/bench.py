@@ -21,7 +21,7 @@ SWEEP_STEP = 5.0
 SWEEP_AGREEMENT_PCT = 0.1
 
 # The reference, transistors or model, on the lane's pins
-DEVICE_UNDER_TEST = "XDUT VDDA 0 VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ossira"
+DEVICE_UNDER_TEST = "XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 ossira"
 WHOLE_REFERENCE = (f".include {ROOT / 'cells' / 'ossira.spice'}", DEVICE_UNDER_TEST)
 
 # echo prints six digits (0.1 nA at 20 uA), and print shows all seven that meas keeps
