@@ -8,17 +8,39 @@ VCCD VCCD 0 DC {vccd} PWL(0 0 10u {vccd})
 * Device under test
 XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 ossira
 
-* Lane diode and its route
-VLANE IOUT lane 0
-XMLANE lane lane 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-CROUTE IOUT 0 0.5p
+* Eight loaded lanes, enabled with VCCD
+.param tramp=10u tvccd=0 held=0
+.include benches/lanes.inc
 
 * Bus at VCCD levels
-* The clock runs at 10 MHz from the end of the ramp, and reset is released at
-* 12 us. Each write puts code and range on the bus at a falling clock edge and
-* raises write for exactly one rising edge: code +16 in the 20 uA range at
-* 40.1 us, then code -16 in the 5 uA range at 60.1 us.
-VCLOCK clock 0 PULSE(0 {vccd} 10u 1n 1n 49n 100n)
+* Reset is released at 12 us. Each write puts code and range on the bus at a
+* falling clock edge and raises write for exactly one rising edge: code +16 in
+* the 20 uA range at 40.1 us, then code -16 in the 5 uA range at 60.1 us.
+
+* Clock in three bursts
+* The clock runs for five 10 MHz cycles around the reset release and around
+* each write, and is held low in between, because a free-running clock makes
+* the transient resolve its 1 ns edges over the whole run. Every burst starts
+* on the 100 ns grid of a clock started at 10 us, so each edge falls at the
+* same time relative to reset, write and the code as on that clock. The edges
+* are written out point by point, because ngspice drops the breakpoint at the
+* top of every rising edge after a PULSE source's first.
+VCLOCK clock 0 PWL(0 0
++ 11.8u 0 11.801u {vccd} 11.85u {vccd} 11.851u 0
++ 11.9u 0 11.901u {vccd} 11.95u {vccd} 11.951u 0
++ 12.0u 0 12.001u {vccd} 12.05u {vccd} 12.051u 0
++ 12.1u 0 12.101u {vccd} 12.15u {vccd} 12.151u 0
++ 12.2u 0 12.201u {vccd} 12.25u {vccd} 12.251u 0
++ 39.9u 0 39.901u {vccd} 39.95u {vccd} 39.951u 0
++ 40.0u 0 40.001u {vccd} 40.05u {vccd} 40.051u 0
++ 40.1u 0 40.101u {vccd} 40.15u {vccd} 40.151u 0
++ 40.2u 0 40.201u {vccd} 40.25u {vccd} 40.251u 0
++ 40.3u 0 40.301u {vccd} 40.35u {vccd} 40.351u 0
++ 59.9u 0 59.901u {vccd} 59.95u {vccd} 59.951u 0
++ 60.0u 0 60.001u {vccd} 60.05u {vccd} 60.051u 0
++ 60.1u 0 60.101u {vccd} 60.15u {vccd} 60.151u 0
++ 60.2u 0 60.201u {vccd} 60.25u {vccd} 60.251u 0
++ 60.3u 0 60.301u {vccd} 60.35u {vccd} 60.351u 0)
 VRESET reset_n 0 PWL(0 0 12u 0 12.001u {vccd})
 VWRITE write 0 PWL(0 0 40.05u 0 40.051u {vccd} 40.15u {vccd} 40.151u 0
 + 60.05u 0 60.051u {vccd} 60.15u {vccd} 60.151u 0)

@@ -20,43 +20,8 @@
 VDDA VDDA 0 DC {vdd} PWL(0 {held*vdd} {tramp} {vdd}) AC {supply_ac}
 VCCD VCCD 0 DC {vccd} PWL(-1n {held*vccd} {tvccd} {held*vccd} {tvccd+tramp} {vccd})
 
-* Lane diodes and their routes
-* Every lane has its own diode ground, so that a bench can put ripple on one
-* lane's ground alone. lane_shift raises lane 0's pin above its diode, for the
-* output conductance.
-.param lane_shift=0 ground_ac=0
-VLANE IOUT lane {lane_shift}
-XMLANE lane lane ground0 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VGROUND0 ground0 0 DC 0 AC {ground_ac}
-CROUTE IOUT 0 0.5p
-VLANE1 IOUT1 lane1 0
-XMLANE1 lane1 lane1 ground1 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VGROUND1 ground1 0 0
-CROUTE1 IOUT1 0 0.5p
-VLANE2 IOUT2 lane2 0
-XMLANE2 lane2 lane2 ground2 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VGROUND2 ground2 0 0
-CROUTE2 IOUT2 0 0.5p
-VLANE3 IOUT3 lane3 0
-XMLANE3 lane3 lane3 ground3 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VGROUND3 ground3 0 0
-CROUTE3 IOUT3 0 0.5p
-VLANE4 IOUT4 lane4 0
-XMLANE4 lane4 lane4 ground4 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VGROUND4 ground4 0 0
-CROUTE4 IOUT4 0 0.5p
-VLANE5 IOUT5 lane5 0
-XMLANE5 lane5 lane5 ground5 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VGROUND5 ground5 0 0
-CROUTE5 IOUT5 0 0.5p
-VLANE6 IOUT6 lane6 0
-XMLANE6 lane6 lane6 ground6 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VGROUND6 ground6 0 0
-CROUTE6 IOUT6 0 0.5p
-VLANE7 IOUT7 lane7 0
-XMLANE7 lane7 lane7 ground7 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VGROUND7 ground7 0 0
-CROUTE7 IOUT7 0 0.5p
+* Lanes
+.include lanes.inc
 
 * Pins driven from VCCD through 1 kOhm with 1 ns edges
 VRANGE range_pin 0 DC {vccd*rng} PWL(0 {held*vccd*rng} {tpin} {held*vccd*rng} {tpin+1n} {vccd*rng}
@@ -74,25 +39,3 @@ VTRIM1 trim1_pin 0 DC {vccd*b1} PWL(0 {held*vccd*b1} {tpin} {held*vccd*b1} {tpin
 RTRIM1 trim1_pin TRIM1 1k
 VTRIM0 trim0_pin 0 DC {vccd*b0} PWL(0 {held*vccd*b0} {tpin} {held*vccd*b0} {tpin+1n} {vccd*b0})
 RTRIM0 trim0_pin TRIM0 1k
-
-* Lane enables, all on unless a bench says otherwise
-* The enables follow VCCD as it comes up. EN7 flips at tflip7 and flips back
-* at tback7.
-.param en0=1 en1=1 en2=1 en3=1 en4=1 en5=1 en6=1 en7=1 tflip7=1 tback7=2
-VEN0 en0_pin 0 DC {vccd*en0} PWL(-1n {held*vccd*en0} {tvccd} {held*vccd*en0} {tvccd+tramp} {vccd*en0})
-REN0 en0_pin EN0 1k
-VEN1 en1_pin 0 DC {vccd*en1} PWL(-1n {held*vccd*en1} {tvccd} {held*vccd*en1} {tvccd+tramp} {vccd*en1})
-REN1 en1_pin EN1 1k
-VEN2 en2_pin 0 DC {vccd*en2} PWL(-1n {held*vccd*en2} {tvccd} {held*vccd*en2} {tvccd+tramp} {vccd*en2})
-REN2 en2_pin EN2 1k
-VEN3 en3_pin 0 DC {vccd*en3} PWL(-1n {held*vccd*en3} {tvccd} {held*vccd*en3} {tvccd+tramp} {vccd*en3})
-REN3 en3_pin EN3 1k
-VEN4 en4_pin 0 DC {vccd*en4} PWL(-1n {held*vccd*en4} {tvccd} {held*vccd*en4} {tvccd+tramp} {vccd*en4})
-REN4 en4_pin EN4 1k
-VEN5 en5_pin 0 DC {vccd*en5} PWL(-1n {held*vccd*en5} {tvccd} {held*vccd*en5} {tvccd+tramp} {vccd*en5})
-REN5 en5_pin EN5 1k
-VEN6 en6_pin 0 DC {vccd*en6} PWL(-1n {held*vccd*en6} {tvccd} {held*vccd*en6} {tvccd+tramp} {vccd*en6})
-REN6 en6_pin EN6 1k
-VEN7 en7_pin 0 DC {vccd*en7} PWL(-1n {held*vccd*en7} {tvccd} {held*vccd*en7} {tvccd+tramp} {vccd*en7}
-+ {tflip7} {vccd*en7} {tflip7+1n} {vccd*(1-en7)} {tback7} {vccd*(1-en7)} {tback7+1n} {vccd*en7})
-REN7 en7_pin EN7 1k

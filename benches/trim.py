@@ -9,16 +9,26 @@ from ossira.bench import TARGET_20U, run, trim_part  # noqa: E402
 from ossira.measure import error_pct  # noqa: E402
 
 
+def lanes(currents, target, label):
+    """Print the largest lane deviation from the eight-lane mean and the worst lane error."""
+    mean = sum(currents) / len(currents)
+    print(f"trim: lanes in the {label} range at {' '.join(f'{current * 1e6:.4f}' for current in currents)} uA")
+    print(f"lane_match_{label}_pct = {max(abs(100 * (current / mean - 1)) for current in currents):.4f}")
+    print(f"lane_error_{label}_pct = {max(abs(error_pct(current, target)) for current in currents):.4f}")
+
+
 def bench(reference, settings):
     untrimmed, code = trim_part(reference)
 
-    # Check the code in both ranges
+    # Check the code in both ranges, on lane 0 and then on every lane
     trimmed = reference.settled_current(code=code, rng=0)
     print(f"trimmed_20u_ua = {trimmed * 1e6:.4f}")
     print(f"error_20u_pct = {error_pct(trimmed, TARGET_20U):.4f}")
+    lanes(reference.lanes, TARGET_20U, "20u")
     quarter = reference.settled_current(code=code, rng=1)
     print(f"trimmed_5u_ua = {quarter * 1e6:.4f}")
     print(f"error_5u_pct = {error_pct(quarter, TARGET_20U / 4):.4f}")
+    lanes(reference.lanes, TARGET_20U / 4, "5u")
 
     # Measure the step gain sixteen steps up and down
     raised = reference.settled_current(code=16, rng=0)

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ossira_model(vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim2, trim1, trim0);
-  inout vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim2, trim1, trim0;
-  electrical vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim2, trim1, trim0;
+module ossira_model(vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim2, trim1, trim0, enable);
+  inout vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim2, trim1, trim0, enable;
+  electrical vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim2, trim1, trim0, enable;
 
   // Core resistors at tnom, with the kit's quadratic temperature law
   parameter real tnom = 30.0;
@@ -48,7 +48,7 @@ module ossira_model(vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim
   parameter real vknee = 0.6 from (0:inf);
 
   real temp, dt, vt, r1t, r2t, veb, iptat, ictat, isum;
-  real half, sign, magnitude, code, low_range, itrim, idc, headroom;
+  real half, sign, magnitude, code, low_range, lane_on, itrim, idc, headroom;
 
   analog begin
     // Core currents at this temperature
@@ -62,7 +62,7 @@ module ossira_model(vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim
     ictat = veb / r2t;
     isum = a1 * iptat + a2 * ictat;
 
-    // Sign-magnitude trim code from the pins, read against VCCD / 2
+    // Trim code, range and enable from the pins, read against VCCD / 2
     half = V(vccd, vssa) / 2.0;
     sign = 0.5 * (1.0 + tanh((V(trim5, vssa) - half) / vlogic));
     magnitude = 16.0 * 0.5 * (1.0 + tanh((V(trim4, vssa) - half) / vlogic))
@@ -72,6 +72,7 @@ module ossira_model(vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim
               + 1.0 * 0.5 * (1.0 + tanh((V(trim0, vssa) - half) / vlogic));
     code = magnitude * (1.0 - 2.0 * sign);
     low_range = 0.5 * (1.0 + tanh((V(range_pin, vssa) - half) / vlogic));
+    lane_on = 0.5 * (1.0 + tanh((V(enable, vssa) - half) / vlogic));
 
     // Trimmed sum, range, supply and output conductance
     itrim = isum * (1.0 + step * step_gain * code);
@@ -79,6 +80,8 @@ module ossira_model(vdda, vssa, vccd, iout, range_pin, trim5, trim4, trim3, trim
     idc = idc - gout * (1.0 - low_range * (1.0 - 1.0 / ratio)) * (V(iout, vssa) - vout0);
     headroom = 0.5 * (1.0 + tanh(4.0 * (V(vdda, iout) - vknee) / vknee));
 
-    I(vdda, iout) <+ idc * headroom;
+    // Lane enable
+    // A disabled lane sources nothing, so its IOUT rests on its own load.
+    I(vdda, iout) <+ lane_on * idc * headroom;
   end
 endmodule

@@ -24,6 +24,9 @@ SWEEP_AGREEMENT_PCT = 0.1
 DEVICE_UNDER_TEST = "XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 ossira"
 WHOLE_REFERENCE = (f".include {ROOT / 'cells' / 'ossira.spice'}", DEVICE_UNDER_TEST)
 
+# Lanes of the whole reference, lane 0 first
+LANES = range(8)
+
 # echo prints six digits (0.1 nA at 20 uA), and print shows all seven that meas keeps
 DIGITS = 12
 
@@ -88,20 +91,25 @@ class Reference(Ngspice):
         self.command("\n".join(lines))
 
     def settled(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):
-        """IOUT and its pin voltage after a 10 us supply ramp and 40 us of settling."""
+        """IOUT and its pin voltage after a 10 us supply ramp and 40 us of settling.
+
+        The same transient reads every lane, and keeps the eight currents,
+        lane 0 first, in self.lanes.
+        """
         self.prepare(code, rng, temp, vdd, lane_shift)
         start = SETTLE_END - AVERAGE
-        figures = self.figures(
-            f"tran 100n {SETTLE_END}\n"
-            f"meas tran iout_settled avg i(vlane) from={start} to={SETTLE_END}\n"
-            f"meas tran pin_settled avg v(iout) from={start} to={SETTLE_END}\n"
-            f"set numdgt={DIGITS}\n"
-            "print iout_settled\n"
-            "print pin_settled"
-        )
-        for name in ("iout_settled", "pin_settled"):
+        names = ["iout_settled"] + [f"lane{lane}_settled" for lane in LANES[1:]] + ["pin_settled"]
+        lines = [f"tran 100n {SETTLE_END}"]
+        lines.append(f"meas tran iout_settled avg i(vlane) from={start} to={SETTLE_END}")
+        lines += [f"meas tran lane{lane}_settled avg i(vlane{lane}) from={start} to={SETTLE_END}" for lane in LANES[1:]]
+        lines.append(f"meas tran pin_settled avg v(iout) from={start} to={SETTLE_END}")
+        lines.append(f"set numdgt={DIGITS}")
+        lines += [f"print {name}" for name in names]
+        figures = self.figures("\n".join(lines))
+        for name in names:
             if name not in figures:
                 raise SimulationError(f"{name} was not measured")
+        self.lanes = [figures[name] for name in names[:-1]]
         return figures["iout_settled"], figures["pin_settled"]
 
     def settled_current(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):

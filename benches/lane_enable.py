@@ -1,0 +1,65 @@
+# Lane enable figures
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from ossira.bench import post  # noqa: E402
+from ossira.measure import (  # noqa: E402
+    MeasurementError,
+    crossings,
+    read_waveforms,
+    settle_time,
+    window_mean,
+)
+
+RECORD = "lane_enable.txt"
+AVERAGE = 5e-6
+TOLERANCE = 0.01
+EDGE = 0.02
+
+
+def body(folder, argv):
+    if argv:
+        raise MeasurementError(f"unexpected arguments: {' '.join(argv)}")
+
+    # Find where EN7 starts to fall and to rise
+    times, signals = read_waveforms(folder / RECORD, ["pin", "iout", "lane7"])
+    pin, iout, lane7 = signals["pin"], signals["iout"], signals["lane7"]
+    low, high = min(pin), max(pin)
+    falls = [time for time, rising in crossings(times, pin, high - EDGE * (high - low)) if not rising]
+    rises = [time for time, rising in crossings(times, pin, low + EDGE * (high - low)) if rising]
+    rises = [time for time in rises if falls and time > falls[0]]
+    if len(falls) != 1 or len(rises) != 1:
+        raise MeasurementError(f"EN7 must fall once and then rise once, not {len(falls)} and {len(rises)} times")
+    edges = [falls[0], rises[0]]
+    print(f"lane_enable: EN7 falls at {edges[0] * 1e6:g} us and rises at {edges[1] * 1e6:g} us")
+
+    # Check that lane 7 follows its pin
+    settled = [max(time for time in times if time < edge) for edge in edges]
+    off = window_mean(times, lane7, settled[1] - AVERAGE, settled[1])
+    on = window_mean(times, lane7, times[-1] - AVERAGE, times[-1])
+    print(f"lane7_off_na = {off * 1e9:.4f}")
+    print(f"lane7_on_ua = {on * 1e6:.4f}")
+    if not abs(off) < 0.01 * on:
+        raise MeasurementError(f"lane 7 carries {off * 1e9:.3f} nA while disabled and {on * 1e6:.3f} uA enabled")
+
+    # Measure lane 0 after each edge against the level that its segment ends at
+    before = window_mean(times, iout, settled[0] - AVERAGE, settled[0])
+    peaks, backs = [], []
+    for edge, end, label in zip(edges, (settled[1], times[-1]), ("disable", "enable")):
+        final = window_mean(times, iout, end - AVERAGE, end)
+        segment = [value for time, value in zip(times, iout) if edge <= time <= end]
+        peaks.append(max(abs(100 * (value / final - 1)) for value in segment))
+        backs.append(settle_time(times, iout, final, TOLERANCE, start=edge, end=end))
+        print(f"peak_{label}_pct = {peaks[-1]:.4f}")
+        print(f"back_{label}_us = {backs[-1] * 1e6:.4f}")
+
+    # Report the worse edge, and lane 0 at the end against before
+    print(f"peak_pct = {max(peaks):.4f}")
+    print(f"back_us = {max(backs) * 1e6:.4f}")
+    print(f"return_differ_pct = {100 * (final / before - 1):.4f}")
+
+
+post(body)
