@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ossira.toml
 TYPICAL_BENCHES := whole supply ratio psrr noise loop pins
 
-.PHONY: sim test pytest signoff pending clean layout logic flow model card yield cosim plots
+.PHONY: sim test pytest signoff pending clean layout pictures logic flow model card steps yield unit cosim plots
 
 # Run the whole reference at typical and print its figures
 sim: layout
@@ -17,6 +17,13 @@ sim: layout
 layout:
 	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
 	$(PYTHON_EXE) layout/output_stage.py build/gds/output_stage.gds
+
+# Picture each drawn leaf for the datasheet, naming the script and commit that drew it
+pictures: layout
+	@commit=$$(git describe --always --abbrev=7 --dirty); for cell in bias_core output_stage; do \
+		$(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png \
+			"layout/$$cell.py, commit $$commit" || exit 1; \
+	done
 
 # Compile the trim register for the co-simulation bench
 cosim: build/cosim/trim_register.vvp
@@ -32,9 +39,12 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off the drawn cells, then the whole reference on their extractions
+# Each run folder keeps the commit it was made at, which the plots name
 signoff: layout cosim
-	@status=0; for config in signoff/bias_core.toml signoff/output_stage.toml $(CONFIG); do \
+	@commit=$$(git describe --always --abbrev=7 --dirty); status=0; \
+	for config in signoff/bias_core.toml signoff/output_stage.toml $(CONFIG); do \
 		signoff run $$config || status=1; \
+		echo $$commit > build/signoff/$$(basename $$config .toml)/commit; \
 	done; exit $$status
 
 # Run the trim register's testbench and reset test in Icarus
@@ -55,9 +65,21 @@ card: layout
 	signoff sim $(CONFIG) model --corner tt --out build/card
 	cp build/card/spec/model/tt/ossira_fitted.lib model/ossira_typical.lib
 
-# Trim yield on the model fitted by the last sign-off run (matplotlib for the plot)
+# Trim bench with the step gain sixteen steps up and down, which no row reads,
+# on the trim rows' corners and mismatch samples
+steps: layout
+	@commit=$$(git describe --always --abbrev=7 --dirty); \
+	OSSIRA_STEP_GAIN=1 signoff sim $(CONFIG) trim --out build/steps; status=$$?; \
+	echo $$commit > build/steps/commit; exit $$status
+
+# Trim yield on the model fitted by the last sign-off run and the step gains
+# of make steps (matplotlib for the plot)
 yield:
-	$(PYTHON) model/trim_yield.py build/signoff/ossira
+	$(PYTHON) model/trim_yield.py build/signoff/ossira --steps build/steps
+
+# One output unit alone on the mismatch set at tt, over its size (the lane's unit table)
+unit:
+	$(PYTHON) benches/unit.py build/unit
 
 # Draw the datasheet plots from the last full sign-off run
 plots:

@@ -8,9 +8,14 @@ XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM
 * Probe currents into the kick nets
 * A current i pushed into kick returns around the loop as i T/(1-T)
 * through R1 (or R2), so T = H/(1+H) with H the returned current over i.
-.param ac_ptat=1 ac_ctat=0
+.param ac_ptat=1 ac_ctat=0 ac_gate=0
 IPROBE_P 0 xdut.xcore.kick_p DC 0 AC {ac_ptat}
 IPROBE_C 0 xdut.xcore.kick_c DC 0 AC {ac_ctat}
+
+* Probe current into the output gate line
+* The line sees Rf and the pout diode at low frequency and the lane units'
+* gate capacitance above its pole, so its impedance gives tau and C_gate.
+IPROBE_G 0 xdut.gate DC 0 AC {ac_gate}
 
 * Replica of the core resistor unit, to read R1 and R2 at this corner
 VREPLICA replica 0 1
@@ -54,6 +59,22 @@ let gain = returned/(1 + returned)
 let ctat_peak = vecmax(db(gain))
 set ctat_plot = $curplot
 
+* Output gate line, with all eight lanes enabled
+alterparam ac_ctat=0
+alterparam ac_gate=1
+reset
+option method=gear
+optran 0 0 0 100n 40u 10u
+op
+let gate_vsg = v(vdda) - v(xdut.gate)
+set gate_op = $curplot
+ac dec 40 1k 1g
+let zgate = mag(v(xdut.gate))
+let znorm = zgate/zgate[0]
+meas ac gate_pole when znorm=0.70710678 fall=1
+let gate_r = zgate[0]
+set gate_plot = $curplot
+
 * Compare with a ramp transient from zero
 alterparam held=0
 reset
@@ -70,6 +91,20 @@ echo "op_differ_pct = $&differ"
 echo "r_unit_ohm = $&r_unit"
 echo "ptat_peak_db = $&ptat_peak"
 echo "ctat_peak_db = $&ctat_peak"
+
+* Gate line: tau, C_gate, and the slew bound C_gate VSG <= 3.5 Isum tau
+let gate_tau = 1/(2*pi*{$gate_plot}.gate_pole)
+let gate_cap = gate_tau/{$gate_plot}.gate_r
+let gate_vsg = {$gate_op}.gate_vsg
+let gate_tau_us = gate_tau*1e6
+let gate_cap_pf = gate_cap*1e12
+let gate_r_kohm = {$gate_plot}.gate_r/1e3
+let gate_slew_ratio = gate_cap*gate_vsg/(3.5*iout_op*gate_tau)
+echo "gate_tau_us = $&gate_tau_us"
+echo "gate_cap_pf = $&gate_cap_pf"
+echo "gate_r_kohm = $&gate_r_kohm"
+echo "gate_vsg_v = $&gate_vsg"
+echo "gate_slew_ratio = $&gate_slew_ratio"
 if differ > 0.1
   echo "error: the operating point differs from the ramp transient"
   print the_operating_point_differs_from_the_ramp

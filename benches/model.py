@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT))
 from model.fit import BlockRuns, fit, fit_residuals_pct, model_card, weight_move_pct  # noqa: E402
 from ossira.bench import (  # noqa: E402
     DEVICE_UNDER_TEST,
+    SWEEP_COLD,
+    SWEEP_HOT,
     TRIM_TEMP,
     Reference,
     pin_code,
@@ -76,11 +78,18 @@ def case_name(code, rng):
     return f"{'5u' if rng else '20u'}_{sign}{abs(code)}"
 
 
-def transistor_sweep(reference, folder, code, rng, vdd, probes):
-    """Sweep the reference at one code and range, held to transient starts at both ends."""
-    path = folder / f"transistors_{case_name(code, rng)}.txt"
-    temperatures, records, _, _ = reference.held_sweep(path, pin_code(code), rng, vdd, probes)
-    return temperatures, records
+def transistor_sweeps(reference, folder, code, vdd, probes):
+    """Sweep the reference at one code in both ranges, held to transient starts at both ends.
+
+    One transient at each end reads both ranges, so the two sweeps share their starts.
+    """
+    cold, hot = (reference.settled_ranges(pin_code(code), temp, vdd) for temp in (SWEEP_COLD, SWEEP_HOT))
+    records = {}
+    for rng in (0, 1):
+        path = folder / f"transistors_{case_name(code, rng)}.txt"
+        _, records[rng], _, _ = reference.held_sweep(path, pin_code(code), rng, vdd, probes,
+                                                     ends=[cold[rng], hot[rng]])
+    return records
 
 
 def block_runs(settings):
@@ -170,9 +179,8 @@ def bench(reference, settings):
     # Sweep the whole reference at every code and range
     # None of these sweeps enters the fit above.
     measured = {}
-    for rng in (0, 1):
-        for code in CODES:
-            _, records = transistor_sweep(reference, folder, code, rng, vdd, {"iout": "i(vlane)"})
+    for code in CODES:
+        for rng, records in transistor_sweeps(reference, folder, code, vdd, {"iout": "i(vlane)"}).items():
             measured[code, rng] = records["iout"]
     print(f"note: compared with {len(measured)} sweeps of the whole reference, transistors_*.txt")
 

@@ -13,17 +13,16 @@ set num_threads=1
 * of the output units.
 alterparam b4=1
 
-* Settle in the 20 uA range
+* Settle in the 20 uA range, then flip RANGE and settle in the 5 uA range
+* One transient serves both ranges of the same sample: a range flip moves
+* only the steering cascodes' gates, and IOUT is back within 1% in well under
+* 1 us (range toggle rows), so 12 us after the flip it has settled.
+alterparam ttoggle=60u
 reset
-tran 100n 60u
+tran 100n 72u
 meas tran i20 avg i(vlane) from=55u to=60u
+meas tran i5 avg i(vlane) from=67u to=72u
 set range_20u = $curplot
-
-* Settle in the 5 uA range, same sample
-alterparam rng=1
-reset
-tran 100n 60u
-meas tran i5 avg i(vlane) from=55u to=60u
 
 * Compare the ranges
 * Both currents stay vectors, because a string keeps only six digits.

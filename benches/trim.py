@@ -1,5 +1,6 @@
 # Trim bench: untrimmed current, code, trimmed error in both ranges
 
+import os
 import pathlib
 import sys
 
@@ -20,17 +21,19 @@ def lanes(currents, target, label):
 def bench(reference, settings):
     untrimmed, code = trim_part(reference)
 
-    # Check the code in both ranges, on lane 0 and then on every lane
-    trimmed = reference.settled_current(code=code, rng=0)
+    # Check the code in both ranges, from one transient, on lane 0 and then on every lane
+    trimmed, quarter = reference.settled_ranges(code=code)
     print(f"trimmed_20u_ua = {trimmed * 1e6:.4f}")
     print(f"error_20u_pct = {error_pct(trimmed, TARGET_20U):.4f}")
-    lanes(reference.lanes, TARGET_20U, "20u")
-    quarter = reference.settled_current(code=code, rng=1)
+    lanes(reference.lanes_20u, TARGET_20U, "20u")
     print(f"trimmed_5u_ua = {quarter * 1e6:.4f}")
     print(f"error_5u_pct = {error_pct(quarter, TARGET_20U / 4):.4f}")
-    lanes(reference.lanes, TARGET_20U / 4, "5u")
+    lanes(reference.lanes_5u, TARGET_20U / 4, "5u")
 
-    # Measure the step gain sixteen steps up and down
+    # The step gain, sixteen steps up and down, feeds only the trim yield
+    # (make steps); no row reads it, so sign-off runs leave its two transients out
+    if os.environ.get("OSSIRA_STEP_GAIN") != "1":
+        return
     raised = reference.settled_current(code=16, rng=0)
     lowered = reference.settled_current(code=32 + 16, rng=0)
     step = 0.01 * untrimmed

@@ -2,15 +2,17 @@ Ossira bias current reference
 =============================
 
 Ossira is a trimmed, temperature-compensated current reference for the
-receive lanes of a serial-link chip on SKY130. It sources 20 uA, or 5 uA in a
-low-rate mode, into a lane's diode-connected nfet mirror input. It runs from
-a 3.0 to 3.6 V analog supply over -40 to 105 C. After one trim at 27 C and
-3.3 V, the 20 uA output of 30 mismatch samples at each of tt, slow and fast
-is within 0.59% (-0.54% to +0.59%) there (row ``trim_error_20u``). A trimmed typical part
-stays within 1.25% (-1.25% at fast) at the four sign-off corners (row
-``function_corners``), which pair each process with one end of the supply
-and temperature ranges. One run at a crossing outside them (ff, 3.0 V,
-105 C) gave -1.57% (see the crossing corners in the design review).
+eight receive lanes of a serial-link chip on SKY130. It sources 20 uA, or
+5 uA in a low-rate mode, into each lane's diode-connected nfet mirror input,
+and each lane has its own enable pin. It runs from a 3.0 to 3.6 V analog
+supply over -40 to 105 C. After one trim at 27 C and 3.3 V, the 20 uA output
+of lane 0, on 30 mismatch samples at each of tt, slow and fast, with all
+eight lanes enabled and loaded, is within @@TRIM20 there (row
+``trim_error_20u``), and every lane is within @@EVERY20 (row
+``trim_every_lane_20u``). A trimmed typical part stays within @@CORNERS at
+the four sign-off corners (row ``function_corners``), which pair each
+process with one end of the supply and temperature ranges. The crossings
+outside them are in the design review.
 
 The output is the weighted sum of two self-biased bootstrap cores::
 
@@ -21,20 +23,26 @@ sets VEB across R2. R1 and R2 are strings of one res_high_po unit, so the
 resistor's temperature coefficient enters both terms, and the weights
 (a1 = 1.75, a2 = 2.00 in quarters of a core mirror device, R2/R1 = 16 units)
 make the slope of the sum zero near 27 C. A 6-bit sign-magnitude DAC adds or
-removes steps of 1% of the untrimmed sum, and four cascoded output units
-deliver it. RANGE steers three of the four units to VSSA, which gives the
-4:1 ratio, and one trim code serves both ranges.
+removes steps of 1% of the untrimmed sum at the pout diode, which is one
+lane's four output units wide. Its gate line, through Rf, drives eight legs
+of four cascoded output units, one leg a lane. RANGE steers three of each
+lane's four units to VSSA, which gives the 4:1 ratio, and one trim code
+serves both ranges and every lane.
 
 ::
 
   ptat_core --pg_p,pc_p--+                  +-- sum_mirror ------------------+
      ^ kick_p            +---> a1 copies -->| nsum diode -> nsum leg         |
-  startup (two legs)                        |   -> pout diode -> Rf/Cf       |
-     v kick_c            +---> a2 copies -->|   -> 4 output units --------------> IOUT
-  ctat_core --pg_c,pc_c--+                  |   RANGE steers 3 units to VSSA |
+  startup (two legs)                        |   -> pout diode -> Rf -> gate  |
+     v kick_c            +---> a2 copies -->|                                |
+  ctat_core --pg_c,pc_c--+                  +---------------+----------------+
+                     nsum, nsum_c, pout  ^                  | gate, pout_c
+  TRIM[5:0] -> level_shifter x6 -> trim_dac                 v
+                                            +-- lane_array ------------------+
+  RANGE -> level_shifter -> range_hv, _n -->| leg k: 4 cascoded units -----------> IOUTk
+  EN[k] ----------------------------------->|   EN shifter, steering gates   |  (k = 0..7)
+                                            |   RANGE steers 3 units to VSSA |
                                             +--------------------------------+
-                     nsum, nsum_c, pout  ^               ^ range_hv, _n
-  TRIM[5:0] -> level_shifter x6 -> trim_dac     RANGE -> level_shifter
 
 
 Pins
@@ -58,15 +66,20 @@ Pins
    * - VCCD
      - supply
      - 1.62 to 1.95 V
-     - logic supply of the TRIM and RANGE inputs
-   * - IOUT
-     - output
+     - logic supply of the TRIM, RANGE and EN inputs
+   * - IOUT0 to IOUT7
+     - outputs
      - VDDA
-     - current sourced into the lane's nfet diode (0.6 to 1.2 V)
+     - lane k's current, sourced into its nfet diode (0.6 to 1.2 V)
+   * - EN[7:0]
+     - inputs
+     - VCCD logic
+     - 1 enables lane k; a disabled lane sources nothing in either range.
+       Without VCCD every lane rests disabled.
    * - RANGE
      - input
      - VCCD logic
-     - 0 selects 20 uA, 1 selects 5 uA
+     - 0 selects 20 uA, 1 selects 5 uA, on every lane
    * - TRIM[5:0]
      - input
      - VCCD logic
@@ -74,7 +87,8 @@ Pins
        of 1%, TRIM[5] = 1 lowers it. Code 100000 equals 000000.
 
 The subcircuit is ``ossira`` in ``cells/ossira.spice``, with its ports in the
-order VDDA VSSA VCCD IOUT RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0.
+order VDDA VSSA VCCD IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE
+TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0.
 
 
 Operating conditions
@@ -94,7 +108,10 @@ Operating conditions
    * - Load
      - diode-connected nfet_g5v0d10v5, W = 16 um, L = 2 um, with 0.5 pF of
        route (the bench load); IOUT between 0.6 and 1.2 V
-   * - TRIM and RANGE drive
+   * - Lanes
+     - up to eight, each enabled by its own EN pin; the rows read lane 0
+       with all eight enabled and loaded
+   * - TRIM, RANGE and EN drive
      - from VCCD logic, through 1 kOhm with 1 ns edges in the benches
    * - Trim
      - once, at 27 C and 3.3 V, in the 20 uA range with code 000000
@@ -104,22 +121,26 @@ Supply order
 ------------
 
 VDDA and VCCD may come up in either order. While VCCD is absent every level
-shifter rests at its logic 0, so the reference runs at code 000000 in the
-20 uA range. With VCCD held at 0 V for 50 us after VDDA, IOUT before VCCD
-rises and after it has come up stays within half a trim step of its value at
-code 000000 (rows ``vccd_late_before`` and ``vccd_late_after`` below). No
-junction joins VCCD to VDDA, because the input PMOS of each level shifter
-sits in an n-well of its own tied to VCCD. With VCCD up first and VDDA held
-at 0 V, VCCD draws 2.0 nA at most (fast) (row ``vccd_first_current``, at most
-1 uA), and a floating VDDA pin stays below 2.8 uV (fast) (row
-``vccd_first_float``, at most 0.2 V). When VDDA then comes up 50 us after
-VCCD with code +16 on the pins, IOUT rises by 16.00 to 16.01 steps
-(row ``vccd_first_steps``, 15 to 17), so every shifter takes its pin's state. Each core has its own start-up leg, which
-injects until the core's current passes a quarter to a half of its running
-value (rows ``startup_release_*``) and then turns off. On a 10 us supply ramp
-the output is within 1% of its final value 18.8 us after the ramp starts at
-the slowest corner (slow, -40 C, row ``settle_fast_ramp``). On a 1 ms ramp it is within 1% by the end
-of the ramp.
+shifter rests at its logic 0, so the trim DAC sits at code 000000, the
+range at 20 uA, and every lane is disabled. With VCCD held at 0 V for 50 us
+after VDDA, lane 0 sources @@LANEBEFORE at most just before VCCD rises (row
+``vccd_late_lane_off``, at most 1 nA), the pout diode's current, read on the
+gate line, stays within half a trim step of its value at code 000000 (row
+``vccd_late_before``), and once VCCD has come up with EN0 high, IOUT is
+within half a trim step of that value (row ``vccd_late_after``). No junction
+joins VCCD to VDDA, because the input PMOS of each level shifter sits in an
+n-well of its own tied to VCCD. With VCCD up first and VDDA held at 0 V,
+VCCD draws @@VCCDFIRST at most (row ``vccd_first_current``, at most 1 uA),
+and a floating VDDA pin stays below @@VDDAFLOAT (row ``vccd_first_float``,
+at most 0.2 V). When VDDA then comes up 50 us after VCCD with code +16 on
+the pins, IOUT rises by @@FIRSTSTEPS steps (row ``vccd_first_steps``, 15 to
+17), so every shifter takes its pin's state. Each core has its own start-up
+leg, which injects until the core's current passes a quarter to a half of
+its running value (rows ``startup_release_*``) and then turns off. On a 10 us
+supply ramp, with all eight lanes enabled, lane 0 is within 1% of its final
+value @@SETTLE after the ramp starts at the slowest corner and temperature
+(row ``settle_fast_ramp``). On a 1 ms ramp it is within 1% by the end of the
+ramp.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
 new value in well under 1 us (row ``range_toggle_back``), because the output
@@ -129,17 +150,21 @@ units stay saturated and only the gates of their steering cascodes move.
 Connecting the reference
 ------------------------
 
-IOUT is a cascoded PMOS source, so it must see a load that sinks current,
-normally a lane's diode-connected nfet. There is no power-down input: the
-reference runs whenever VDDA is up, and its only states are the trim code and
-the range. One part serves one lane. To serve eight lanes today, place eight
-parts, each with its own IOUT to its own lane diode and each trimmed once,
-rather than mirroring one IOUT into eight lanes, because a shared mirror
-adds its own mismatch and its gate line's coupling to every lane.
+Each IOUT is a cascoded PMOS source, so it must see a load that sinks
+current, normally its lane's diode-connected nfet. One part serves eight
+lanes from one pair of cores, one trim code and one RANGE pin, and each
+lane has its own leg of four output units and its own enable pin. Route each
+IOUT to its lane as a current, on its own track with VSSA beside it (never
+VDDA), and tie an unused IOUT pin to VSSA or leave it open with its EN pin
+low. There is no power-down input beyond the enables: the cores run whenever
+VDDA is up. Without VCCD every lane rests disabled, and a lane comes up only
+when the chip drives its EN pin high.
 
-The ``pins`` bench ramps the IOUT pin from 0 V towards VDDA in each range and
-ramps TRIM4 and RANGE up and back at 9 mV/us, and the ``supply`` bench reads
-both supplies at code 000000 in each range. The figures below come from the
+The ``pins`` bench ramps lane 0's IOUT pin from 0 V towards VDDA in each
+range, with all eight lanes enabled and loaded, and ramps TRIM4 and RANGE up
+and back at 9 mV/us. The ``supply`` bench reads both supplies at code 000000
+in each range with lane 0 alone enabled, as a reference that serves one
+lane, and then with all eight (see Lanes). The figures below come from the
 run named under Electrical characteristics, at each corner.
 
 .. list-table::
@@ -267,6 +292,143 @@ the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
 gate of its local mirror with a first-order RC from the diode node: a corner at 2.4 MHz or lower holds 40 dB at every frequency up to 100 MHz, while 45 dB would need a filter inside the band, where the lowest points lie below it. The binding point lies near 16 MHz (23.3 dB at fast, 20 uA range, code -31). For example, 200 kOhm of res_high_po into 0.68 pF at the mirror's gates gives 1.2 MHz.
 The filter carries no DC current, so it does not move the lane's bias.
 
+Lanes
+-----
+
+``lane_array`` holds eight legs, one a lane. Each leg is four cascoded PMOS
+output units on the shared gate line: unit 1 always feeds the lane's IOUT,
+and units 2 to 4 feed IOUT in the 20 uA range and VSSA in the 5 uA range, so
+each lane's 4:1 ratio rests on its own four units. Each leg has its own
+level shifter for its EN pin and its own steering gates in the VDDA domain.
+With EN low every steering gate of the lane sits at VDDA, so its units carry
+nothing in either range; the low level of the steering gates moves at a
+starved rate, a tenth of a unit each way, so that a lane's units leave
+triode slowly and the shared gate line is kicked little. The pout diode in
+output_stage is one lane's four units wide, so it and every lane mirror 1:1.
+The trim procedure reads lane 0, and its code serves every lane.
+
+Output unit
+~~~~~~~~~~~
+
+The unit was chosen from one unit alone on the mismatch set at tt, 240
+copies, at 5 uA into 2.0 V (``make unit``, ``benches/unit.py``, at commit
+@@UNITCOMMIT). Cgs is the unit's gate capacitance at its operating point,
+and the gate line carries 32 of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W x L (um)
+     - Area (um2)
+     - Current sigma
+     - Lane of four
+     - Cgs (pF)
+     - 32 units (pF)
+     - VSG (V)
+     - Overdrive (V)
+   * - 18 x 8 (four-unit reference)
+     - 144
+     - 0.564%
+     - 0.282%
+     - 0.239
+     - 7.65
+     - 1.375
+     - 0.358
+   * - 24 x 20
+     - 480
+     - 0.221%
+     - 0.110%
+     - 0.868
+     - 27.78
+     - 1.517
+     - 0.500
+   * - 26 x 20
+     - 520
+     - 0.221%
+     - 0.111%
+     - 0.931
+     - 29.79
+     - 1.496
+     - 0.480
+   * - 28 x 20
+     - 560
+     - 0.222%
+     - 0.111%
+     - 0.993
+     - 31.78
+     - 1.478
+     - 0.461
+   * - 14 x 16
+     - 224
+     - 0.274%
+     - 0.137%
+     - 0.420
+     - 13.45
+     - 1.609
+     - 0.592
+   * - 20 x 20 (chosen)
+     - 400
+     - 0.220%
+     - 0.110%
+     - 0.739
+     - 23.65
+     - 1.568
+     - 0.552
+
+The kit's mismatch model gives the same spread for every width at
+L = 20 um, so a unit wider than 20 um buys no matching and only adds gate
+load: W = 20 um, L = 20 um is the smallest unit at that floor, and its
+overdrive lies near the 0.55 V that the gate line's window asks for. The
+table's sigma is one unit's; a lane of four units has half of it. With
+Cf gone and Rf at 15 kOhm (res_high_po, w = 0.69 um, l = 32 um), the
+``loop`` bench reads the gate line's pole as its impedance from a probe
+current, all eight lanes enabled:
+
+@@GATETABLE
+
+tau is no larger than that of the four-unit reference (about 1.0 us at
+slow), and C_gate VSG stays below 3.5 Isum tau at every corner (slew ratio
+under 1), so the line settles linearly rather than slewing at start-up.
+
+Lane figures
+~~~~~~~~~~~~
+
+Lane match is the largest deviation of a lane from the eight-lane mean, and
+trim every lane the largest error of any lane after the code found on lane
+0, both read inside the trim bench's transients on the 30 mismatch samples.
+Lane isolation is the lowest ratio, from 10 kHz to 100 MHz, of ripple on
+lane 0's diode ground to ripple across another lane's diode. Lane fault is
+the largest move of lanes 1 to 7 with IOUT0 shorted to VSSA or left open.
+Lane enable is the peak move of lane 0 when lane 7 is disabled and enabled
+again, and the time until lane 0 is back within 1%. Lane off is a disabled
+lane's IOUT in either range. The rows are the project's own, in
+``signoff/ossira.toml``; the figures are the worst over each row's corners
+and samples from the run named under Electrical characteristics.
+
+@@LANETABLE
+
+.. figure:: plots/lane_enable.png
+
+   EN7 and lane 0 while lane 7 is disabled at 40 us and enabled again at
+   70 us, all other lanes running (``lane_enable`` bench, tt and slow).
+
+Supply with one and eight lanes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VDDA current at code 000000, load currents included, with lane 0 alone
+enabled and with all eight lanes enabled and loaded (``supply`` bench). The
+overhead is the VDDA current less the eight IOUT currents. In the 5 uA range
+each enabled lane steers 15 uA to VSSA, so the supply is the same in both
+ranges and the 5 uA overhead includes the steered current.
+
+@@SUPPLYTABLE
+
+A disabled lane passes a brief pulse, up to a few uA, while VDDA ramps,
+because its steering gates' low level starts at VSSA and rises at the
+starved rate; it is back below 1 nA once the supply has settled (rows
+``lane_off_20u``, ``lane_off_5u`` and ``vccd_late_lane_off``).
+
+
 Trim procedure
 --------------
 
@@ -350,8 +512,11 @@ the core's NMOS pair across R1. It then applies the trim step (1% of the sum
 per code unit times a measured step gain), the range ratio, a supply
 coefficient and the output conductance. The pins are read against VCCD/2 with
 a 20 mV smooth threshold, and the output turns off smoothly as VDDA falls
-towards the pin voltage, so that a supply ramp simulates. The model carries
-IOUT only. It draws no quiescent supply current and has no noise or dynamics.
+towards the pin voltage, so that a supply ramp simulates. ``model/ossira.spice``
+instances the model once a lane, each on its own IOUT and EN pin, and a
+disabled lane sources nothing. The model carries the IOUTs only. It draws no
+quiescent supply current, has no noise or dynamics, and leaves out the
+lanes' mismatch.
 
 Compile it with ``make model`` (OpenVAF, into ``build/model/ossira.osdi``),
 load it in ngspice with ``pre_osdi build/model/ossira.osdi`` in a
@@ -379,12 +544,12 @@ and prints the largest difference as ``model.error_pct``.
 
 The bench also prints how far the weights move between half and full
 current, as IOUT with both cores on over the sum of the two halves, less one
-(row ``model_weight_move``, at most 0.1%). It is 0.092% at tt,
-0.072% at slow and 0.117% at fast, so the row is open at fast
-(see "Summing weights that move with the current at fast" in the design
-failures). The move is an offset of a few nA in the mirrors from nsum to
-IOUT, which the fitted weights carry at every code, so the model still
-agrees with the transistors.
+(row ``model_weight_move``, at most 0.1%). It is @@WEIGHTMOVE. The pout
+diode and the lane units have about 0.9 V across them at tt and slow,
+some 0.3 V clear of triode, because the
+resistor string that biases their cascodes is eight units long; with four
+units the row was open at fast (see "Summing weights that move with the
+current at fast" in the design failures).
 
 The typical card, ``model/ossira_typical.lib``:
 
@@ -630,10 +795,14 @@ Layout
 ------
 
 Two cells are drawn: bias_core, the two cores with their start-up, and
-output_stage, the summing mirror, the trim DAC and the seven level shifters.
+output_stage, the summing mirror, the pout diode and gate line, the trim DAC
+and the seven level shifters. lane_array, the eight lane legs, is a
+schematic leaf and is not drawn yet; ``signoff/ossira.toml`` lists it as such.
 ``layout/bias_core.py`` and ``layout/output_stage.py`` draw them with
 klayout.db, and ``make layout`` writes ``build/gds/bias_core.gds`` and
-``build/gds/output_stage.gds``. bias_core is 260.2 um wide and 184.7 um high.
+``build/gds/output_stage.gds``. Both import ``layout/kit.py``, one small
+module of the kit's layers and of its contact, via and well stacks; each
+leaf script keeps only its own floorplan and matching. bias_core is 260.2 um wide and 184.7 um high.
 Its PTAT PNPs form a 3 x 3 common-centroid group with Q1 in the centre of the
 eight Q2 units, inside a ring of sixteen dummies, and Q3 sits in the centre
 of a 3 x 3 array of eight dummies. R1 and R2 are interdigitated in one row of
@@ -663,15 +832,16 @@ The extraction is capacitance only. ``layout/plot.py`` draws each picture
 from its GDS, with the ports named and a scale bar.
 
 The output stage is drawn in rows of like devices between channels of met2
-tracks. The four output units are split into eight halves in the order 1 2 3 4
-4 3 2 1, each half over its own pair of steering devices, with a dummy at each
-end, so the 4:1 range ratio rests on a common centroid. The DAC's units (W = 1
+tracks. The pout diode is four W = 20 um fingers of the lane unit's L = 20 um
+device under its L = 1 um cascode, between end dummies, so that the kit's
+models give it the same device as every lane unit. A dummy carries one gate
+for each gate of the stack beside it, of the same length. The DAC's units (W = 1
 um) are arrayed from one table of unit counts per leg, the sink units (L = 16
 um) in one row and the source units (L = 20 um) in another, each leg mirrored
 about the row's centre between end dummies. Each core's copies form one row
 between dummies. The nsum diode (A), its leg into pout (B) and the pref feeder
 (C) share one NMOS row of W = 25 um fingers in the common-centroid order
-AABBCCBBAA. Rf, Cf and the two line filters sit beside the mirror rows, in
+AABBCCBBAA. Rf and the two line filters sit beside the mirror rows, in
 their n-well at VDDA, so that the lines which must follow VDDA stay short and
 off the substrate. The level shifters share one row, each input PMOS in an
 n-well of its own at VCCD. Every diffusion lies at least 3 um inside its well,

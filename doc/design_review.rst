@@ -6,7 +6,9 @@ design (R cases). A second reading of the architecture added three cases (S1
 to S3), and a review of the first cut, read as netlists, benches and logs,
 added nine more (C1 to C9). A review of the complete reference, read as
 netlists, layout script, benches and documents, added the D cases, and a
-review of the planned repair added the A cases.
+review of the planned repair added the A cases. A review of the quiet
+reference added the E cases, and a review of the eight-lane change, by
+reading and hand calculation only, added the B cases.
 The table gives each failing case, its severity, the fix, and the bench,
 row or test that covers it now. Rows of the locked limits are named by their
 row name, and rows of the project's own are those in ``signoff/ossira.toml``.
@@ -74,7 +76,10 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
        out and a small MIM cap from out_n to VDDA.
      - ``vccd_late`` at slow and fast, rows ``vccd_late_before`` and
        ``vccd_late_after`` (within 0.5%, half a trim step, so that one
-       shifter resting at 1 fails).
+       shifter resting at 1 fails). With the lane enables every lane rests
+       disabled without VCCD, so the bench reads the trim shifters' state
+       on the gate line before VCCD rises, and row
+       ``vccd_late_lane_off`` holds lane 0 off (at most 1 nA).
    * - R7
      - ngspice replaces a failed operating point by a 10 us transient without
        saying so in the figures.
@@ -319,6 +324,89 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
      - moderate
      - Every dummy has its terminals on its rail and shares no diffusion.
      - LVS of bias_core and output_stage.
+   * - E1
+     - CI ran 30.7 minutes on 8 cores, over the specification's 30-minute
+       aim, and eight lanes add about a third more devices to every bench.
+       The co-simulation bench took up to 965 s a corner, because the
+       register's 10 MHz clock ran through all 80 us.
+     - moderate
+     - The clock runs in three bursts of five cycles around the reset
+       release and the two writes, with the same edges. The lane figures
+       are read inside the trim bench's transients. The step gain, which no
+       row reads, and the unit sizing sweep moved to ``make steps`` and
+       ``make unit``.
+     - ``cosim`` at every corner; the time of the clean-clone CI run in
+       the README.
+   * - E2
+     - A plot named a machine folder as its run.
+     - minor
+     - ``make signoff`` writes the commit into each run folder, and
+       ``doc/plots.py`` and ``model/trim_yield.py`` name the configuration
+       and that commit; ``layout/plot.py`` names the script and commit that
+       drew the GDS.
+     - ``tests/test_plots.py``: a run without its commit, or with a folder
+       in its place, draws no figure.
+   * - E3
+     - Each layout script carried its own copy of the contact, via and
+       well primitives, and both had outgrown a short script.
+     - minor
+     - ``layout/kit.py`` holds the kit's layers and the contact and via
+       stacks, and both leaf scripts import it; each keeps its own
+       floorplan and matching, within 500 lines.
+     - DRC and LVS of bias_core and output_stage in their sign-off runs,
+       ``tests/test_layout.py``.
+   * - E4
+     - The output stage is drawn as rows hung from one vertical bus, and
+       about half of its box is empty.
+     - minor
+     - Not done in this change: the output units left the stage's
+       schematic and drawing for lane_array, and the stage keeps its
+       floorplan until its compact redraw. The datasheet gives every drawn
+       leaf's width and height.
+     - None yet; DRC and LVS of output_stage hold the drawing as it is.
+   * - B1
+     - In the 5 uA range every lane steers 15 uA to VSSA, loaded or not,
+       so eight lanes break the supply rows.
+     - serious
+     - An enable pin a lane (EN[7:0], VCCD logic, through the same level
+       shifter). A disabled lane holds every steering gate at VDDA, so its
+       units carry nothing in either range. The supply bench enables lane
+       0 alone in both ranges and prints the eight-lane figures beside.
+     - ``supply`` at every corner (``supply_current_*``,
+       ``lane_off_20u``, ``lane_off_5u``, ``eight_lane_supply``).
+   * - B2
+     - 32 output units load the gate line, and larger units for matching
+       load it more, so the filter can slew as well as settle.
+     - serious
+     - The unit (W = 20 um, L = 20 um) was chosen from a mismatch run of
+       one unit (``make unit``); Cf is gone and Rf is 15 kOhm, so tau is
+       no larger than before and C_gate VSG stays under 3.5 Isum tau.
+     - ``loop`` prints the gate line's tau, C_gate and the slew ratio at
+       every corner; ``ramp_fast`` at every corner and both temperature
+       ends (``settle_fast_ramp``).
+   * - B3
+     - 60 dB of isolation between lanes to 100 MHz needs under 1.4 fF
+       between two IOUT routes.
+     - moderate
+     - Row ``lane_isolation`` at 40 dB (aim 60), with 1 fF between
+       neighbouring IOUT routes and 30 fF of each to VSSA estimated in
+       ``cells/ossira.spice``. Each IOUT on its own track with VSSA beside
+       it is a rule for the drawn lane_array, which is not drawn yet.
+     - ``isolation`` at every corner.
+   * - B4
+     - The plan allowed CI 40 minutes, against the specification's
+       30-minute aim.
+     - moderate
+     - As E1. One eight-lane trim transient was timed (about 6 s at tt on
+       the schematic) before the units were sized.
+     - The clean-clone CI time in the README.
+   * - B5
+     - Enabling a lane kicks the shared gate line.
+     - moderate
+     - The steering gates' low level moves at a starved rate, a tenth of
+       a unit each way, so a lane's units leave triode slowly.
+     - ``lane_enable`` at tt and slow (rows ``lane_enable_peak`` and
+       ``lane_enable_back``).
 
 Crossing corners
 ----------------

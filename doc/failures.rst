@@ -469,12 +469,26 @@ each a model bench at fast (``signoff sim signoff/ossira.toml model
 3. The nsum diode's and the nsum leg's NMOS cascodes from L = 2 um to
    L = 8 um. 0.140%.
 
-Neither cascode change helped, so both were left out. The row stays open at
-fast: 0.121% on the schematic of output_stage, and 0.117% on both
+Neither cascode change helped, so both were left out, and the row stayed
+open at fast: 0.121% on the schematic of output_stage, and 0.117% on both
 extractions in the sign-off run, against 0.072% to 0.092% at the other
-corners. The model still agrees with the transistors within 0.12% at every
+corners. The model still agreed with the transistors within 0.12% at every
 corner, far inside the 1% of row ``model_agreement``, because the offset is in
 both the fitted sweeps and the compared ones.
+
+With the eight-lane array the mirror from the pout diode to the lanes uses
+units at a 0.55 V overdrive, and the pout diode and every lane unit stood
+only about 0.1 V clear of triode at tt, so their output conductance made
+the mirror's gain move with the current. The row gave 0.083% at tt and
+0.105% at fast on the schematics of both leaves. A fourth attempt doubled
+the resistor string that sets the cascode bias pout_c, from four units to
+eight (about 36 kOhm, 0.7 V at 20 uA), which moves both devices about 0.3 V
+further from triode: 0.070% at tt and 0.081% at fast on the schematics
+(``signoff sim signoff/ossira.toml model --corner fast --schematic``), and on
+both extractions 0.070% at tt, 0.072% at slow and 0.081% at fast. The row is
+met, and the string stays at eight units. It costs the nsum leg's NMOS
+cascode headroom: at slow with code +31 it has 0.34 V across it, and the
+band minimum of the rejection at slow_lowres fell from 42.3 dB to 41.4 dB.
 
 Output stage rows without latch-up taps
 ---------------------------------------
@@ -523,3 +537,61 @@ wiring adds capacitance from IOUT and the steering nodes to nets that follow
 VDDA, beyond the roughly 70 fF of the schematic's devices. These figures
 have no row. The datasheet gives the first-order filter that a lane's local
 mirror needs against them, worked out from the extracted sweeps.
+
+Dummies longer than the kit's models
+------------------------------------
+
+When the pout diode became eight W = 10 um fingers of an L = 20 um device
+under an L = 1 um cascode, the layout script still drew each end dummy as one
+gate over the whole stack, 20 + 0.29 + 1 = 21.29 um long. DRC and LVS passed,
+because LVS drops a dummy as a shorted device, but every bench on the
+extraction stopped at once: ngspice found no pfet_g5v0d10v5 model bin for
+L = 21.29 um (``signoff sim signoff/ossira.toml loop --corner fast``, and
+every other bench tried at the same time). Each dummy now carries one gate
+for each gate of its stack, of the same length, all on the rail.
+
+Clock edges lost in the co-simulation bursts
+--------------------------------------------
+
+The first clock in bursts was built from PULSE sources. ngspice drops the
+breakpoint at the top of every rising edge of a PULSE source after its first,
+so those edges were not resolved as the free-running clock's were. The
+bursts are now written out point by point in one PWL source, on the 100 ns
+grid of the free-running clock, so every edge falls where it fell before,
+relative to reset, write and the code (``benches/cosim.sp``).
+
+Lane names that differ only in case
+-----------------------------------
+
+The first lane leg called its shifted enable pair ``en`` and ``en_n`` beside
+the port ``EN``. SPICE names ignore case, so the port and the shifter's output
+were one node and the enable never shifted to VDDA. The pair is now
+``lane_on`` and ``lane_on_n``, and the cell says why beside the shifter.
+
+A disabled lane read on the diode's side
+----------------------------------------
+
+The first lane-off figure read the current into each disabled lane's diode.
+After the power-up transient that diode and its route still discharge, so
+the figure held the load's own tail, not the current that the reference
+sources. The lanes' sources now sit at the pins, on the
+reference's side of the route (``benches/lanes.inc``), and the figure is the
+pin current alone. The first late-VCCD lane-off figure made the same slip on
+lane 0, whose source sits on the diode's side: it read 0.63 to 1.02 nA at
+slow, fast and the ss, 3.0 V, 105 C crossing, against 0.084 nA at that
+crossing read at the pins of lanes 1 to 7, as the row now does.
+
+A pout diode drawn in other fingers than the lane units
+-------------------------------------------------------
+
+The schematic gives the pout diode four W = 20 um, L = 20 um devices, the
+lane unit's size, so that it and every lane mirror 1:1. The layout drew it
+as eight W = 10 um fingers. LVS passed, because it merges parallel devices
+of one length, but the kit's models give a 10 um wide device another
+threshold and mobility than a 20 um wide one, so the extracted mirror was
+off by 0.31%: lane 0 gave 19.398 uA at tt on the extraction against
+19.459 uA on the schematic at code 0, and the error moved with the current,
+which doubled the summing weights' move between half and full current
+(``model_weight_move`` 0.19% at tt, ``signoff sim signoff/ossira.toml model
+--corner tt``). The diode is now drawn as four W = 20 um fingers, and the
+extraction gives 19.459 uA, as the schematic does.

@@ -39,6 +39,8 @@ SIZE = (6.4, 4.0)
 DPI = 100
 PALETTE = 128
 STARTUP_WINDOW = 30e-6
+ENABLE_AVERAGE = 5e-6
+ENABLE_PEAK_PCT = 5.0
 COLOURS = ["C0", "C1", "C3", "C2", "C4", "C5"]
 CODE_COLOURS = {0: "C0", 31: "C1", -31: "C3"}
 RANGE_STYLES = {0: "-", 1: "--"}
@@ -110,6 +112,22 @@ def row_temperatures(rows, name):
 
 
 # Run folders
+
+COMMIT = re.compile(r"^[0-9a-f]{7,40}(-dirty)?$")
+CONFIGURATION = "signoff/ossira.toml"
+
+
+def read_commit(run):
+    """The commit that a run folder was made at, from the commit file that make signoff writes into it."""
+    path = run / "commit"
+    try:
+        commit = path.read_text().strip()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}; the plots name their run by commit") from None
+    if not COMMIT.match(commit):
+        raise PlotError(f"{path} holds {commit!r}, not a commit")
+    return f"signoff run {CONFIGURATION}, commit {commit}"
+
 
 def folder_of(spec, bench):
     folder = spec / bench
@@ -256,6 +274,20 @@ def read_ramps(spec, corners, temperatures):
         names = ", ".join(f"{corner} at {temperature:g} C" for corner, temperature in missing)
         raise PlotError(f"{folder} has no ramp for {names}")
     return ramps
+
+
+def read_enable(spec, corners):
+    """EN7 and lane 0 of every lane enable run, by corner."""
+    folder = folder_of(spec, "lane_enable")
+    records = {}
+    for path, corner, settings in run_folders(folder, corners):
+        if settings:
+            raise PlotError(f"run folder {path.name} is not one corner at its own supply and temperature")
+        record = path / "lane_enable.txt"
+        times, signals = waveforms(record, ["pin", "iout", "lane7"])
+        records[corner] = (np.array(times), {name: np.array(values) for name, values in signals.items()})
+        print(f"read {record} ({len(times)} points)")
+    return records
 
 
 def sweep_at(frequencies, values, frequency, where):
@@ -425,16 +457,48 @@ def plot_startup(ramps, corners, temperatures, colours, path, source):
     save(figure, path, source)
 
 
+def plot_lane_enable(records, colours, path, source):
+    """EN7 and the move of lane 0 from its level at the end of each segment."""
+    figure, (pin_axis, lane_axis) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 2.5]})
+    for corner, (times, signals) in records.items():
+        pin, iout = signals["pin"], signals["iout"]
+        # Each segment (before the fall, between the edges, after the rise) against its own end level
+        high, low = pin.max(), pin.min()
+        middle = (high + low) / 2
+        segment = np.concatenate(([0], np.cumsum(np.abs(np.diff((pin > middle).astype(int))))))
+        move = np.empty_like(iout)
+        for index in np.unique(segment):
+            where = segment == index
+            tail = where & (times >= times[where].max() - ENABLE_AVERAGE)
+            move[where] = 100 * (iout[where] / iout[tail].mean() - 1)
+        pin_axis.plot(times * 1e6, pin, color=colours[corner], label=corner)
+        lane_axis.plot(times * 1e6, move, color=colours[corner], label=corner)
+    for bound in (-ENABLE_PEAK_PCT, ENABLE_PEAK_PCT):
+        lane_axis.axhline(bound, color="0.3", linestyle=":")
+    for bound in (-1, 1):
+        lane_axis.axhline(bound, color="0.6", linestyle="--", linewidth=0.7)
+    pin_axis.set_ylabel("EN7 (V)")
+    lane_axis.set_ylabel("lane 0 move from its end level (%)")
+    lane_axis.set_xlabel("Time (us)")
+    lane_axis.set_ylim(-2 * ENABLE_PEAK_PCT, 2 * ENABLE_PEAK_PCT)
+    for axis in (pin_axis, lane_axis):
+        axis.grid(True, alpha=0.3)
+    lane_axis.legend(loc="lower right")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, path, source)
+
+
 # Main
 
 def make_plots(run, limits=LIMITS, output=OUTPUT, psrr_run=None):
-    """Read one run folder and write the four datasheet figures."""
+    """Read one run folder and write the five datasheet figures."""
     run = pathlib.Path(run)
     psrr_run = run if psrr_run is None else pathlib.Path(psrr_run)
     output = pathlib.Path(output)
     for folder in (run, psrr_run):
         if not (folder / "spec").is_dir():
             raise PlotError(f"{folder} holds no spec folder; give the output folder of a signoff run")
+    source, psrr_source = read_commit(run), read_commit(psrr_run)
     corners, rows = read_limits(limits)
     print(f"read {limits} ({len(corners)} corners)")
     if len(corners) > len(COLOURS):
@@ -466,12 +530,14 @@ def make_plots(run, limits=LIMITS, output=OUTPUT, psrr_run=None):
     if len(temperatures) > len(TEMPERATURE_STYLES):
         raise PlotError("row settle_fast_ramp lists more temperatures than there are line styles")
     ramps = read_ramps(spec, ramp_corners, temperatures)
+    enables = read_enable(spec, corners)
 
     # Draw the figures
-    plot_iout_temperature(sweeps, colours, output / "iout_temperature.png", run)
-    plot_trim_error(errors, bounds, colours, output / "trim_error.png", run)
-    plot_rejection(rejection, rejection_bound, output / "rejection.png", psrr_run)
-    plot_startup(ramps, ramp_corners, temperatures, colours, output / "startup.png", run)
+    plot_iout_temperature(sweeps, colours, output / "iout_temperature.png", source)
+    plot_trim_error(errors, bounds, colours, output / "trim_error.png", source)
+    plot_rejection(rejection, rejection_bound, output / "rejection.png", psrr_source)
+    plot_startup(ramps, ramp_corners, temperatures, colours, output / "startup.png", source)
+    plot_lane_enable(enables, colours, output / "lane_enable.png", source)
 
 
 def main(argv=None):

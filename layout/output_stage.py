@@ -133,14 +133,18 @@ def device(x, y, width, lengths, bottoms, tops, gates, gap=1.0):
 
 
 def dummy(x, y, width, lengths, rail, side, up=False):
-    """A dummy with the outline of a stack and every terminal on the rail; returns the right edge."""
-    total = sum(lengths) + SD * (len(lengths) - 1)
-    bottom, upper = draw.column(x, y, width, [total])
+    """A dummy stack with the gates of the stack beside it and every terminal on the rail; returns the right edge.
+
+    Each gate keeps its own length, so that no dummy is longer than the kit's models allow (20 um).
+    """
+    nodes = draw.column(x, y, width, lengths)
+    bottom, upper = nodes[0], nodes[-1]
     pad = x - PAD if side == "left" else x + width + PAD
-    centre = draw.gate(x - 0.3, x + width + 0.3, y + SD, total, pad=pad)
     middle = x + width / 2
     draw.rect("met1", middle - 0.15, bottom, middle + 0.15, upper)
-    draw.rect("met1", min(pad, middle) - 0.15, centre - 0.15, max(pad, middle) + 0.15, centre + 0.15)
+    for node, length in zip(nodes, lengths):
+        centre = draw.gate(x - 0.3, x + width + 0.3, node + SD / 2, length, pad=pad)
+        draw.rect("met1", min(pad, middle) - 0.15, centre - 0.15, max(pad, middle) + 0.15, centre + 0.15)
     draw.stub(*rail, middle, upper if up else bottom, (x + 0.3, x + width - 0.3))
     return x + width
 
@@ -222,7 +226,7 @@ heads = draw.channel(R_Y + 20 + 2.08 + 1.5, ["pout", "pout_c", "pref_c", "pref",
 # Cascode bias strings over the substrate
 x = X0 + 4
 x = resistor_string(x, R_Y, 2.0, 2, 1.41, 20, "nsum_c", "nsum", None, heads) + 3
-x = resistor_string(x, R_Y, 2.0, 4, 1.41, 20, "pout", "pout_c", None, heads) + 3
+x = resistor_string(x, R_Y, 2.0, 8, 1.41, 20, "pout", "pout_c", None, heads) + 3
 x = resistor_string(x, R_Y, 1.0, 4, 0.35, 14, "pref_c", "pref", None, heads) + 3
 draw.tap_strip("p", x, R_Y, x + 0.5, R_Y + 20)
 draw.contacts(x + 0.165, R_Y + 0.14, x + 0.335, R_Y + 20 - 0.14)
@@ -335,16 +339,18 @@ mirror_right = 0.0
 DIODE_STACK = [20, 1]
 STACK = [8, 1]
 
-# pout diode, eight W = 10 fingers between dummies
+# pout diode, four W = 20 fingers between dummies
+# Each finger is one lane unit's W and L, so that the kit's models give the
+# diode and the units of every lane the same device.
 # The PTAT copies sit on the same channel, so their VDDA and gate line share it.
 Y = row_above(diode_lane)
 copies_lane = draw.channel(Y + height(DIODE_STACK) + ROW_GAP, ["pg_p_filtered", "VDDA", "pg_p", "gate", "pout_c",
                                                                "pout"])
 draw.tap("n", X0, Y, Y + height(DIODE_STACK), (diode_lane, "VDDA"))
-x = dummy(X0 + ROW_START, Y, 10, DIODE_STACK, (diode_lane, "VDDA"), "left") + DEVICE_GAP
-x = device(x, Y, 10, DIODE_STACK, [(diode_lane, "VDDA")] * 8, (copies_lane, "pout"),
+x = dummy(X0 + ROW_START, Y, 20, DIODE_STACK, (diode_lane, "VDDA"), "left") + DEVICE_GAP
+x = device(x, Y, 20, DIODE_STACK, [(diode_lane, "VDDA")] * 4, (copies_lane, "pout"),
            [(diode_lane, "pout", "left"), (copies_lane, "pout_c", "left")])
-x = dummy(x + DEVICE_GAP, Y, 10, DIODE_STACK, (diode_lane, "VDDA"), "right")
+x = dummy(x + DEVICE_GAP, Y, 20, DIODE_STACK, (diode_lane, "VDDA"), "right")
 draw.implant("p", X0 + ROW_START, Y, x, Y + height(DIODE_STACK))
 draw.guard("n", X0, x, Y, Y + height(DIODE_STACK))
 mirror_right = max(mirror_right, x)

@@ -8,6 +8,10 @@ import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias_core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/bias_core_layout.png"
+# The script and commit that drew the GDS, printed under the scale bar
+SOURCE = sys.argv[3] if len(sys.argv) > 3 else None
+if not SOURCE:
+    sys.exit("error: give the script and commit that drew the GDS as the third argument")
 WIDTH = 1100
 
 # Layers shown, bottom up, with their colours
@@ -35,6 +39,7 @@ bar = layout.layer(*SCALE)
 bottom = box.bottom - box.height() * 0.04
 top.shapes(bar).insert(db.DBox(box.left, bottom, box.left + length, bottom + box.height() * 0.008))
 top.shapes(bar).insert(db.DText(f"{length:g} um", box.left + length * 1.1, bottom))
+top.shapes(bar).insert(db.DText(f"drawn by {SOURCE}", box.right - box.width() * 0.45, bottom))
 
 # Colour the layers, with the port names and the scale bar on top
 for (number, datatype), colour, name in SHOWN + [(LABELS, 0x000000, "port names"), (SCALE, 0x000000, "scale")]:

@@ -62,6 +62,18 @@ def spreads(samples):
     }
 
 
+def read_commit(run):
+    """The commit that make signoff or make steps wrote into a run folder."""
+    path = run / "commit"
+    try:
+        commit = path.read_text().strip()
+    except OSError as error:
+        raise YieldError(f"cannot read {path}: {error.strerror}; the plot names its runs by commit") from None
+    if not re.match(r"^[0-9a-f]{7,40}(-dirty)?$", commit):
+        raise YieldError(f"{path} holds {commit!r}, not a commit")
+    return commit
+
+
 def read_card(path):
     """Fitted parameters of a model card written by the model bench."""
     try:
@@ -99,11 +111,14 @@ class ModelLane(Ngspice):
         return figures["iout"]
 
 
-def run_corner(spec, corner, samples, seed, report):
-    """Trim each sample of one corner and return their records."""
+def run_corner(spec, steps, corner, samples, seed, report):
+    """Trim each sample of one corner and return their records.
+
+    spec holds the fitted model cards; steps holds the trim samples with their step gains.
+    """
     folder = spec / "model" / corner
     card = read_card(folder / "ossira_fitted.lib")
-    spread = spreads(mismatch_set(spec, corner))
+    spread = spreads(mismatch_set(steps, corner))
     report(f"yield: {corner}: sigma untrimmed {100 * spread['untrimmed']:.3f}%,"
            f" step gain {100 * spread['step_gain']:.3f}%, ratio {100 * spread['ratio']:.3f}%")
 
@@ -175,7 +190,7 @@ def plot(results, path, source):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("error after trim (%)")
     axes[0].legend(markerscale=8, fontsize=8)
-    figure.text(0.01, 0.01, f"model fitted in {source}", fontsize=6, color="gray")
+    figure.text(0.01, 0.01, source, fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
 
@@ -183,19 +198,25 @@ def plot(results, path, source):
 def main():
     parser = argparse.ArgumentParser(description="Trim yield on the fitted model")
     parser.add_argument("run", type=pathlib.Path, help="output folder of a signoff run of signoff/ossira.toml")
+    parser.add_argument("--steps", type=pathlib.Path,
+                        help="output folder of the trim bench run with its step gains (make steps);"
+                             " the sign-off run by default")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--plot", type=pathlib.Path, default=ROOT / "doc" / "plots" / "trim_yield.png")
     arguments = parser.parse_args()
     spec = arguments.run / "spec"
+    steps = (arguments.steps or arguments.run) / "spec"
 
     def report(text):
         print(text, flush=True)
 
     results = {}
     try:
+        source = (f"model fitted by signoff run signoff/ossira.toml, commit {read_commit(arguments.run)};"
+                  f" step gains from make steps, commit {read_commit(arguments.steps or arguments.run)}")
         for offset, corner in enumerate(CORNERS):
-            results[corner] = run_corner(spec, corner, arguments.samples, arguments.seed + offset, report)
+            results[corner] = run_corner(spec, steps, corner, arguments.samples, arguments.seed + offset, report)
     except (YieldError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -208,7 +229,7 @@ def main():
               f" inside 2.5% (5 uA) {100 * figures['inside_5u']:.2f}%, rejected {100 * figures['rejected']:.2f}%,"
               f" worst {figures['worst_20u']:.3f}% / {figures['worst_5u']:.3f}%,"
               f" untrimmed {figures['least_ua']:.3f} to {figures['greatest_ua']:.3f} uA")
-    plot(results, arguments.plot, arguments.run)
+    plot(results, arguments.plot, source)
     print(f"yield: wrote {arguments.plot}")
     return 0
 

@@ -14,6 +14,9 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 SETTLE_END = 50e-6
 AVERAGE = 5e-6
+# Settling after a RANGE flip, and a flip time beyond every transient (lane.inc's default)
+FLIPPED = 12e-6
+RANGE_HELD = 1
 
 SWEEP_COLD = -40.0
 SWEEP_HOT = 105.0
@@ -84,9 +87,9 @@ def temperature_sweep(simulator, path, probes):
 class Reference(Ngspice):
     """The whole reference in one ngspice process, driven pin by pin."""
 
-    def prepare(self, code, rng, temp, vdd, lane_shift=0.0):
+    def prepare(self, code, rng, temp, vdd, lane_shift=0.0, toggle=RANGE_HELD):
         lines = pin_commands(code, rng)
-        lines += [f"alterparam vdd={vdd}", f"alterparam lane_shift={lane_shift}"]
+        lines += [f"alterparam vdd={vdd}", f"alterparam lane_shift={lane_shift}", f"alterparam ttoggle={toggle}"]
         lines += ["reset", f"option temp={temp}"]
         self.command("\n".join(lines))
 
@@ -112,19 +115,50 @@ class Reference(Ngspice):
         self.lanes = [figures[name] for name in names[:-1]]
         return figures["iout_settled"], figures["pin_settled"]
 
+    def settled_ranges(self, code=0, temp=TRIM_TEMP, vdd=TRIM_VDD):
+        """IOUT in the 20 uA range, then in the 5 uA range, from one transient.
+
+        RANGE flips at the end of the usual settling, and the 5 uA range is read
+        over the last 5 us of the 12 us after it: a flip moves only the steering
+        cascodes' gates, and IOUT is back within 1% in well under 1 us. Keeps
+        every lane of each range, lane 0 first, in self.lanes_20u and self.lanes_5u.
+        """
+        self.prepare(code, 0, temp, vdd, toggle=SETTLE_END)
+        end = SETTLE_END + FLIPPED
+        windows = {"20u": (SETTLE_END - AVERAGE, SETTLE_END), "5u": (end - AVERAGE, end)}
+        lines = [f"tran 100n {end}"]
+        names = {}
+        for label, (start, stop) in windows.items():
+            names[label] = [f"lane{lane}_{label}" for lane in LANES]
+            sources = ["vlane"] + [f"vlane{lane}" for lane in LANES[1:]]
+            lines += [f"meas tran {name} avg i({source}) from={start} to={stop}"
+                      for name, source in zip(names[label], sources)]
+        lines.append(f"set numdgt={DIGITS}")
+        lines += [f"print {name}" for label in windows for name in names[label]]
+        figures = self.figures("\n".join(lines))
+        for name in (name for label in windows for name in names[label]):
+            if name not in figures:
+                raise SimulationError(f"{name} was not measured")
+        self.lanes_20u = [figures[name] for name in names["20u"]]
+        self.lanes_5u = [figures[name] for name in names["5u"]]
+        return self.lanes_20u[0], self.lanes_5u[0]
+
     def settled_current(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):
         """IOUT at the end of a 10 us supply ramp and 40 us of settling."""
         return self.settled(code, rng, temp, vdd, lane_shift)[0]
 
-    def held_sweep(self, path, code, rng, vdd, probes):
+    def held_sweep(self, path, code, rng, vdd, probes, ends=None):
         """Sweep temperature from the cold operating point, held to transient starts.
 
         IOUT must be among the probes as iout. Its ends must agree within
         0.1% with settled transients at -40 and 105 C, because a DC sweep can
-        land on a false state of the self-biased cores. Returns the
-        temperatures, the records, both transient currents and their agreement.
+        land on a false state of the self-biased cores. ends gives those two
+        currents where the caller has them already (settled_ranges reads both
+        ranges in one transient). Returns the temperatures, the records, both
+        transient currents and their agreement.
         """
-        ends = [self.settled_current(code, rng, temp, vdd) for temp in (SWEEP_COLD, SWEEP_HOT)]
+        if ends is None:
+            ends = [self.settled_current(code, rng, temp, vdd) for temp in (SWEEP_COLD, SWEEP_HOT)]
         self.prepare(code, rng, SWEEP_COLD, vdd)
         temperatures, records = temperature_sweep(self, path, probes)
         agreement = agreement_pct([records["iout"][0], records["iout"][-1]], ends)

@@ -12,7 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUN = ROOT / "tests" / "cases" / "plot_run"
 SCRIPT = ROOT / "doc" / "plots.py"
-FIGURES = ["iout_temperature.png", "trim_error.png", "rejection.png", "startup.png"]
+FIGURES = ["iout_temperature.png", "trim_error.png", "rejection.png", "startup.png", "lane_enable.png"]
 LARGEST_FIGURE = 80 * 1024
 
 # Load the script as a module, because doc is no package
@@ -100,6 +100,9 @@ def test_run_names_take_the_longest_corner(name, corner):
         "spec/psrr",
         "spec/ramp_fast/slow_lowres_temp_105/settle.txt",
         "spec/ramp_fast/slow_temp_-40",
+        "spec/lane_enable/slow/lane_enable.txt",
+        "spec/lane_enable",
+        "commit",
     ],
 )
 def test_missing_file_fails(run, tmp_path, capsys, missing):
@@ -134,6 +137,8 @@ def test_missing_file_fails(run, tmp_path, capsys, missing):
         ("spec/psrr/slow_lowres/run.log", "code=-31", "code=-30"),
         ("limits.toml", "min = 40", "min = forty"),
         ("limits.toml", "samples = 3\ncorners", "samples = 4\ncorners"),
+        ("spec/lane_enable/slow/lane_enable.txt", " iout", " lane0"),
+        ("commit", "1234abc", "a folder"),
     ],
 )
 def test_garbled_file_fails(run, tmp_path, capsys, file, old, new):

@@ -2,16 +2,19 @@
 
 Ossira is a trimmed, temperature-compensated bias current reference for the
 receive lanes of a serial-link chip on SKY130. It sources 20 uA, or 5 uA in a
-low-rate mode, into a lane's diode-connected nfet mirror input, from a 3.0 to
+low-rate mode, into each of eight lanes' diode-connected nfet mirror inputs, from a 3.0 to
 3.6 V analog supply over -40 to 105 C. The current is the weighted sum of a
 PTAT and a CTAT self-biased bootstrap core,
 
     Isum = a1 * VT ln(n) / R1 + a2 * VEB / R2
 
 trimmed once at 27 C by a 6-bit sign-magnitude DAC in steps of 1%, and
-switched 4:1 by its output mirror. Both leaves are drawn: bias_core (the two
-cores and their start-up) and output_stage (the summing and output mirror,
-the trim DAC and the seven level shifters).
+delivered to eight receive lanes, each by its own leg of four cascoded output
+units with an enable pin; RANGE switches every lane 4:1. Three leaves make
+it: bias_core (the two cores and their start-up) and output_stage (the
+summing mirror, the pout diode and gate line, the trim DAC and the seven
+level shifters) are drawn; lane_array (the eight lane legs, each with its
+enable shifter and steering) is a schematic leaf, not drawn yet.
 
 ```
           +------------------ bias_core ------------------+
@@ -20,13 +23,35 @@ the trim DAC and the seven level shifters).
                  |                               |
           +------v---------- output_stage -------v--------+
           | a1 copies + a2 copies -> nsum diode -> pout   |
-          | trim_dac (+/-31 steps of 1%) joins at pout    |---> IOUT
-          | Rf Cf gate filter -> 4 output units, RANGE    |     (lane diode)
-          | steers 3 of 4 to VSSA                         |
+          | trim_dac (+/-31 steps of 1%) joins at pout    |
+          | pout diode (one lane's four units) -> Rf      |
           | 7 level shifters, VCCD -> VDDA                |
-          +-----^----------------------^------------------+
-           TRIM[5:0] (VCCD logic)   RANGE (VCCD logic)
+          +-----^-----------------^-----+-----+------+----+
+           TRIM[5:0] (VCCD)   RANGE     gate  pout_c range_hv, range_hv_n
+                                          |     |      |
+          +-------------------------------v-----v------v--+
+          | lane_array: eight legs of four cascoded units |---> IOUT0 (lane 0 diode)
+          | leg k: EN[k] shifter, steering gates at VDDA, |---> IOUT1
+          | RANGE steers units 2 to 4 to VSSA             |     ...
+          | EN[k] low: every steering gate at VDDA, off   |---> IOUT7 (lane 7 diode)
+          +-----------------------^-----------------------+
+                            EN[7:0] (VCCD logic)
 ```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VSSA | ground | 0 V | analog ground, substrate, PNP bases and collectors |
+| VCCD | supply | 1.62 to 1.95 V | logic supply of the TRIM, RANGE and EN inputs |
+| IOUT0 to IOUT7 | outputs | VDDA | each lane's current, sourced into its nfet diode (0.6 to 1.2 V) |
+| EN[7:0] | inputs | VCCD logic | 1 enables lane k; without VCCD every lane rests disabled |
+| RANGE | input | VCCD logic | 0 selects 20 uA, 1 selects 5 uA, on every lane |
+| TRIM[5:0] | inputs | VCCD logic | sign-magnitude trim code: TRIM[5] = 0 raises IOUT by TRIM[4:0] steps of 1%, 1 lowers it |
+
+The subcircuit is `ossira` in `cells/ossira.spice`, with its ports in the
+order VDDA VSSA VCCD IOUT0 ... IOUT7 RANGE TRIM5 ... TRIM0 EN7 ... EN0.
 
 ## Results
 
@@ -87,8 +112,11 @@ pending list, `signoff/pending`, which CI prints.
 | `make model` | compiles the Verilog-A model into `build/model/ossira.osdi` |
 | `make logic` | runs the trim register's testbench and reset test in Icarus |
 | `make flow` | places and routes the trim register with the stock flow |
-| `make yield` | trim yield on the model fitted by the last `signoff run` |
+| `make steps` | the trim bench with the step gain at codes +16 and -16, which no row reads, into `build/steps` |
+| `make yield` | trim yield on the model fitted by the last `signoff run` and the step gains of `make steps` |
+| `make unit` | one output unit alone on the mismatch set at tt, over its size (the datasheet's unit table) |
 | `make plots` | redraws the datasheet's plots from the last `signoff run` |
+| `make pictures` | redraws the layout pictures, naming the script and commit |
 
 ## Layout of the repository
 
