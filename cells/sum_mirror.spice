@@ -66,19 +66,17 @@ XMDC1 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 a
 XMDC2 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMDC3 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMDC4 pout pout_c pdiode_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* pout_c bias, eight units (about 36 kOhm, 0.7 V at 20 uA), so that the pout
-* diode and every lane unit stand about 0.3 V further from triode than with
+* pout_c bias, six units (about 27 kOhm, 0.54 V at 20 uA), so that the pout
+* diode and every lane unit stand about 0.2 V further from triode than with
 * four: with four, their output conductance made the mirror's gain move with
 * the current, and the summing weights moved 0.105% at fast between half and
-* full current. The nsum leg's cascode still has 0.34 V across it at slow.
+* full current. Eight units moved them 0.101% at slow_lowres.
 XRP1 pout pout_bias1 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP2 pout_bias1 pout_bias2 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP3 pout_bias2 pout_bias3 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP4 pout_bias3 pout_bias4 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP5 pout_bias4 pout_bias5 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
-XRP6 pout_bias5 pout_bias6 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
-XRP7 pout_bias6 pout_bias7 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
-XRP8 pout_bias7 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
+XRP6 pout_bias5 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 
 * Output gate line resistor
 * The 32 lane units hold about 24 pF of Cgs to VDDA, so no Cf is needed.

@@ -545,9 +545,9 @@ and prints the largest difference as ``model.error_pct``.
 The bench also prints how far the weights move between half and full
 current, as IOUT with both cores on over the sum of the two halves, less one
 (row ``model_weight_move``, at most 0.1%). It is @@WEIGHTMOVE. The pout
-diode and the lane units have about 0.9 V across them at tt and slow,
-some 0.3 V clear of triode, because the
-resistor string that biases their cascodes is eight units long; with four
+diode and the lane units have 0.81 V across them at tt and 0.72 V at slow
+(code 0), about 0.2 V clear of triode, because the
+resistor string that biases their cascodes is six units long; with four
 units the row was open at fast (see "Summing weights that move with the
 current at fast" in the design failures).
 

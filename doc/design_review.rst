@@ -412,83 +412,13 @@ Crossing corners
 ----------------
 
 Each short bench of the whole reference was run once outside CI, on the
-schematic, at the crossings that the supply and temperature ranges allow,
-through ``signoff sim`` with a scratch configuration that added these
-corners to the project's benches. None of them stops a block or misses a
-limit. The table gives the figure of each bench nearest its limit.
+eight-lane circuit with both leaves extracted and lane_array as its
+schematic, at the crossings that the supply and temperature ranges allow:
+``signoff sim`` of one bench at a time, with a scratch copy of
+``signoff/ossira.toml`` whose limits add a corner ``fast_highres`` (ff with
+high R and C) and with ``--at`` for the supply and temperature, at commit
+@@CROSSCOMMIT. The table gives the figure of each bench nearest its limit.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 11 14 11 12 10 8
+@@CROSSTABLE
 
-   * - Crossing
-     - Settling (us)
-     - Whole after trim (%)
-     - Rejection (dB)
-     - PTAT loop peak (dB)
-     - PTAT release (%)
-     - Toggle peak (%)
-   * - ss, 3.0 V, 105 C, high R and C
-     - 15.56
-     - -1.17
-     - 47.2
-     - -4.09
-     - 27.8
-     - 0.63
-   * - ff, 3.6 V, -40 C, low R and C
-     - 11.22
-     - -1.33
-     - 49.5
-     - -4.07
-     - 48.6
-     - 0.69
-   * - ff, 3.0 V, 105 C, low R and C
-     - 12.52
-     - -1.57
-     - 47.4
-     - -3.86
-     - 26.5
-     - 0.48
-   * - ff, 3.0 V, -40 C, high R and C
-     - 15.28
-     - -0.98
-     - 51.1
-     - -4.32
-     - 47.7
-     - 0.80
-   * - ff, 3.0 V, 105 C, high R and C
-     - 15.19
-     - -1.01
-     - 47.5
-     - -4.12
-     - 26.3
-     - 0.57
-   * - ff, 3.6 V, -40 C, high R and C
-     - 14.16
-     - -0.70
-     - 50.4
-     - -4.32
-     - 48.3
-     - 0.82
-   * - ff, 3.6 V, 105 C, high R and C
-     - 14.12
-     - -0.74
-     - 47.7
-     - -4.12
-     - 24.5
-     - 0.58
-   * - ss, 3.0 V, 105 C, low R and C
-     - 12.96
-     - -1.14
-     - 47.2
-     - -3.84
-     - 28.1
-     - 0.46
-
-The late VCCD case held IOUT at its code-0 value within the printed digits
-at every crossing, and the CTAT release ratio stayed between 34% and 43%.
-The release ratio is taken against the sense copy's own current. At 3.0 V and
-105 C the sense copy has only 0.22 to 0.26 V across it and carries 88% to 93%
-of a core unit, so referred to the core current the PTAT leg releases near
-23.4% there, still inside the 20% to 60% window. These runs were made before
-bias_core's layout key was added, so they are schematic figures.
+@@CROSSNOTES

@@ -479,16 +479,16 @@ both the fitted sweeps and the compared ones.
 With the eight-lane array the mirror from the pout diode to the lanes uses
 units at a 0.55 V overdrive, and the pout diode and every lane unit stood
 only about 0.1 V clear of triode at tt, so their output conductance made
-the mirror's gain move with the current. The row gave 0.083% at tt and
-0.105% at fast on the schematics of both leaves. A fourth attempt doubled
-the resistor string that sets the cascode bias pout_c, from four units to
-eight (about 36 kOhm, 0.7 V at 20 uA), which moves both devices about 0.3 V
-further from triode: 0.070% at tt and 0.081% at fast on the schematics
-(``signoff sim signoff/ossira.toml model --corner fast --schematic``), and on
-both extractions 0.070% at tt, 0.072% at slow and 0.081% at fast. The row is
-met, and the string stays at eight units. It costs the nsum leg's NMOS
-cascode headroom: at slow with code +31 it has 0.34 V across it, and the
-band minimum of the rejection at slow_lowres fell from 42.3 dB to 41.4 dB.
+the mirror's gain move with the current. The row gave 0.083% at tt and 0.105% at fast on the schematics
+of both leaves. A fourth attempt lengthened the resistor string that sets
+the cascode bias pout_c, which moves both devices further from triode.
+Eight units (about 36 kOhm) gave 0.070% at tt and 0.081% at fast on the
+schematics, but 0.101% at slow_lowres, where four units gave 0.066%; six
+units (about 27 kOhm) gave 0.070% at slow_lowres and 0.086% at fast
+(``signoff sim signoff/ossira.toml model --corner CORNER --schematic``). The
+string is six units long, and the row is met on both extractions in the
+sign-off run. The longer string costs the nsum leg's NMOS cascode some
+headroom: with eight units it had 0.34 V across it at slow with code +31.
 
 Output stage rows without latch-up taps
 ---------------------------------------

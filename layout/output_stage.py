@@ -226,7 +226,7 @@ heads = draw.channel(R_Y + 20 + 2.08 + 1.5, ["pout", "pout_c", "pref_c", "pref",
 # Cascode bias strings over the substrate
 x = X0 + 4
 x = resistor_string(x, R_Y, 2.0, 2, 1.41, 20, "nsum_c", "nsum", None, heads) + 3
-x = resistor_string(x, R_Y, 2.0, 8, 1.41, 20, "pout", "pout_c", None, heads) + 3
+x = resistor_string(x, R_Y, 2.0, 6, 1.41, 20, "pout", "pout_c", None, heads) + 3
 x = resistor_string(x, R_Y, 1.0, 4, 0.35, 14, "pref_c", "pref", None, heads) + 3
 draw.tap_strip("p", x, R_Y, x + 0.5, R_Y + 20)
 draw.contacts(x + 0.165, R_Y + 0.14, x + 0.335, R_Y + 20 - 0.14)
