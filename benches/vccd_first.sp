@@ -16,10 +16,10 @@ VHOLD hold 0 PWL(0 1 {tfloat} 1 {tfloat+1n} 0 {tvdda-1n} 0 {tvdda} 1)
 * Device under test
 XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 ossira
 
-* Lane diode and its route
-VLANE IOUT lane 0
-XMLANE lane lane 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-CROUTE IOUT 0 0.5p
+* Eight loaded lanes, enabled with VCCD
+* Each EN pin follows VCCD, so every lane is enabled once both supplies are up.
+.param tvccd=0 held=0
+.include benches/lanes.inc
 
 * Pins through 1 kOhm, code +16 in the 20 uA range, driven as VCCD rises
 VTRIM4 trim4_pin 0 PWL(0 0 {tramp} {vccd*code16})

@@ -605,7 +605,9 @@ fast (ff, 3.6 V, 105 C, low resistance and capacitance) and slow_lowres (ss,
 figure with the least and greatest over its corners and samples. The trim and
 range-ratio rows run on signoff's 30 fixed-seed mismatch samples. Both drawn
 leaves, bias_core and output_stage, are simulated from their extracted
-layouts in every row of the whole reference. Rows named ``stretch`` gate
+layouts in every row of the whole reference, and lane_array from its
+schematic. Every row reads lane 0 with all eight lanes enabled and loaded,
+except the supply rows, which enable lane 0 alone. Rows named ``stretch`` gate
 nothing.
 
 .. include:: rows_ossira.rst
@@ -620,7 +622,8 @@ The drawn output stage alone, fed by the schematic of the core in the lane:
 
 The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*``,
 ``vccd_first_*``, ``psrr_band``, ``cosim_*``, ``model_weight_move``,
-``output_compliance_*``, ``supply_current_corners*`` and ``vccd_current``
+``output_compliance_*``, ``supply_current_corners*``, ``vccd_current`` and
+the lane rows (``lane_*``, ``trim_every_lane_*`` and ``eight_lane_supply``)
 are the project's own, from the cases of the design review, the
 co-simulation with the trim register and the connection figures above, and
 ``signoff/ossira.toml`` gives the reason for each limit. Every other row is
@@ -697,10 +700,14 @@ is applied to a copy of the project by the same runs, and each was caught:
    * - ``layout_r1_r2_swap``
      - the tops of the R1 and R2 strings swapped in the layout script
      - LVS of bias_core
-   * - ``layout_unit4_steering``
-     - one output unit's steering cascode gate on the wrong line in the
-       output stage's layout script
+   * - ``layout_sink_bits_swapped``
+     - the sink switches of DAC bits 3 and 4 on each other's code line in
+       the output stage's layout script
      - LVS of output_stage
+   * - ``lane_unit1_always_on``
+     - unit 1's steering device of every lane with its gate on VSSA, so a
+       disabled lane still sources 5 uA
+     - ``lane_off_20u``
 
 
 Trim yield

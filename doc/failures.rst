@@ -595,3 +595,40 @@ which doubled the summing weights' move between half and full current
 (``model_weight_move`` 0.19% at tt, ``signoff sim signoff/ossira.toml model
 --corner tt``). The diode is now drawn as four W = 20 um fingers, and the
 extraction gives 19.459 uA, as the schematic does.
+
+Floating enables in the VCCD-first bench
+----------------------------------------
+
+When the lanes came in, every bench was given the eight loaded lanes of
+``benches/lanes.inc`` except ``vccd_first``, which kept its own lane 0 load
+and left EN7 to EN0 and IOUT1 to IOUT7 unconnected. The first clean-clone CI
+run (``signoff run signoff/ossira.toml``, commit c14db96) then gave 28.9 and
+31.8 steps for code +16 at fast and slow (row ``vccd_first_steps``, 15 to
+17): with floating enables the lanes' state before and after the late VDDA
+was undefined. The bench now includes the eight loaded lanes with each EN pin
+following VCCD, and gives 16.00 steps at slow and 16.01 at fast
+(``signoff sim signoff/ossira.toml vccd_first --corner slow``).
+
+Every lane after trim at fast
+-----------------------------
+
+Row ``trim_every_lane_20u`` holds every lane within 1.0% after the code found
+on lane 0. Lane 0's own error after trim reaches half a step, 0.5%, and
+another lane differs from lane 0 by the spread of two lanes of four output
+units: 0.11% sigma a lane, measured inside the trim bench at slow and fast.
+Over 90 samples of seven lanes the worst came to 1.005% at fast (sample 29)
+in the first clean-clone CI run (commit c14db96), and 0.98% at slow. Three
+attempts, each on one unit alone on the mismatch set at tt
+(``signoff/attempts/trim_every_lane_20u_*.txt``):
+
+1. Wider units at L = 20 um (W = 24, 26, 28 um, ``make unit``): 0.221% to
+   0.222% against 0.220%. The kit's mismatch model gives no gain with width
+   at this length.
+2. Each unit split into two W = 10 um or four W = 5 um devices: 0.232% and
+   0.226%. No gain.
+3. Each unit as two W = 20 um, L = 20 um devices in series: 0.125%, but VSG
+   rises by 0.26 V and the gate area doubles, so both gate-line limits of the
+   design review (B2) fail.
+
+The row stays open at 1.005% against 1.0%, with the lane match rows met
+(0.5% and 1.0%) but over their aims (0.3% and 0.6%).

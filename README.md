@@ -73,7 +73,9 @@ order VDDA VSSA VCCD IOUT0 ... IOUT7 RANGE TRIM5 ... TRIM0 EN7 ... EN0.
 | Weight move, half to full current (open) | 0.1168 % (worst, fast) | at most 0.1 | block runs, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
 
 The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating
-conditions, supply order, connection, supply rejection, the trim procedure,
+conditions, supply order, connection, supply rejection, the lanes (the
+output unit's size table, lane figures, enable transient and supply with one
+and eight lanes), the trim procedure,
 the trim register, the Verilog-A model, every row of the specification with
 its figure and the run that made it, the trim yield, the plots and the
 layout.
