@@ -38,13 +38,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off the drawn cells, then the whole reference on their extractions
-# Each run folder keeps the commit it was made at, which the plots name
+# Sign off the drawn cells and the whole reference on their extractions
+# The three runs go at once, because the drawn cells' runs leave most cores
+# idle; each writes its own log, printed in order once all three are done.
+# Each run folder keeps the commit it was made at, which the plots name.
+SIGNOFF_CONFIGS := signoff/bias_core.toml signoff/output_stage.toml $(CONFIG)
+
 signoff: layout cosim
-	@commit=$$(git describe --always --abbrev=7 --dirty); status=0; \
-	for config in signoff/bias_core.toml signoff/output_stage.toml $(CONFIG); do \
-		signoff run $$config || status=1; \
-		echo $$commit > build/signoff/$$(basename $$config .toml)/commit; \
+	@commit=$$(git describe --always --abbrev=7 --dirty); mkdir -p build/signoff; \
+	echo "signoff: running $(SIGNOFF_CONFIGS) at once; their logs follow in that order"; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/signoff/$$name.status; \
+		( signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status ) & \
+	done; wait; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); cat build/signoff/$$name.log; \
+		echo $$commit > build/signoff/$$name/commit; \
+		[ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # Run the trim register's testbench and reset test in Icarus

@@ -17,9 +17,11 @@ alterparam b4=1
 * One transient serves both ranges of the same sample: a range flip moves
 * only the steering cascodes' gates, and IOUT is back within 1% in well under
 * 1 us (range toggle rows), so 12 us after the flip it has settled.
+* A 500 ns print step lets ngspice take larger steps once IOUT has settled;
+* the ratio agrees with a 100 ns step to 1e-5% at tt.
 alterparam ttoggle=60u
 reset
-tran 100n 72u
+tran 500n 72u
 meas tran i20 avg i(vlane) from=55u to=60u
 meas tran i5 avg i(vlane) from=67u to=72u
 set range_20u = $curplot

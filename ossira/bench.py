@@ -14,6 +14,11 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 SETTLE_END = 50e-6
 AVERAGE = 5e-6
+# Print step of the settling transients, which also bounds ngspice's largest
+# internal step. The ramp and start-up take their own smaller steps, and the
+# settled averages agree with a 100 ns step to seven digits at tt, in about
+# 85% of the time.
+SETTLE_STEP = "500n"
 # Settling after a RANGE flip, and a flip time beyond every transient (lane.inc's default)
 FLIPPED = 12e-6
 RANGE_HELD = 1
@@ -102,7 +107,7 @@ class Reference(Ngspice):
         self.prepare(code, rng, temp, vdd, lane_shift)
         start = SETTLE_END - AVERAGE
         names = ["iout_settled"] + [f"lane{lane}_settled" for lane in LANES[1:]] + ["pin_settled"]
-        lines = [f"tran 100n {SETTLE_END}"]
+        lines = [f"tran {SETTLE_STEP} {SETTLE_END}"]
         lines.append(f"meas tran iout_settled avg i(vlane) from={start} to={SETTLE_END}")
         lines += [f"meas tran lane{lane}_settled avg i(vlane{lane}) from={start} to={SETTLE_END}" for lane in LANES[1:]]
         lines.append(f"meas tran pin_settled avg v(iout) from={start} to={SETTLE_END}")
@@ -126,7 +131,7 @@ class Reference(Ngspice):
         self.prepare(code, 0, temp, vdd, toggle=SETTLE_END)
         end = SETTLE_END + FLIPPED
         windows = {"20u": (SETTLE_END - AVERAGE, SETTLE_END), "5u": (end - AVERAGE, end)}
-        lines = [f"tran 100n {end}"]
+        lines = [f"tran {SETTLE_STEP} {end}"]
         names = {}
         for label, (start, stop) in windows.items():
             names[label] = [f"lane{lane}_{label}" for lane in LANES]

@@ -102,8 +102,9 @@ and `signoff`, the project's sign-off command. Two commands cover the work:
 runs the unit tests, draws both leaves (`make layout`), compiles the trim
 register for co-simulation (`make cosim`), and then runs `signoff run` on
 `signoff/bias_core.toml`, `signoff/output_stage.toml` and
-`signoff/ossira.toml`. Only a last line of `SIGNOFF PASS` from `signoff`
-means signed off. `SIGNOFF OPEN` means that every failing item is on the
+`signoff/ossira.toml` at once, printing their logs in that order when all
+three are done. `signoff` is a tool that the project needs, not part of it.
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
 | Target | What it does |
