@@ -7,9 +7,9 @@ eight receive lanes of a serial-link chip on SKY130. It sources 20 uA, or
 and each lane has its own enable pin. It runs from a 3.0 to 3.6 V analog
 supply over -40 to 105 C. After one trim at 27 C and 3.3 V, the 20 uA output
 of lane 0, on 30 mismatch samples at each of tt, slow and fast, with all
-eight lanes enabled and loaded, is within @@TRIM20 there (row
-``trim_error_20u``), and every lane is within @@EVERY20 (row
-``trim_every_lane_20u``). A trimmed typical part stays within @@CORNERS at
+eight lanes enabled and loaded, is within 0.57% (-0.56% to +0.51%) there (row
+``trim_error_20u``), and every lane is within 1.005% (row open, see the pending list: 0.98% at slow and 1.005% at fast against 1.0%) (row
+``trim_every_lane_20u``). A trimmed typical part stays within 1.27% (-1.27% at fast) at
 the four sign-off corners (row ``function_corners``), which pair each
 process with one end of the supply and temperature ranges. The crossings
 outside them are in the design review.
@@ -123,23 +123,23 @@ Supply order
 VDDA and VCCD may come up in either order. While VCCD is absent every level
 shifter rests at its logic 0, so the trim DAC sits at code 000000, the
 range at 20 uA, and every lane is disabled. With VCCD held at 0 V for 50 us
-after VDDA, lane 0 sources @@LANEBEFORE at most just before VCCD rises (row
+after VDDA, a disabled lane sources 0.079 nA at most just before VCCD rises (row
 ``vccd_late_lane_off``, at most 1 nA), the pout diode's current, read on the
 gate line, stays within half a trim step of its value at code 000000 (row
 ``vccd_late_before``), and once VCCD has come up with EN0 high, IOUT is
 within half a trim step of that value (row ``vccd_late_after``). No junction
 joins VCCD to VDDA, because the input PMOS of each level shifter sits in an
 n-well of its own tied to VCCD. With VCCD up first and VDDA held at 0 V,
-VCCD draws @@VCCDFIRST at most (row ``vccd_first_current``, at most 1 uA),
-and a floating VDDA pin stays below @@VDDAFLOAT (row ``vccd_first_float``,
+VCCD draws 2.1 nA (fast) at most (row ``vccd_first_current``, at most 1 uA),
+and a floating VDDA pin stays below 1.2 uV (fast) (row ``vccd_first_float``,
 at most 0.2 V). When VDDA then comes up 50 us after VCCD with code +16 on
-the pins, IOUT rises by @@FIRSTSTEPS steps (row ``vccd_first_steps``, 15 to
+the pins, IOUT rises by 16.00 to 16.01 steps (row ``vccd_first_steps``, 15 to
 17), so every shifter takes its pin's state. Each core has its own start-up
 leg, which injects until the core's current passes a quarter to a half of
 its running value (rows ``startup_release_*``) and then turns off. On a 10 us
 supply ramp, with all eight lanes enabled, lane 0 is within 1% of its final
-value @@SETTLE after the ramp starts at the slowest corner and temperature
-(row ``settle_fast_ramp``). On a 1 ms ramp it is within 1% by the end of the
+value 17.6 us after the ramp starts at the slowest corner (slow, 105 C,
+row ``settle_fast_ramp``). On a 1 ms ramp it is within 1% by the end of the
 ramp.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
@@ -176,50 +176,50 @@ run named under Electrical characteristics, at each corner.
      - fast
      - slow_lowres
    * - Compliance, 20 uA range (V)
-     - 0.02 to 2.81
-     - 0.02 to 2.58
-     - 0.02 to 3.03
-     - 0.02 to 2.54
+     - 0.02 to 2.65
+     - 0.02 to 2.43
+     - 0.02 to 2.84
+     - 0.02 to 2.38
    * - Compliance, 5 uA range (V)
-     - 0.00 to 2.82
-     - 0.00 to 2.58
-     - 0.00 to 3.03
-     - 0.00 to 2.55
+     - 0.00 to 2.65
+     - 0.00 to 2.44
+     - 0.00 to 2.84
+     - 0.00 to 2.39
    * - Output resistance, 20 uA range (GOhm)
-     - 6.3
-     - 9.5
-     - 3.1
-     - 7.1
+     - 10.2
+     - 14.4
+     - 5.2
+     - 11.3
    * - Output resistance, 5 uA range (GOhm)
-     - 18.4
-     - 24.6
-     - 10.1
-     - 19.8
-   * - VDDA current, 20 uA range (uA)
-     - 95.3
-     - 83.1
-     - 110.3
-     - 110.6
-   * - VDDA current, 5 uA range (uA)
-     - 95.3
-     - 83.1
-     - 110.3
-     - 110.6
+     - 30.7
+     - 37.2
+     - 17.8
+     - 30.3
+   * - VDDA current, lane 0 alone, 20 uA range (uA)
+     - 95.8
+     - 83.6
+     - 110.8
+     - 111.2
+   * - VDDA current, lane 0 alone, 5 uA range (uA)
+     - 95.8
+     - 83.6
+     - 110.8
+     - 111.2
    * - VCCD current, 20 / 5 uA range (nA)
-     - 0.031 / 0.028
-     - 0.011 / 0.011
-     - 2.316 / 1.993
-     - 0.011 / 0.011
+     - 0.064 / 0.061
+     - 0.025 / 0.025
+     - 4.640 / 4.317
+     - 0.025 / 0.024
    * - TRIM4 threshold, rising / falling (V)
      - 1.016 / 0.833
      - 1.099 / 0.690
-     - 0.929 / 0.920
+     - 0.930 / 0.920
      - 1.099 / 0.690
    * - RANGE threshold, rising / falling (V)
      - 1.016 / 0.833
-     - 1.099 / 0.691
+     - 1.099 / 0.692
      - 0.929 / 0.920
-     - 1.100 / 0.691
+     - 1.099 / 0.692
    * - VDDA / VCCD (V)
      - 3.3 / 1.8
      - 3 / 1.62
@@ -261,35 +261,39 @@ leaves:
      - 10 MHz
      - 100 MHz
    * - tt
-     - 43.8 dB at 335 kHz (20 uA, code +31)
-     - 45.9 dB
-     - 27.9 dB
-     - 16.8 dB
+     - 43.0 dB at 355 kHz (20 uA, code +31)
+     - 47.5 dB
+     - 30.8 dB
+     - 20.4 dB
    * - slow
-     - 46.5 dB at 299 kHz (20 uA, code +31)
-     - 47.8 dB
-     - 28.5 dB
-     - 16.7 dB
+     - 44.7 dB at 316 kHz (20 uA, code +31)
+     - 49.4 dB
+     - 31.2 dB
+     - 20.2 dB
    * - fast
-     - 42.3 dB at 355 kHz (20 uA, code +31)
-     - 44.6 dB
-     - 27.5 dB
-     - 16.9 dB
+     - 42.5 dB at 355 kHz (20 uA, code +31)
+     - 46.8 dB
+     - 30.6 dB
+     - 20.7 dB
    * - slow_lowres
-     - 42.4 dB at 211 kHz (20 uA, code +31)
-     - 48.6 dB
-     - 30.3 dB
-     - 16.6 dB
+     - 42.2 dB at 211 kHz (20 uA, code +31)
+     - 49.4 dB
+     - 32.9 dB
+     - 20.1 dB
 
 The extracted wiring from nets that follow VDDA to VSSA and to the output
 stage's NMOS side adds to the ripple, so these figures lie below those of the
-schematics (45.3 to 51.2 dB from 10 kHz to 1 MHz at the four corners, from
-the psrr bench on the schematics of both leaves). See "Rejection trough on the extracted core" in
-the design failures.
+schematics. See "Rejection trough on the extracted core" in the design
+failures.
 
 The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
 the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
-gate of its local mirror with a first-order RC from the diode node: a corner at 2.4 MHz or lower holds 40 dB at every frequency up to 100 MHz, while 45 dB would need a filter inside the band, where the lowest points lie below it. The binding point lies near 16 MHz (23.3 dB at fast, 20 uA range, code -31). For example, 200 kOhm of res_high_po into 0.68 pF at the mirror's gates gives 1.2 MHz.
+gate of its local mirror with a first-order RC from the diode node: a corner
+at 3.4 MHz or lower holds 40 dB at every frequency up to 100 MHz in every
+case and corner of the run above, while 45 dB would need a filter inside the
+band, where the lowest points lie below it. The binding point lies near
+15 MHz (27.0 dB at fast, 20 uA range, code -31). For example, 200 kOhm of
+res_high_po into 0.68 pF at the mirror's gates gives 1.2 MHz.
 The filter carries no DC current, so it does not move the lane's bias.
 
 Lanes
@@ -312,7 +316,7 @@ Output unit
 
 The unit was chosen from one unit alone on the mismatch set at tt, 240
 copies, at 5 uA into 2.0 V (``make unit``, ``benches/unit.py``, at commit
-@@UNITCOMMIT). Cgs is the unit's gate capacitance at its operating point,
+5337b15). Cgs is the unit's gate capacitance at its operating point,
 and the gate line carries 32 of them.
 
 .. list-table::
@@ -384,7 +388,44 @@ Cf gone and Rf at 15 kOhm (res_high_po, w = 0.69 um, l = 32 um), the
 ``loop`` bench reads the gate line's pole as its impedance from a probe
 current, all eight lanes enabled:
 
-@@GATETABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau (us)
+     - C_gate (pF)
+     - Rf + pout diode (kOhm)
+     - VSG (V)
+     - Isum, lane 0 (uA)
+     - C_gate VSG / (3.5 Isum tau)
+   * - tt
+     - 0.879
+     - 27.35
+     - 32.1
+     - 1.562
+     - 19.46
+     - 0.71
+   * - slow
+     - 0.888
+     - 27.38
+     - 32.4
+     - 1.620
+     - 17.04
+     - 0.84
+   * - fast
+     - 0.864
+     - 27.38
+     - 31.5
+     - 1.503
+     - 22.44
+     - 0.61
+   * - slow_lowres
+     - 0.729
+     - 27.94
+     - 26.1
+     - 1.692
+     - 22.70
+     - 0.82
 
 tau is no larger than that of the four-unit reference (about 1.0 us at
 slow), and C_gate VSG stays below 3.5 Isum tau at every corner (slew ratio
@@ -405,7 +446,87 @@ lane's IOUT in either range. The rows are the project's own, in
 ``signoff/ossira.toml``; the figures are the worst over each row's corners
 and samples from the run named under Electrical characteristics.
 
-@@LANETABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Aim
+     - Worst
+     - Where
+     - Status
+   * - ``lane_match_20u``
+     - at most 0.5 %
+     - 0.3%
+     - 0.3963 %
+     - fast temp=27 vdd=3.3 sample 5
+     - met on the schematic
+   * - ``lane_match_5u``
+     - at most 1 %
+     - 0.6%
+     - 0.5433 %
+     - fast temp=27 vdd=3.3 sample 22
+     - met on the schematic
+   * - ``trim_every_lane_20u``
+     - at most 1 %
+     - -
+     - 1.005 %
+     - fast temp=27 vdd=3.3 sample 29
+     - missed on the schematic
+   * - ``trim_every_lane_5u``
+     - at most 2.5 %
+     - -
+     - 1.1956 %
+     - fast temp=27 vdd=3.3 sample 18
+     - met on the schematic
+   * - ``lane_isolation``
+     - at least 40 dB
+     - 60 dB
+     - 58.445 dB
+     - fast
+     - met on the schematic
+   * - ``lane_fault``
+     - at most 0.1 %
+     - -
+     - 0.00017603 %
+     - slow
+     - met on the schematic
+   * - ``lane_enable_peak``
+     - at most 5 %
+     - -
+     - 3.6016 %
+     - tt
+     - met on the schematic
+   * - ``lane_enable_back``
+     - at most 10 us
+     - -
+     - 5.8103 us
+     - tt
+     - met on the schematic
+   * - ``lane_off_20u``
+     - at most 1 nA
+     - -
+     - 0.080608 nA
+     - fast
+     - met on the schematic
+   * - ``lane_off_5u``
+     - at most 1 nA
+     - -
+     - 0.078961 nA
+     - fast
+     - met on the schematic
+   * - ``eight_lane_supply``
+     - at most 80 uA
+     - -
+     - 76.319 uA
+     - tt
+     - met on the schematic
+   * - ``vccd_late_lane_off``
+     - at most 1 nA
+     - -
+     - 0.078929 nA
+     - fast
+     - met on the schematic
 
 .. figure:: plots/lane_enable.png
 
@@ -421,7 +542,49 @@ overhead is the VDDA current less the eight IOUT currents. In the 5 uA range
 each enabled lane steers 15 uA to VSSA, so the supply is the same in both
 ranges and the 5 uA overhead includes the steered current.
 
-@@SUPPLYTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lane 0 alone, 20 uA (uA)
+     - Lane 0 alone, 5 uA (uA)
+     - Eight lanes, 20 uA (uA)
+     - Eight lanes, 5 uA (uA)
+     - Overhead, 20 uA (uA)
+     - Overhead, 5 uA (uA)
+     - Disabled lane, 20 / 5 uA (nA)
+   * - tt
+     - 95.8
+     - 95.8
+     - 232.0
+     - 232.0
+     - 76.3
+     - 193.1
+     - 0.066 / 0.065
+   * - slow
+     - 83.6
+     - 83.6
+     - 202.9
+     - 202.9
+     - 66.6
+     - 168.8
+     - 0.055 / 0.053
+   * - fast
+     - 110.8
+     - 110.8
+     - 267.9
+     - 267.9
+     - 88.4
+     - 223.0
+     - 0.081 / 0.079
+   * - slow_lowres
+     - 111.2
+     - 111.2
+     - 270.1
+     - 270.1
+     - 88.5
+     - 224.7
+     - 0.051 / 0.050
 
 A disabled lane passes a brief pulse, up to a few uA, while VDDA ramps,
 because its steering gates' low level starts at VSSA and rises at the
@@ -544,7 +707,7 @@ and prints the largest difference as ``model.error_pct``.
 
 The bench also prints how far the weights move between half and full
 current, as IOUT with both cores on over the sum of the two halves, less one
-(row ``model_weight_move``, at most 0.1%). It is @@WEIGHTMOVE. The pout
+(row ``model_weight_move``, at most 0.1%). It is 0.071% at tt, 0.062% at slow, 0.086% at fast, 0.069% at slow_lowres. The pout
 diode and the lane units have 0.81 V across them at tt and 0.72 V at slow
 (code 0), about 0.2 V clear of triode, because the
 resistor string that biases their cascodes is six units long; with four
@@ -572,7 +735,7 @@ The typical card, ``model/ossira_typical.lib``:
      - 1.0532 V, 0.7147 V, 8.76
      - VEB(T), fitted to the voltage across R2
    * - a1, a2
-     - 1.7519, 2.0023
+     - 1.7513, 2.0016
      - IOUT over each core's own current, from the block runs
    * - step_gain
      - 1.00019
@@ -581,18 +744,19 @@ The typical card, ``model/ossira_typical.lib``:
      - 3.99999
      - 20 uA over 5 uA range current at code 000000
    * - gout, vout0
-     - 3.4e-10 S, 1.0029 V
+     - 1.4e-10 S, 1.0029 V
      - output conductance in the 20 uA range, and the pin voltage it refers to
    * - kvdd, vdd0
-     - 0.415 %/V, 3.3 V
+     - 0.416 %/V, 3.3 V
      - relative change of IOUT per volt of VDDA, and the supply it refers to
 
 The largest difference of model and transistors over -40 to 105 C, codes 0,
-+31 and -31 and both ranges, is 0.097% at tt, 0.078% at slow, 0.117% at fast, 0.082% at slow_lowres, against the
-specification's 1%. The ``model_agreement`` row's planted fault
++31 and -31 and both ranges, is 0.079% at tt, 0.070% at slow, 0.091% at
+fast and 0.082% at slow_lowres, against the specification's 1%. The
+``model_agreement`` row's planted fault
 (``tests/faults/dac_bit3_sink_units.patch``) gives the bit 3 sink leg sixteen
 units instead of eight. Neither the block runs nor the single points drive
-that leg, and the row fails with 5.52% to 5.57% over its corners at code +31.
+that leg, and the row fails with 5.52% to 5.59% over its corners at code +31.
 
 
 Electrical characteristics
@@ -632,7 +796,10 @@ writes over the bus: code +16 in the 20 uA range must raise IOUT by 16 steps
 within one step, and code -16 in the 5 uA range must give a quarter of 0.84
 times the reset current within the range ratio's 2% and one step.
 
-The stretch row of rejection at 1 MHz (50 dB) is missed: 45.9 dB at tt, 47.8 dB at slow, 44.6 dB at fast, 48.6 dB at slow_lowres. A stretch row gates nothing. The stretch rows of drift at typical (80 ppm/C) are met with 67.0 ppm/C in the 20 uA range and 67.0 ppm/C in the 5 uA range.
+The stretch row of rejection at 1 MHz (50 dB) is missed: 47.5 dB at tt,
+49.4 dB at slow, 46.8 dB at fast, 49.4 dB at slow_lowres. A stretch row gates
+nothing. The stretch rows of drift at typical (80 ppm/C) are met with
+67.4 ppm/C in the 20 uA range and 67.4 ppm/C in the 5 uA range.
 
 Output noise is integrated from 10 kHz to 10 MHz in the 20 uA range at codes
 0, +31 and -31 (``noise`` bench). At codes +31 and -31 the switches of the
@@ -656,25 +823,25 @@ three codes with the bound:
      - Code -31, .noise / bound / both
      - Row figure
    * - tt
-     - 0.0286%
-     - 0.0343% / 0.1144% / 0.1195%
-     - 0.0233% / 0.0497% / 0.0549%
-     - 0.1195%
+     - 0.0251%
+     - 0.0312% / 0.1587% / 0.1618%
+     - 0.0196% / 0.0443% / 0.0484%
+     - 0.1618%
    * - slow
-     - 0.0252%
-     - 0.0302% / 0.1211% / 0.1248%
-     - 0.0205% / 0.0255% / 0.0327%
-     - 0.1248%
+     - 0.0229%
+     - 0.0285% / 0.1583% / 0.1608%
+     - 0.0178% / 0.0152% / 0.0234%
+     - 0.1608%
    * - fast
-     - 0.0326%
-     - 0.0390% / 0.1102% / 0.1169%
-     - 0.0266% / 0.0662% / 0.0713%
-     - 0.1169%
+     - 0.0275%
+     - 0.0342% / 0.1604% / 0.1640%
+     - 0.0215% / 0.0616% / 0.0653%
+     - 0.1640%
    * - slow_lowres
-     - 0.0303%
-     - 0.0367% / 0.1340% / 0.1390%
-     - 0.0243% / 0.0227% / 0.0332%
-     - 0.1390%
+     - 0.0260%
+     - 0.0327% / 0.1716% / 0.1747%
+     - 0.0200% / 0.0097% / 0.0222%
+     - 0.1747%
 
 Each figure is in percent of 20 uA, rms over 10 kHz to 10 MHz.
 
@@ -767,13 +934,15 @@ fast, where the range ratio's spread adds to the quantisation of half a step.
 Plots
 -----
 
-``doc/plots.py`` draws the first four plots from the output folder of one
-``signoff run signoff/ossira.toml`` (``make plots``), ``model/trim_yield.py``
-draws the yield plot (``make yield``), and ``layout/plot.py`` draws the
-layout. Each plot but the layout names the run folder it came from in its
-lower corner, and those in this document come from the run named under
-Electrical characteristics. The layout picture, drawn again from the GDS of
-that commit, is identical to the one committed.
+``doc/plots.py`` draws the first four plots and the lane enable plot from the
+output folder of one ``signoff run signoff/ossira.toml`` (``make plots``),
+``model/trim_yield.py`` draws the yield plot (``make steps``, then ``make
+yield``), and ``layout/plot.py`` draws the layout pictures (``make
+pictures``). Each plot names its run by configuration and commit in its lower
+corner, from the commit file that ``make signoff`` and ``make steps`` write
+into their run folders, and each layout picture names the script and commit
+that drew its GDS. Those in this document come from the run named under
+Electrical characteristics.
 
 .. figure:: plots/iout_temperature.png
 
@@ -809,7 +978,8 @@ schematic leaf and is not drawn yet; ``signoff/ossira.toml`` lists it as such.
 klayout.db, and ``make layout`` writes ``build/gds/bias_core.gds`` and
 ``build/gds/output_stage.gds``. Both import ``layout/kit.py``, one small
 module of the kit's layers and of its contact, via and well stacks; each
-leaf script keeps only its own floorplan and matching. bias_core is 260.2 um wide and 184.7 um high.
+leaf script keeps only its own floorplan and matching. bias_core is 260.2 um
+wide and 184.7 um high.
 Its PTAT PNPs form a 3 x 3 common-centroid group with Q1 in the centre of the
 eight Q2 units, inside a ring of sixteen dummies, and Q3 sits in the centre
 of a 3 x 3 array of eight dummies. R1 and R2 are interdigitated in one row of
@@ -858,6 +1028,8 @@ along both sides, which keeps every diffusion within 15 um of a tap.
 .. image:: plots/output_stage_layout.png
 
 ``signoff run signoff/output_stage.toml`` finds no DRC error in either rule
-deck, matches 304 devices and the 33 ports of the schematic, and extracts
-8946 fF of wiring capacitance. The cell is 432.85 um wide and 293.03 um high
-(126,838 um2).
+deck, matches 289 devices and the 33 ports of the schematic, and extracts
+7552 fF of wiring capacitance. The cell is 432.85 um wide and 274.18 um high
+(118,679 um2); it keeps the floorplan that it had with the output units, so
+much of it is empty, and its compact redraw is the next piece of layout
+work (design review, E4). lane_array is not drawn, so it has no size yet.

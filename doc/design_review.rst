@@ -382,8 +382,10 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
        one unit (``make unit``); Cf is gone and Rf is 15 kOhm, so tau is
        no larger than before and C_gate VSG stays under 3.5 Isum tau.
      - ``loop`` prints the gate line's tau, C_gate and the slew ratio at
-       every corner; ``ramp_fast`` at every corner and both temperature
-       ends (``settle_fast_ramp``).
+       every corner: at slow 0.89 us, 27.4 pF and 0.84 (``signoff run
+       signoff/ossira.toml``, commit 5337b15); ``ramp_fast`` at every
+       corner and both temperature ends (``settle_fast_ramp``, 17.6 us at
+       slow and 105 C, 13.6 and 14.1 us at fast).
    * - B3
      - 60 dB of isolation between lanes to 100 MHz needs under 1.4 fF
        between two IOUT routes.

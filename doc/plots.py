@@ -41,6 +41,7 @@ PALETTE = 128
 STARTUP_WINDOW = 30e-6
 ENABLE_AVERAGE = 5e-6
 ENABLE_PEAK_PCT = 5.0
+ENABLE_BEFORE = 10e-6
 COLOURS = ["C0", "C1", "C3", "C2", "C4", "C5"]
 CODE_COLOURS = {0: "C0", 31: "C1", -31: "C3"}
 RANGE_STYLES = {0: "-", 1: "--"}
@@ -473,6 +474,16 @@ def plot_lane_enable(records, colours, path, source):
             move[where] = 100 * (iout[where] / iout[tail].mean() - 1)
         pin_axis.plot(times * 1e6, pin, color=colours[corner], label=corner)
         lane_axis.plot(times * 1e6, move, color=colours[corner], label=corner)
+    # Start 10 us before the first disable, after power-up has settled
+    falls = []
+    for times, signals in records.values():
+        pin = signals["pin"]
+        high = pin > (pin.max() + pin.min()) / 2
+        drops = np.nonzero(high[:-1] & ~high[1:])[0]
+        if len(drops):
+            falls.append(times[drops[0] + 1])
+    if falls:
+        lane_axis.set_xlim(1e6 * (min(falls) - ENABLE_BEFORE), None)
     for bound in (-ENABLE_PEAK_PCT, ENABLE_PEAK_PCT):
         lane_axis.axhline(bound, color="0.3", linestyle=":")
     for bound in (-1, 1):

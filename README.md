@@ -55,22 +55,38 @@ order VDDA VSSA VCCD IOUT0 ... IOUT7 RANGE TRIM5 ... TRIM0 EN7 ... EN0.
 
 ## Results
 
+Every row reads lane 0 with all eight lanes enabled and loaded, except the
+supply rows, which enable lane 0 alone. The lane rows are the project's own.
+One row is open: every lane after trim in the 20 uA range, 1.005% against
+1.0% at fast (see `signoff/pending`).
+
 | Figure | Result | Limit | View | Run |
 |---|---|---|---|---|
-| Error after trim, 20 uA range | 0.587 % (worst, fast temp=27 vdd=3.3 sample 4) | at least -1, at most 1 | transistors, both leaves extracted, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Error after trim, 5 uA range | -1.1971 % (worst, fast temp=27 vdd=3.3 sample 1) | at least -2.5, at most 2.5 | transistors, both leaves extracted, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Drift, -40 to 105 C, 20 uA range | 69.83 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Trimmed error at the four corners | -1.247 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Range ratio 4:1 | 1.4313 % (worst, slow sample 23) | at least -2, at most 2 | transistors, both leaves extracted, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Supply rejection at 1 MHz | 44.612 dB (worst, fast) | at least 40 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Supply rejection, 10 kHz to 1 MHz | 42.323 dB (worst, fast) | at least 40 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Noise, 10 kHz to 10 MHz | 0.13899 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Settling after a 10 us supply ramp | 18.793 us (worst, slow temp=-40) | at most 20 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| VDDA current, typical | 95.266 uA (worst, tt) | at most 150 | transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Model against transistors | 0.1169 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
-| Output stage rejection at 1 MHz | 44.015 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, commit 6e5b649 |
-| Core start-up | 13.288 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, commit 6e5b649 |
-| Weight move, half to full current (open) | 0.1168 % (worst, fast) | at most 0.1 | block runs, both leaves extracted | `signoff run signoff/ossira.toml`, commit 6e5b649 |
+| Error after trim, 20 uA range, lane 0 | -0.5612 % (worst, fast temp=27 vdd=3.3 sample 26) | at least -1, at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Error after trim, 5 uA range, lane 0 | 0.888 % (worst, fast temp=27 vdd=3.3 sample 15) | at least -2.5, at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Drift, -40 to 105 C, 20 uA range | 69.25 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Trimmed error at the four corners | -1.2698 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Range ratio 4:1 | 0.51695 % (worst, slow sample 25) | at least -2, at most 2 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Supply rejection at 1 MHz | 46.819 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Supply rejection, 10 kHz to 1 MHz | 42.197 dB (worst, slow_lowres) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Noise, 10 kHz to 10 MHz | 0.17466 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Settling after a 10 us supply ramp | 17.635 us (worst, slow temp=105) | at most 20 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| VDDA current, lane 0 alone, typical | 95.777 uA (worst, tt) | at most 150 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Model against transistors | 0.0907 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Weight move, half to full current | 0.0858 % (worst, fast) | at most 0.1 | block runs, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Lane match, 20 uA range | 0.3963 % (worst, fast temp=27 vdd=3.3 sample 5) | at most 0.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Lane match, 5 uA range | 0.5433 % (worst, fast temp=27 vdd=3.3 sample 22) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Every lane after trim, 20 uA range | 1.005 % (worst, fast temp=27 vdd=3.3 sample 29), open (signoff/pending) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Every lane after trim, 5 uA range | 1.1956 % (worst, fast temp=27 vdd=3.3 sample 18) | at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Lane isolation, 10 kHz to 100 MHz | 58.445 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Lane fault, IOUT0 shorted or open | 0.00017603 % (worst, slow) | at most 0.1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Lane enable, peak move of lane 0 | 3.6016 % (worst, tt) | at most 5 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Lane enable, back within 1% | 5.8103 us (worst, tt) | at most 10 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Disabled lane, 20 uA range | 0.080608 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Disabled lane, 5 uA range | 0.078961 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Eight-lane supply less the lane currents | 76.319 uA (worst, tt) | at most 80 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
+| Output stage rejection at 1 MHz | 46.227 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, commit 5337b15 |
+| Core start-up | 13.286 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, commit 5337b15 |
 
 The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating
 conditions, supply order, connection, supply rejection, the lanes (the
@@ -95,7 +111,7 @@ numpy and matplotlib, a Python with the klayout module (given as
 and `signoff`, the project's sign-off command. Two commands cover the work:
 
     make sim     # about 5 minutes: draws both leaves, prints the typical figures
-    make test    # 25 to 29 minutes on 8 cores: unit tests, then sign-off of all three configurations
+    make test    # about 28 minutes on 8 cores: unit tests, then sign-off of all three configurations
 
 `make sim` draws both leaves and runs the benches `whole`, `supply`, `ratio`,
 `psrr`, `noise`, `loop` and `pins` at tt on their extractions. `make test`
