@@ -419,8 +419,94 @@ schematic, at the crossings that the supply and temperature ranges allow:
 ``signoff sim`` of one bench at a time, with a scratch copy of
 ``signoff/ossira.toml`` whose limits add a corner ``fast_highres`` (ff with
 high R and C) and with ``--at`` for the supply and temperature, at commit
-@@CROSSCOMMIT. The table gives the figure of each bench nearest its limit.
+5337b15. The table gives the figure of each bench nearest its limit.
 
-@@CROSSTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 11 11 12 10 9 9
 
-@@CROSSNOTES
+   * - Crossing
+     - Settling (us)
+     - Whole after trim (%)
+     - Rejection at 1 MHz (dB)
+     - Lowest rejection, 10 kHz to 1 MHz (dB)
+     - PTAT loop peak (dB)
+     - PTAT release (%)
+     - Toggle peak (%)
+   * - ss, 3.0 V, 105 C, high R and C
+     - 17.64
+     - -1.18
+     - 46.9
+     - 41.5
+     - -4.10
+     - 27.8
+     - 0.50
+   * - ff, 3.6 V, -40 C, low R and C
+     - 13.55
+     - -1.33
+     - 47.8
+     - 44.4
+     - -4.07
+     - 48.6
+     - 0.49
+   * - ff, 3.0 V, 105 C, low R and C
+     - 15.05
+     - -1.58
+     - 46.7
+     - 42.4
+     - -3.86
+     - 26.5
+     - 0.44
+   * - ff, 3.0 V, -40 C, high R and C
+     - 16.74
+     - -1.01
+     - 48.8
+     - 44.2
+     - -4.31
+     - 47.7
+     - 0.58
+   * - ff, 3.0 V, 105 C, high R and C
+     - 17.13
+     - -1.04
+     - 47.1
+     - 41.5
+     - -4.12
+     - 26.2
+     - 0.53
+   * - ff, 3.6 V, -40 C, high R and C
+     - 15.65
+     - -0.73
+     - 48.6
+     - 43.7
+     - -4.32
+     - 48.3
+     - 0.57
+   * - ff, 3.6 V, 105 C, high R and C
+     - 16.13
+     - -0.77
+     - 47.3
+     - 41.6
+     - -4.12
+     - 24.5
+     - 0.52
+   * - ss, 3.0 V, 105 C, low R and C
+     - 15.55
+     - -1.18
+     - 46.7
+     - 42.3
+     - -3.84
+     - 28.1
+     - 0.41
+
+Where a row names both temperature ends (settling and release), the runs at
+the 105 C crossings that keep the corner's own temperature list (ff, 3.0 V,
+low R and C; ff with high R and C at 3.0 V and at 3.6 V) also ran at -40 C,
+and the table gives the worse of the two. Every figure lies inside the limit
+of its row, except that the whole bench's error after trim passes the 1% of
+``function_typical``, a row held at tt alone: it reaches -1.58% at ff, 3.0 V,
+105 C, low R and C, inside the 3.9% of ``function_corners``. The late VCCD
+bench held the trim shifters within 0.0001% of a step before and after VCCD
+rose at every crossing, with every lane off below 0.09 nA before it, and the
+CTAT release ratio stayed between 34.4% and 42.7%. The whole bench of each
+crossing took its trim code at 27 C and 3.3 V on the crossing's process and
+passives.

@@ -27,6 +27,7 @@ from ossira.measure import (  # noqa: E402
     MeasurementError,
     read_waveforms,
     rejection_cases,
+    run_commit,
 )
 from ossira.trim import TARGET  # noqa: E402
 
@@ -114,20 +115,12 @@ def row_temperatures(rows, name):
 
 # Run folders
 
-COMMIT = re.compile(r"^[0-9a-f]{7,40}(-dirty)?$")
 CONFIGURATION = "signoff/ossira.toml"
 
 
 def read_commit(run):
-    """The commit that a run folder was made at, from the commit file that make signoff writes into it."""
-    path = run / "commit"
-    try:
-        commit = path.read_text().strip()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}; the plots name their run by commit") from None
-    if not COMMIT.match(commit):
-        raise PlotError(f"{path} holds {commit!r}, not a commit")
-    return f"signoff run {CONFIGURATION}, commit {commit}"
+    """The run's name by configuration and commit."""
+    return f"signoff run {CONFIGURATION}, commit {run_commit(run)}"
 
 
 def folder_of(spec, bench):

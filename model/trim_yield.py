@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ossira.bench import TRIM_TEMP, TRIM_VDD  # noqa: E402
+from ossira.measure import MeasurementError, run_commit  # noqa: E402
 from ossira.spice import Ngspice, SimulationError, parse_figures  # noqa: E402
 from ossira.trim import TARGET, OutOfSpanError, trim_code  # noqa: E402
 
@@ -60,18 +61,6 @@ def spreads(samples):
         "step_gain": statistics.stdev(gains) / statistics.mean(gains),
         "ratio": statistics.stdev(ratios) / statistics.mean(ratios),
     }
-
-
-def read_commit(run):
-    """The commit that make signoff or make steps wrote into a run folder."""
-    path = run / "commit"
-    try:
-        commit = path.read_text().strip()
-    except OSError as error:
-        raise YieldError(f"cannot read {path}: {error.strerror}; the plot names its runs by commit") from None
-    if not re.match(r"^[0-9a-f]{7,40}(-dirty)?$", commit):
-        raise YieldError(f"{path} holds {commit!r}, not a commit")
-    return commit
 
 
 def read_card(path):
@@ -213,11 +202,11 @@ def main():
 
     results = {}
     try:
-        source = (f"model fitted by signoff run signoff/ossira.toml, commit {read_commit(arguments.run)};"
-                  f" step gains from make steps, commit {read_commit(arguments.steps or arguments.run)}")
+        source = (f"model fitted by signoff run signoff/ossira.toml, commit {run_commit(arguments.run)};"
+                  f" step gains from make steps, commit {run_commit(arguments.steps or arguments.run)}")
         for offset, corner in enumerate(CORNERS):
             results[corner] = run_corner(spec, steps, corner, arguments.samples, arguments.seed + offset, report)
-    except (YieldError, SimulationError, OSError) as error:
+    except (YieldError, SimulationError, MeasurementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -11,6 +11,21 @@ class MeasurementError(ValueError):
     """A figure that cannot be taken from the data given."""
 
 
+COMMIT = re.compile(r"^[0-9a-f]{7,40}(-dirty)?$")
+
+
+def run_commit(run):
+    """The commit that make signoff or make steps wrote into a run folder."""
+    path = pathlib.Path(run) / "commit"
+    try:
+        commit = path.read_text().strip()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}; a plot names its run by commit") from None
+    if not COMMIT.match(commit):
+        raise MeasurementError(f"{path} holds {commit!r}, not a commit")
+    return commit
+
+
 def _finite(values, what):
     values = [float(value) for value in values]
     if not values:

@@ -148,7 +148,7 @@ pending list, `signoff/pending`, which CI prints.
 | rtl/ | the trim register |
 | tb/ | the register's testbench, reset test and co-simulation wrapper |
 | flow/ | the register's flow settings, constraints and checks |
-| layout/ | one layout script per drawn leaf, the matching rules check and the picture script |
+| layout/ | one layout script per drawn leaf, the kit module they share, the matching rules check and the picture script |
 | signoff/ | the configurations, the copied limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design failures and plots |
