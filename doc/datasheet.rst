@@ -884,9 +884,11 @@ Trim yield
 model at each of tt, slow and fast, at 27 C and 3.3 V, with the procedure
 above. Each sample scales the model's untrimmed current, step gain and range
 ratio by normal draws from a fixed seed, with the sigmas that the trim bench
-measured on the 30 mismatch samples of that corner. Every sample is trimmed
-with ``ossira.trim``, and the trimmed current is read from the model in both
-ranges.
+measured on the 30 mismatch samples of that corner. The step gain comes from
+``make steps``, which runs the trim bench with its step gain at codes +16 and
+-16; no row reads that figure, so sign-off leaves those two transients out.
+Every sample is trimmed with ``ossira.trim``, and the trimmed current is read
+from the model in both ranges.
 
 .. list-table::
    :header-rows: 1
@@ -898,32 +900,33 @@ ranges.
      - Rejected
      - Worst error, 20 uA / 5 uA
    * - tt
-     - 1.381%, 0.488%, 0.435%
+     - 0.720%, 0.553%, 0.170%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.524% / 1.734%
+     - 0.528% / 0.972%
    * - slow
-     - 1.424%, 0.504%, 0.430%
+     - 0.738%, 0.571%, 0.169%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.625% / 1.750%
+     - 0.650% / 1.008%
    * - fast
-     - 1.326%, 0.465%, 0.439%
+     - 0.697%, 0.527%, 0.171%
      - 10,000 of 10,000
      - 10,000 of 10,000
      - 0
-     - 0.757% / 2.346%
+     - 0.782% / 1.179%
 
-These figures come from ``make yield`` on the model cards and trim samples of
-the sign-off run named under Electrical characteristics, with the yield
-script of the same commit. The corners stand for the
-process spread, and the samples spread only by mismatch about each corner, so
-the run has no distribution of process between the corners. The untrimmed
-currents (16.287 to 23.856 uA) lie well inside the span of 15.27 to 28.99 uA,
-which is why no sample is rejected. The 5 uA range is closest to its limit at
-fast, where the range ratio's spread adds to the quantisation of half a step.
+These figures come from ``make yield`` on the model cards of the sign-off
+run named under Electrical characteristics and on ``make steps`` run at the
+same commit (5337b15), with the yield script of a later commit that differs
+only in where it reads a run's commit. The corners stand for the process
+spread, and the samples spread only by mismatch about each corner, so the
+run has no distribution of process between the corners. The untrimmed
+currents (16.750 to 23.274 uA) lie well inside the span of 15.27 to 28.99 uA,
+which is why no sample is rejected. The model carries lane 0 alone, so the
+yield leaves out the lane-to-lane spread of row ``trim_every_lane_20u``.
 
 .. figure:: plots/trim_yield.png
 
