@@ -315,8 +315,8 @@ Output unit
 ~~~~~~~~~~~
 
 The unit was chosen from one unit alone on the mismatch set at tt, 240
-copies, at 5 uA into 2.0 V (``make unit``, ``benches/unit.py``, at commit
-5337b15). Cgs is the unit's gate capacitance at its operating point,
+copies, at 5 uA into 2.0 V (``make unit``, ``benches/unit.py`` as at
+commit 5337b15). Cgs is the unit's gate capacitance at its operating point,
 and the gate line carries 32 of them.
 
 .. list-table::
@@ -386,7 +386,8 @@ overdrive lies near the 0.55 V that the gate line's window asks for. The
 table's sigma is one unit's; a lane of four units has half of it. With
 Cf gone and Rf at 15 kOhm (res_high_po, w = 0.69 um, l = 32 um), the
 ``loop`` bench reads the gate line's pole as its impedance from a probe
-current, all eight lanes enabled:
+current, all eight lanes enabled (``signoff run signoff/ossira.toml``,
+commit 5337b15):
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +538,8 @@ Supply with one and eight lanes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 VDDA current at code 000000, load currents included, with lane 0 alone
-enabled and with all eight lanes enabled and loaded (``supply`` bench). The
+enabled and with all eight lanes enabled and loaded (``supply`` bench,
+``signoff run signoff/ossira.toml``, commit 5337b15). The
 overhead is the VDDA current less the eight IOUT currents. In the 5 uA range
 each enabled lane steers 15 uA to VSSA, so the supply is the same in both
 ranges and the 5 uA overhead includes the steered current.
@@ -586,10 +588,12 @@ ranges and the 5 uA overhead includes the steered current.
      - 224.7
      - 0.051 / 0.050
 
-A disabled lane passes a brief pulse, up to a few uA, while VDDA ramps,
+A disabled lane can pass a brief pulse of a few uA while VDDA ramps,
 because its steering gates' low level starts at VSSA and rises at the
-starved rate; it is back below 1 nA once the supply has settled (rows
-``lane_off_20u``, ``lane_off_5u`` and ``vccd_late_lane_off``).
+starved rate. This was seen in the supply bench's waveforms while the lanes
+were designed, and no row holds it. Once the supply has settled, a disabled
+lane is below 1 nA (rows ``lane_off_20u``, ``lane_off_5u`` and
+``vccd_late_lane_off``).
 
 
 Trim procedure
