@@ -454,12 +454,15 @@ def plot_startup(ramps, corners, temperatures, colours, path, source):
 def plot_lane_enable(records, colours, path, source):
     """EN7 and the move of lane 0 from its level at the end of each segment."""
     figure, (pin_axis, lane_axis) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 2.5]})
+    falls = []
     for corner, (times, signals) in records.items():
         pin, iout = signals["pin"], signals["iout"]
         # Each segment (before the fall, between the edges, after the rise) against its own end level
-        high, low = pin.max(), pin.min()
-        middle = (high + low) / 2
-        segment = np.concatenate(([0], np.cumsum(np.abs(np.diff((pin > middle).astype(int))))))
+        high = pin > (pin.max() + pin.min()) / 2
+        drops = np.nonzero(high[:-1] & ~high[1:])[0]
+        if len(drops):
+            falls.append(times[drops[0] + 1])
+        segment = np.concatenate(([0], np.cumsum(np.abs(np.diff(high.astype(int))))))
         move = np.empty_like(iout)
         for index in np.unique(segment):
             where = segment == index
@@ -468,13 +471,6 @@ def plot_lane_enable(records, colours, path, source):
         pin_axis.plot(times * 1e6, pin, color=colours[corner], label=corner)
         lane_axis.plot(times * 1e6, move, color=colours[corner], label=corner)
     # Start 10 us before the first disable, after power-up has settled
-    falls = []
-    for times, signals in records.values():
-        pin = signals["pin"]
-        high = pin > (pin.max() + pin.min()) / 2
-        drops = np.nonzero(high[:-1] & ~high[1:])[0]
-        if len(drops):
-            falls.append(times[drops[0] + 1])
     if falls:
         lane_axis.set_xlim(1e6 * (min(falls) - ENABLE_BEFORE), None)
     for bound in (-ENABLE_PEAK_PCT, ENABLE_PEAK_PCT):

@@ -32,8 +32,9 @@ SWEEP_AGREEMENT_PCT = 0.1
 DEVICE_UNDER_TEST = "XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 ossira"
 WHOLE_REFERENCE = (f".include {ROOT / 'cells' / 'ossira.spice'}", DEVICE_UNDER_TEST)
 
-# Lanes of the whole reference, lane 0 first
+# Lanes of the whole reference, lane 0 first, and the source that reads each
 LANES = range(8)
+LANE_SOURCES = ["vlane"] + [f"vlane{lane}" for lane in LANES[1:]]
 
 # echo prints six digits (0.1 nA at 20 uA), and print shows all seven that meas keeps
 DIGITS = 12
@@ -98,26 +99,29 @@ class Reference(Ngspice):
         lines += ["reset", f"option temp={temp}"]
         self.command("\n".join(lines))
 
-    def settled(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):
-        """IOUT and its pin voltage after a 10 us supply ramp and 40 us of settling.
+    def averages(self, end, reads):
+        """Run one settling transient to end and return the averages of reads.
 
-        The same transient reads every lane, and keeps the eight currents,
-        lane 0 first, in self.lanes.
+        reads maps each figure's name to its ngspice expression and the window
+        that it is averaged over, (expression, start, stop).
         """
-        self.prepare(code, rng, temp, vdd, lane_shift)
-        start = SETTLE_END - AVERAGE
-        names = ["iout_settled"] + [f"lane{lane}_settled" for lane in LANES[1:]] + ["pin_settled"]
-        lines = [f"tran {SETTLE_STEP} {SETTLE_END}"]
-        lines.append(f"meas tran iout_settled avg i(vlane) from={start} to={SETTLE_END}")
-        lines += [f"meas tran lane{lane}_settled avg i(vlane{lane}) from={start} to={SETTLE_END}" for lane in LANES[1:]]
-        lines.append(f"meas tran pin_settled avg v(iout) from={start} to={SETTLE_END}")
+        lines = [f"tran {SETTLE_STEP} {end}"]
+        lines += [f"meas tran {name} avg {expression} from={start} to={stop}"
+                  for name, (expression, start, stop) in reads.items()]
         lines.append(f"set numdgt={DIGITS}")
-        lines += [f"print {name}" for name in names]
+        lines += [f"print {name}" for name in reads]
         figures = self.figures("\n".join(lines))
-        for name in names:
+        for name in reads:
             if name not in figures:
                 raise SimulationError(f"{name} was not measured")
-        self.lanes = [figures[name] for name in names[:-1]]
+        return {name: figures[name] for name in reads}
+
+    def settled(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):
+        """IOUT and its pin voltage after a 10 us supply ramp and 40 us of settling."""
+        self.prepare(code, rng, temp, vdd, lane_shift)
+        start = SETTLE_END - AVERAGE
+        figures = self.averages(SETTLE_END, {"iout_settled": ("i(vlane)", start, SETTLE_END),
+                                             "pin_settled": ("v(iout)", start, SETTLE_END)})
         return figures["iout_settled"], figures["pin_settled"]
 
     def settled_ranges(self, code=0, temp=TRIM_TEMP, vdd=TRIM_VDD):
@@ -131,21 +135,11 @@ class Reference(Ngspice):
         self.prepare(code, 0, temp, vdd, toggle=SETTLE_END)
         end = SETTLE_END + FLIPPED
         windows = {"20u": (SETTLE_END - AVERAGE, SETTLE_END), "5u": (end - AVERAGE, end)}
-        lines = [f"tran {SETTLE_STEP} {end}"]
-        names = {}
-        for label, (start, stop) in windows.items():
-            names[label] = [f"lane{lane}_{label}" for lane in LANES]
-            sources = ["vlane"] + [f"vlane{lane}" for lane in LANES[1:]]
-            lines += [f"meas tran {name} avg i({source}) from={start} to={stop}"
-                      for name, source in zip(names[label], sources)]
-        lines.append(f"set numdgt={DIGITS}")
-        lines += [f"print {name}" for label in windows for name in names[label]]
-        figures = self.figures("\n".join(lines))
-        for name in (name for label in windows for name in names[label]):
-            if name not in figures:
-                raise SimulationError(f"{name} was not measured")
-        self.lanes_20u = [figures[name] for name in names["20u"]]
-        self.lanes_5u = [figures[name] for name in names["5u"]]
+        reads = {f"lane{lane}_{label}": (f"i({source})", start, stop)
+                 for label, (start, stop) in windows.items() for lane, source in zip(LANES, LANE_SOURCES)}
+        figures = self.averages(end, reads)
+        self.lanes_20u = [figures[f"lane{lane}_20u"] for lane in LANES]
+        self.lanes_5u = [figures[f"lane{lane}_5u"] for lane in LANES]
         return self.lanes_20u[0], self.lanes_5u[0]
 
     def settled_current(self, code=0, rng=0, temp=TRIM_TEMP, vdd=TRIM_VDD, lane_shift=0.0):
