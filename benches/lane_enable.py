@@ -17,6 +17,7 @@ from ossira.measure import (  # noqa: E402
 RECORD = "lane_enable.txt"
 AVERAGE = 5e-6
 TOLERANCE = 0.01
+TURN_ON = 0.005
 EDGE = 0.02
 
 
@@ -44,6 +45,10 @@ def body(folder, argv):
     print(f"lane7_on_ua = {on * 1e6:.4f}")
     if not abs(off) < 0.01 * on:
         raise MeasurementError(f"lane 7 carries {off * 1e9:.3f} nA while disabled and {on * 1e6:.3f} uA enabled")
+
+    # Time lane 7's own turn-on to within 0.5% of its final current
+    turn_on = settle_time(times, lane7, on, TURN_ON, start=edges[1])
+    print(f"turn_on_us = {turn_on * 1e6:.4f}")
 
     # Measure lane 0 after each edge against the level that its segment ends at
     before = window_mean(times, iout, settled[0] - AVERAGE, settled[0])

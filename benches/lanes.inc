@@ -48,22 +48,30 @@ VGROUND7 ground7 0 0
 CROUTE7 lane7 0 0.5p
 
 * Lane enables, all on unless a bench says otherwise
-* The enables follow VCCD as it comes up. EN7 flips at tflip7 and flips back
-* at tback7.
-.param en0=1 en1=1 en2=1 en3=1 en4=1 en5=1 en6=1 en7=1 tflip7=1 tback7=2
+* The enables follow VCCD as it comes up. ENk of lanes 1 to 7 flips at tflipk
+* and flips back at tbackk.
+.param en0=1 en1=1 en2=1 en3=1 en4=1 en5=1 en6=1 en7=1
+.param tflip1=1 tback1=2 tflip2=1 tback2=2 tflip3=1 tback3=2 tflip4=1 tback4=2
+.param tflip5=1 tback5=2 tflip6=1 tback6=2 tflip7=1 tback7=2
 VEN0 en0_pin 0 DC {vccd*en0} PWL(-1n {held*vccd*en0} {tvccd} {held*vccd*en0} {tvccd+tramp} {vccd*en0})
 REN0 en0_pin EN0 1k
-VEN1 en1_pin 0 DC {vccd*en1} PWL(-1n {held*vccd*en1} {tvccd} {held*vccd*en1} {tvccd+tramp} {vccd*en1})
+VEN1 en1_pin 0 DC {vccd*en1} PWL(-1n {held*vccd*en1} {tvccd} {held*vccd*en1} {tvccd+tramp} {vccd*en1}
++ {tflip1} {vccd*en1} {tflip1+1n} {vccd*(1-en1)} {tback1} {vccd*(1-en1)} {tback1+1n} {vccd*en1})
 REN1 en1_pin EN1 1k
-VEN2 en2_pin 0 DC {vccd*en2} PWL(-1n {held*vccd*en2} {tvccd} {held*vccd*en2} {tvccd+tramp} {vccd*en2})
+VEN2 en2_pin 0 DC {vccd*en2} PWL(-1n {held*vccd*en2} {tvccd} {held*vccd*en2} {tvccd+tramp} {vccd*en2}
++ {tflip2} {vccd*en2} {tflip2+1n} {vccd*(1-en2)} {tback2} {vccd*(1-en2)} {tback2+1n} {vccd*en2})
 REN2 en2_pin EN2 1k
-VEN3 en3_pin 0 DC {vccd*en3} PWL(-1n {held*vccd*en3} {tvccd} {held*vccd*en3} {tvccd+tramp} {vccd*en3})
+VEN3 en3_pin 0 DC {vccd*en3} PWL(-1n {held*vccd*en3} {tvccd} {held*vccd*en3} {tvccd+tramp} {vccd*en3}
++ {tflip3} {vccd*en3} {tflip3+1n} {vccd*(1-en3)} {tback3} {vccd*(1-en3)} {tback3+1n} {vccd*en3})
 REN3 en3_pin EN3 1k
-VEN4 en4_pin 0 DC {vccd*en4} PWL(-1n {held*vccd*en4} {tvccd} {held*vccd*en4} {tvccd+tramp} {vccd*en4})
+VEN4 en4_pin 0 DC {vccd*en4} PWL(-1n {held*vccd*en4} {tvccd} {held*vccd*en4} {tvccd+tramp} {vccd*en4}
++ {tflip4} {vccd*en4} {tflip4+1n} {vccd*(1-en4)} {tback4} {vccd*(1-en4)} {tback4+1n} {vccd*en4})
 REN4 en4_pin EN4 1k
-VEN5 en5_pin 0 DC {vccd*en5} PWL(-1n {held*vccd*en5} {tvccd} {held*vccd*en5} {tvccd+tramp} {vccd*en5})
+VEN5 en5_pin 0 DC {vccd*en5} PWL(-1n {held*vccd*en5} {tvccd} {held*vccd*en5} {tvccd+tramp} {vccd*en5}
++ {tflip5} {vccd*en5} {tflip5+1n} {vccd*(1-en5)} {tback5} {vccd*(1-en5)} {tback5+1n} {vccd*en5})
 REN5 en5_pin EN5 1k
-VEN6 en6_pin 0 DC {vccd*en6} PWL(-1n {held*vccd*en6} {tvccd} {held*vccd*en6} {tvccd+tramp} {vccd*en6})
+VEN6 en6_pin 0 DC {vccd*en6} PWL(-1n {held*vccd*en6} {tvccd} {held*vccd*en6} {tvccd+tramp} {vccd*en6}
++ {tflip6} {vccd*en6} {tflip6+1n} {vccd*(1-en6)} {tback6} {vccd*(1-en6)} {tback6+1n} {vccd*en6})
 REN6 en6_pin EN6 1k
 VEN7 en7_pin 0 DC {vccd*en7} PWL(-1n {held*vccd*en7} {tvccd} {held*vccd*en7} {tvccd+tramp} {vccd*en7}
 + {tflip7} {vccd*en7} {tflip7+1n} {vccd*(1-en7)} {tback7} {vccd*(1-en7)} {tback7+1n} {vccd*en7})

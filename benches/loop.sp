@@ -75,6 +75,36 @@ meas ac gate_pole when znorm=0.70710678 fall=1
 let gate_r = zgate[0]
 set gate_plot = $curplot
 
+* Output gate line, with lane 0 alone enabled
+* Disabled lanes leave the line, so its capacitance and tau are lower here.
+alterparam en1=0
+alterparam en2=0
+alterparam en3=0
+alterparam en4=0
+alterparam en5=0
+alterparam en6=0
+alterparam en7=0
+reset
+option method=gear
+optran 0 0 0 100n 40u 10u
+op
+let gate_vsg = v(vdda) - v(xdut.gate)
+let iout_alone = i(vlane)
+set alone_op = $curplot
+ac dec 40 1k 1g
+let zgate = mag(v(xdut.gate))
+let znorm = zgate/zgate[0]
+meas ac gate_pole when znorm=0.70710678 fall=1
+let gate_r = zgate[0]
+set alone_plot = $curplot
+alterparam en1=1
+alterparam en2=1
+alterparam en3=1
+alterparam en4=1
+alterparam en5=1
+alterparam en6=1
+alterparam en7=1
+
 * Compare with a ramp transient from zero
 alterparam held=0
 reset
@@ -105,6 +135,18 @@ echo "gate_cap_pf = $&gate_cap_pf"
 echo "gate_r_kohm = $&gate_r_kohm"
 echo "gate_vsg_v = $&gate_vsg"
 echo "gate_slew_ratio = $&gate_slew_ratio"
+
+* The same with lane 0 alone
+let alone_tau = 1/(2*pi*{$alone_plot}.gate_pole)
+let alone_cap = alone_tau/{$alone_plot}.gate_r
+let alone_vsg = {$alone_op}.gate_vsg
+let alone_iout = {$alone_op}.iout_alone
+let gate_tau_alone_us = alone_tau*1e6
+let gate_cap_alone_pf = alone_cap*1e12
+let gate_slew_ratio_alone = alone_cap*alone_vsg/(3.5*alone_iout*alone_tau)
+echo "gate_tau_alone_us = $&gate_tau_alone_us"
+echo "gate_cap_alone_pf = $&gate_cap_alone_pf"
+echo "gate_slew_ratio_alone = $&gate_slew_ratio_alone"
 if differ > 0.1
   echo "error: the operating point differs from the ramp transient"
   print the_operating_point_differs_from_the_ramp

@@ -26,6 +26,57 @@ set wr_singlescale
 set wr_vecnames
 wrdata settle.txt iout
 
+* Ramp again with lane 0 alone enabled
+* A chip may use fewer lanes, so lane 0 must settle the same way alone, and
+* every disabled lane must stay off from the start of the ramp.
+alterparam en1=0
+alterparam en2=0
+alterparam en3=0
+alterparam en4=0
+alterparam en5=0
+alterparam en6=0
+alterparam en7=0
+reset
+tran 500n 1.06m
+let iout = i(vlane)
+wrdata settle_alone.txt iout
+let off = vecmax(abs(i(vlane1)))
+let lane = vecmax(abs(i(vlane2)))
+if lane > off
+  let off = lane
+end
+let lane = vecmax(abs(i(vlane3)))
+if lane > off
+  let off = lane
+end
+let lane = vecmax(abs(i(vlane4)))
+if lane > off
+  let off = lane
+end
+let lane = vecmax(abs(i(vlane5)))
+if lane > off
+  let off = lane
+end
+let lane = vecmax(abs(i(vlane6)))
+if lane > off
+  let off = lane
+end
+let lane = vecmax(abs(i(vlane7)))
+if lane > off
+  let off = lane
+end
+let off_ua = off*1e6
+echo "lane_off_power_up_ua = $&off_ua"
+
+* Enable every lane again for the sweep below
+alterparam en1=1
+alterparam en2=1
+alterparam en3=1
+alterparam en4=1
+alterparam en5=1
+alterparam en6=1
+alterparam en7=1
+
 * Compare with the temperature sweep at this corner
 * A core that failed to start would still settle, so its end state is held
 * to the sweep, which starts from an operating point at -40 C.

@@ -10,6 +10,7 @@ from ossira.bench import post  # noqa: E402
 from ossira.measure import read_waveforms, settle_time, window_mean  # noqa: E402
 
 RECORD = "settle.txt"
+ALONE = "settle_alone.txt"
 FIGURES = {"iout": "settle_us", "vr1": "ptat_settle_us", "vr2": "ctat_settle_us"}
 AVERAGE = 5e-6
 TOLERANCE = 0.01
@@ -19,10 +20,14 @@ def body(folder, argv):
     parser = argparse.ArgumentParser(description="Settling times from the waveforms of a ramp deck")
     parser.add_argument("--after", type=float, required=True, help="time in s from which settling counts")
     parser.add_argument("--later", action="store_true", help="also print settle_us as the later of the core signals")
+    parser.add_argument("--alone", action="store_true",
+                        help="read iout of the lane 0 alone run too, and print settle_us as the later of both")
     parser.add_argument("signals", nargs="+", choices=list(FIGURES))
     options = parser.parse_args(argv)
     if options.later and "iout" in options.signals:
         parser.error("--later takes the core signals alone, because iout prints settle_us itself")
+    if options.alone and "iout" not in options.signals:
+        parser.error("--alone needs iout")
 
     # Read the waveforms that the deck wrote
     times, signals = read_waveforms(folder / RECORD, options.signals)
@@ -34,7 +39,18 @@ def body(folder, argv):
     for name in options.signals:
         final = window_mean(times, signals[name], end - AVERAGE, end)
         settled[name] = settle_time(times, signals[name], final, TOLERANCE, start=options.after)
-        print(f"{FIGURES[name]} = {settled[name] * 1e6:.4f}")
+        if not (options.alone and name == "iout"):
+            print(f"{FIGURES[name]} = {settled[name] * 1e6:.4f}")
+
+    # Take the later of eight lanes and lane 0 alone
+    if options.alone:
+        alone_times, alone = read_waveforms(folder / ALONE, ["iout"])
+        alone_end = alone_times[-1]
+        final = window_mean(alone_times, alone["iout"], alone_end - AVERAGE, alone_end)
+        alone_settled = settle_time(alone_times, alone["iout"], final, TOLERANCE, start=options.after)
+        print(f"settle_eight_us = {settled['iout'] * 1e6:.4f}")
+        print(f"settle_alone_us = {alone_settled * 1e6:.4f}")
+        print(f"settle_us = {max(settled['iout'], alone_settled) * 1e6:.4f}")
 
     # Take the later core for a start-up figure of the core alone
     if options.later:
