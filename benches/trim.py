@@ -11,15 +11,17 @@ from ossira.measure import error_pct  # noqa: E402
 
 
 def lanes(currents, target, label):
-    """Print the largest lane deviation from the eight-lane mean and the worst lane error."""
+    """Print every lane's current, the largest deviation from the eight-lane mean and the worst lane error."""
     mean = sum(currents) / len(currents)
-    print(f"trim: lanes in the {label} range at {' '.join(f'{current * 1e6:.4f}' for current in currents)} uA")
+    for lane, current in enumerate(currents):
+        print(f"lane{lane}_{label}_ua = {current * 1e6:.4f}")
     print(f"lane_match_{label}_pct = {max(abs(100 * (current / mean - 1)) for current in currents):.4f}")
     print(f"lane_error_{label}_pct = {max(abs(error_pct(current, target)) for current in currents):.4f}")
 
 
 def bench(reference, settings):
-    untrimmed, code = trim_part(reference)
+    # Find one code on the mean of the eight untrimmed lanes
+    untrimmed, code = trim_part(reference, every_lane=True)
 
     # Check the code in both ranges, from one transient, on lane 0 and then on every lane
     trimmed, quarter = reference.settled_ranges(code=code)

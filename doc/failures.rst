@@ -618,8 +618,7 @@ another lane differs from lane 0 by the spread of two lanes of four output
 units: 0.11% sigma a lane, measured inside the trim bench at slow and fast.
 Over 90 samples of seven lanes the worst came to 1.005% at fast (sample 29)
 in the first clean-clone CI run (commit c14db96), and 0.98% at slow. Three
-attempts, each on one unit alone on the mismatch set at tt
-(``signoff/attempts/trim_every_lane_20u_*.txt``):
+attempts, each on one unit alone on the mismatch set at tt:
 
 1. Wider units at L = 20 um (W = 24, 26, 28 um, ``make unit``): 0.221% to
    0.222% against 0.220%. The kit's mismatch model gives no gain with width
@@ -630,5 +629,16 @@ attempts, each on one unit alone on the mismatch set at tt
    rises by 0.26 V and the gate area doubles, so both gate-line limits of the
    design review (B2) fail.
 
-The row stays open at 1.005% against 1.0%, with the lane match rows met
+The row stayed open at 1.005% against 1.0%, with the lane match rows met
 (0.5% and 1.0%) but over their aims (0.3% and 0.6%).
+
+The trim procedure now finds the one code on the mean of the eight lanes,
+each read on its own pin (datasheet, Trim procedure). Lane 0's spread no
+longer enters the other lanes' errors, and each lane is off by half a step
+at most plus its own distance from the mean. The trim bench on the
+mismatch set at tt, slow and fast, 30 samples each (``signoff sim
+signoff/ossira.toml trim -j 3``, commit 845241d-dirty), gives a worst lane
+of 0.902% at fast (sample 5), 0.586% at slow and 0.661% at tt, so the row is
+met. In the 5 uA range the worst lane is 1.125% at fast against 2.5%, and
+lane 0 alone stays within 0.66% and 0.93% in the two ranges (rows
+``trim_error_20u`` and ``trim_error_5u``).

@@ -1,6 +1,7 @@
 # Trim yield on the fitted model
 
 import argparse
+import math
 import pathlib
 import re
 import statistics
@@ -11,16 +12,17 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ossira.bench import TRIM_TEMP, TRIM_VDD  # noqa: E402
+from ossira.bench import LANES, TRIM_TEMP, TRIM_VDD  # noqa: E402
 from ossira.measure import MeasurementError, run_commit  # noqa: E402
 from ossira.spice import Ngspice, SimulationError, parse_figures  # noqa: E402
-from ossira.trim import TARGET, OutOfSpanError, trim_code  # noqa: E402
+from ossira.trim import TARGET, OutOfSpanError, StrayLaneError, trim_code  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 SAMPLES = 10000
 SEED = 20261225
 BATCH = 500
 LIMITS_PCT = {"20u": 1.0, "5u": 2.5}
+LANE_FIGURES = tuple(f"lane{lane}_{label}_ua" for label in LIMITS_PCT for lane in LANES)
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_27_vdd_3\.3_sample_(?P<sample>\d+)$")
 CARD_FIELD = re.compile(r"(\w+)=(\S+)")
 
@@ -30,7 +32,7 @@ class YieldError(RuntimeError):
 
 
 def mismatch_set(spec, corner):
-    """Untrimmed current, step gain and range ratio of each trim sample at a corner."""
+    """Untrimmed current, step gain, range ratio and trimmed lanes of each trim sample at a corner."""
     samples = []
     for folder in sorted((spec / "trim").iterdir()):
         match = SAMPLE_FOLDER.match(folder.name)
@@ -41,7 +43,8 @@ def mismatch_set(spec, corner):
             figures = parse_figures(log.read_text())
         except (OSError, SimulationError) as error:
             raise YieldError(f"cannot read {log}: {error}") from None
-        needed = ("untrimmed_ua", "trimmed_20u_ua", "trimmed_5u_ua", "step_gain_up_pct", "step_gain_down_pct")
+        needed = ("untrimmed_ua", "trimmed_20u_ua", "trimmed_5u_ua", "step_gain_up_pct", "step_gain_down_pct",
+                  *LANE_FIGURES)
         missing = [name for name in needed if name not in figures]
         if missing:
             raise YieldError(f"{log} lacks {', '.join(missing)}")
@@ -52,15 +55,53 @@ def mismatch_set(spec, corner):
 
 
 def spreads(samples):
-    """Relative sigmas of the untrimmed current, the step gain and the range ratio."""
+    """Relative sigmas of the untrimmed current, the step gain, the range ratio and a lane.
+
+    A lane's sigma in each range is pooled from every lane's deviation from
+    its own part's eight-lane mean, with seven degrees of freedom a part
+    because the mean takes one. The correlation of a lane's deviations in the
+    two ranges comes from the same deviations.
+    """
     untrimmed = [sample["untrimmed_ua"] for sample in samples]
     gains = [1 + sample[name] / 100 for sample in samples for name in ("step_gain_up_pct", "step_gain_down_pct")]
     ratios = [sample["trimmed_20u_ua"] / sample["trimmed_5u_ua"] for sample in samples]
+
+    # Pool the lane deviations of every part
+    deviations = {label: [] for label in LIMITS_PCT}
+    for sample in samples:
+        for label, values in deviations.items():
+            lanes = [sample[f"lane{lane}_{label}_ua"] for lane in LANES]
+            mean = statistics.fmean(lanes)
+            values.extend(current / mean - 1 for current in lanes)
+    freedom = len(samples) * (len(LANES) - 1)
+    squares = {label: math.fsum(value * value for value in values) for label, values in deviations.items()}
+    cross = math.fsum(full * quarter for full, quarter in zip(deviations["20u"], deviations["5u"]))
+    if not all(squares.values()):
+        raise YieldError("the trim samples' lanes do not differ, so their spread cannot be measured")
+
     return {
         "untrimmed": statistics.stdev(untrimmed) / statistics.mean(untrimmed),
         "step_gain": statistics.stdev(gains) / statistics.mean(gains),
         "ratio": statistics.stdev(ratios) / statistics.mean(ratios),
+        "lane_20u": math.sqrt(squares["20u"] / freedom),
+        "lane_5u": math.sqrt(squares["5u"] / freedom),
+        "lane_correlation": cross / math.sqrt(squares["20u"] * squares["5u"]),
     }
+
+
+def lane_factors(spread, draws):
+    """Each lane's current over lane 0's, in the 20 uA and 5 uA ranges.
+
+    draws holds two rows of eight standard normal draws a part (shape parts,
+    2, 8). Lane 0 stands for the model, which was fitted on lane 0, so every
+    lane is scaled by its own draw over lane 0's.
+    """
+    draws = numpy.asarray(draws, dtype=float)
+    first, second = draws[..., 0, :], draws[..., 1, :]
+    correlation = spread["lane_correlation"]
+    full = 1 + spread["lane_20u"] * first
+    quarter = 1 + spread["lane_5u"] * (correlation * first + math.sqrt(max(0.0, 1 - correlation ** 2)) * second)
+    return full / full[..., :1], quarter / quarter[..., :1]
 
 
 def read_card(path):
@@ -109,11 +150,14 @@ def run_corner(spec, steps, corner, samples, seed, report):
     card = read_card(folder / "ossira_fitted.lib")
     spread = spreads(mismatch_set(steps, corner))
     report(f"yield: {corner}: sigma untrimmed {100 * spread['untrimmed']:.3f}%,"
-           f" step gain {100 * spread['step_gain']:.3f}%, ratio {100 * spread['ratio']:.3f}%")
+           f" step gain {100 * spread['step_gain']:.3f}%, ratio {100 * spread['ratio']:.3f}%,"
+           f" lane {100 * spread['lane_20u']:.3f}% / {100 * spread['lane_5u']:.3f}%"
+           f" (correlation {spread['lane_correlation']:.2f})")
 
-    # Draw the samples from the corner's fixed seed
+    # Draw the samples from the corner's fixed seed, the lanes after the model's draws
     generator = numpy.random.default_rng(seed)
     draws = generator.standard_normal((samples, 3))
+    full_factors, quarter_factors = lane_factors(spread, generator.standard_normal((samples, 2, len(LANES))))
     records = []
 
     # Restart ngspice for every batch, because each operation slows it down a little more
@@ -121,7 +165,7 @@ def run_corner(spec, steps, corner, samples, seed, report):
         log = folder.parent / f"yield_{corner}_{first // BATCH}.log"
         with ModelLane(folder / "model_lane.sp", log=log) as lane:
             lane.start()
-            for untrimmed_z, gain_z, ratio_z in draws[first:first + BATCH]:
+            for index, (untrimmed_z, gain_z, ratio_z) in enumerate(draws[first:first + BATCH], first):
                 scale = 1 + spread["untrimmed"] * untrimmed_z
                 parameters = {
                     "a1": card["a1"] * scale,
@@ -130,32 +174,39 @@ def run_corner(spec, steps, corner, samples, seed, report):
                     "ratio": card["ratio"] * (1 + spread["ratio"] * ratio_z),
                 }
                 untrimmed = lane.current(parameters, 0, 0)
+
+                # Trim the mean of the part's eight lanes, as the test does
                 try:
-                    code = trim_code(untrimmed).code_int
-                except OutOfSpanError:
-                    records.append((untrimmed, None, None))
+                    code = trim_code([untrimmed * factor for factor in full_factors[index]]).code_int
+                except (OutOfSpanError, StrayLaneError):
+                    records.append((untrimmed, None, None, None, None))
                     continue
-                full = lane.current(parameters, code, 0)
-                quarter = lane.current(parameters, code, 1)
-                records.append((untrimmed, 100 * (full / TARGET - 1), 100 * (quarter / (TARGET / 4) - 1)))
+
+                # Read lane 0 from the model and scale it to every lane
+                full = lane.current(parameters, code, 0) * full_factors[index] / TARGET
+                quarter = lane.current(parameters, code, 1) * quarter_factors[index] / (TARGET / 4)
+                records.append((untrimmed, 100 * (full[0] - 1), 100 * (quarter[0] - 1),
+                                100 * max(abs(full - 1)), 100 * max(abs(quarter - 1))))
         report(f"yield: {corner}: {min(first + BATCH, samples)} of {samples} samples")
     return records
 
 
 def summary(records):
-    """Fractions inside each limit and rejected, over every sample drawn."""
+    """Fractions inside each limit and rejected, over every sample drawn, for lane 0 and for every lane."""
     total = len(records)
     kept = [record for record in records if record[1] is not None]
-    return {
+    figures = {
         "samples": total,
         "rejected": (total - len(kept)) / total,
-        "inside_20u": sum(abs(record[1]) <= LIMITS_PCT["20u"] for record in kept) / total,
-        "inside_5u": sum(abs(record[2]) <= LIMITS_PCT["5u"] for record in kept) / total,
-        "worst_20u": max((abs(record[1]) for record in kept), default=float("nan")),
-        "worst_5u": max((abs(record[2]) for record in kept), default=float("nan")),
         "least_ua": 1e6 * min(record[0] for record in records),
         "greatest_ua": 1e6 * max(record[0] for record in records),
     }
+    columns = {"20u": (1, "20u"), "5u": (2, "5u"), "20u_lanes": (3, "20u"), "5u_lanes": (4, "5u")}
+    for name, (column, label) in columns.items():
+        limit = LIMITS_PCT[label]
+        figures[f"inside_{name}"] = sum(abs(record[column]) <= limit for record in kept) / total
+        figures[f"worst_{name}"] = max((abs(record[column]) for record in kept), default=float("nan"))
+    return figures
 
 
 def plot(results, path, source):
@@ -214,9 +265,12 @@ def main():
     everything = [record for records in results.values() for record in records]
     for name, records in [*results.items(), ("all", everything)]:
         figures = summary(records)
-        print(f"yield {name}: {figures['samples']} samples, inside 1.0% (20 uA) {100 * figures['inside_20u']:.2f}%,"
-              f" inside 2.5% (5 uA) {100 * figures['inside_5u']:.2f}%, rejected {100 * figures['rejected']:.2f}%,"
-              f" worst {figures['worst_20u']:.3f}% / {figures['worst_5u']:.3f}%,"
+        print(f"yield {name}: {figures['samples']} samples, inside 1.0% (20 uA) {100 * figures['inside_20u']:.2f}%"
+              f" lane 0, {100 * figures['inside_20u_lanes']:.2f}% every lane,"
+              f" inside 2.5% (5 uA) {100 * figures['inside_5u']:.2f}% lane 0,"
+              f" {100 * figures['inside_5u_lanes']:.2f}% every lane, rejected {100 * figures['rejected']:.2f}%,"
+              f" worst {figures['worst_20u']:.3f}% / {figures['worst_5u']:.3f}% lane 0,"
+              f" {figures['worst_20u_lanes']:.3f}% / {figures['worst_5u_lanes']:.3f}% every lane,"
               f" untrimmed {figures['least_ua']:.3f} to {figures['greatest_ua']:.3f} uA")
     plot(results, arguments.plot, source)
     print(f"yield: wrote {arguments.plot}")

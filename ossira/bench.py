@@ -166,24 +166,42 @@ class Reference(Ngspice):
         return temperatures, records, ends, agreement
 
 
-def trim_part(reference, report=print):
+def untrimmed_lanes(reference):
+    """IOUT of every lane, lane 0 first, at code 000000 after the usual settling."""
+    reference.prepare(0, 0, TRIM_TEMP, TRIM_VDD)
+    start = SETTLE_END - AVERAGE
+    reads = {f"untrimmed_lane{lane}": (f"i({source})", start, SETTLE_END)
+             for lane, source in zip(LANES, LANE_SOURCES)}
+    figures = reference.averages(SETTLE_END, reads)
+    return [figures[name] for name in reads]
+
+
+def trim_part(reference, report=print, every_lane=False):
     """Measure the untrimmed current at 27 C and 3.3 V and choose its code.
 
+    With every_lane, the same transient reads all eight lanes and the code is
+    found on their mean, which the trim procedure refuses when a lane strays.
     A part outside the span gets the nearest end of the span, so that its
-    error is still measured and reported.
+    error is still measured and reported. Returns lane 0's untrimmed current
+    and the code.
     """
-    untrimmed = reference.settled_current()
-    steps = steps_needed(untrimmed)
+    lanes = untrimmed_lanes(reference) if every_lane else [reference.settled_current()]
+    mean = sum(lanes) / len(lanes)
+    steps = steps_needed(mean)
     try:
-        result = trim_code(untrimmed)
-        code = result.code_int
+        code = trim_code(lanes).code_int
     except OutOfSpanError:
         code = pin_code(31 if steps > 0 else -31)
         report(f"note: part outside the span, trimmed with code {code}")
-    report(f"untrimmed_ua = {untrimmed * 1e6:.4f}")
+
+    report(f"untrimmed_ua = {lanes[0] * 1e6:.4f}")
+    if every_lane:
+        for lane, current in zip(LANES, lanes):
+            report(f"untrimmed_lane{lane}_ua = {current * 1e6:.4f}")
+        report(f"untrimmed_mean_ua = {mean * 1e6:.4f}")
     report(f"steps_needed = {steps:.3f}")
     report(f"code = {code}")
-    return untrimmed, code
+    return lanes[0], code
 
 
 def run(bench, title, extra=()):

@@ -24,7 +24,8 @@ from model.fit import (  # noqa: E402
     thermal_voltage,
     weight_move_pct,
 )
-from model.trim_yield import YieldError, mismatch_set, read_card, spreads  # noqa: E402
+import model.trim_yield as trim_yield  # noqa: E402
+from model.trim_yield import YieldError, lane_factors, mismatch_set, read_card, run_corner, spreads, summary  # noqa: E402
 from ossira.bench import pin_code  # noqa: E402
 
 KNOWN = {
@@ -157,13 +158,23 @@ def test_garbled_card_fails(tmp_path):
         read_card(tmp_path / "missing.lib")
 
 
-def write_sample(spec, corner, index, untrimmed, trimmed=20.0, quarter=5.0, up=0.1, down=-0.1):
+ALTERNATE = (1, -1, 1, -1, 1, -1, 1, -1)
+IN_PAIRS = (1, 1, -1, -1, 1, 1, -1, -1)
+
+
+def write_sample(spec, corner, index, untrimmed, trimmed=20.0, quarter=5.0, up=0.1, down=-0.1,
+                 lanes_20u=None, lanes_5u=None):
+    """Write one trim sample's log, its lanes 0.1% either side of lane 0's current unless given."""
+    lanes_20u = lanes_20u or [trimmed * (1 + 0.001 * sign) for sign in ALTERNATE]
+    lanes_5u = lanes_5u or [quarter * (1 + 0.001 * sign) for sign in ALTERNATE]
+    lanes = "".join(f"lane{lane}_20u_ua = {current}\n" for lane, current in enumerate(lanes_20u))
+    lanes += "".join(f"lane{lane}_5u_ua = {current}\n" for lane, current in enumerate(lanes_5u))
     folder = spec / "trim" / f"{corner}_temp_27_vdd_3.3_sample_{index}"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(
         f"untrimmed_ua = {untrimmed}\nsteps_needed = 1.0\ncode = 1\n"
         f"trimmed_20u_ua = {trimmed}\nerror_20u_pct = 0\ntrimmed_5u_ua = {quarter}\n"
-        f"error_5u_pct = 0\nstep_gain_up_pct = {up}\nstep_gain_down_pct = {down}\n"
+        f"error_5u_pct = 0\nstep_gain_up_pct = {up}\nstep_gain_down_pct = {down}\n" + lanes
     )
 
 
@@ -192,6 +203,125 @@ def test_short_or_garbled_mismatch_set_fails(tmp_path):
     (spec / "trim" / "tt_temp_27_vdd_3.3_sample_10" / "command.log").write_text("untrimmed_ua = 20.0\n")
     with pytest.raises(YieldError, match="lacks"):
         mismatch_set(spec, "tt")
+
+
+@pytest.mark.parametrize("pattern, correlation", [(IN_PAIRS, 0.0), (ALTERNATE, 1.0)], ids=["apart", "together"])
+def test_lane_spreads_of_a_known_set(tmp_path, pattern, correlation):
+    spec = tmp_path / "spec"
+    for index in range(10):
+        write_sample(spec, "tt", index + 1, 20.0,
+                     lanes_20u=[20.0 * (1 + 0.002 * sign) for sign in ALTERNATE],
+                     lanes_5u=[5.0 * (1 + 0.004 * sign) for sign in pattern])
+    spread = spreads(mismatch_set(spec, "tt"))
+
+    # Expect seven degrees of freedom a part, because each part's own mean takes one
+    assert spread["lane_20u"] == pytest.approx(0.002 * (8 / 7) ** 0.5)
+    assert spread["lane_5u"] == pytest.approx(0.004 * (8 / 7) ** 0.5)
+    assert spread["lane_correlation"] == pytest.approx(correlation, abs=1e-12)
+
+
+def test_mismatch_set_without_lanes_fails(tmp_path):
+    spec = tmp_path / "spec"
+    for index in range(10):
+        write_sample(spec, "tt", index + 1, 20.0)
+    log = spec / "trim" / "tt_temp_27_vdd_3.3_sample_4" / "command.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "lane7_5u" not in line))
+    with pytest.raises(YieldError, match="lacks lane7_5u_ua"):
+        mismatch_set(spec, "tt")
+
+
+def test_lanes_alike_fail(tmp_path):
+    spec = tmp_path / "spec"
+    for index in range(10):
+        write_sample(spec, "tt", index + 1, 20.0, lanes_20u=[20.0] * 8)
+    with pytest.raises(YieldError, match="do not differ"):
+        spreads(mismatch_set(spec, "tt"))
+
+
+def test_lane_draws_keep_the_measured_spread():
+    spread = {"lane_20u": 0.0011, "lane_5u": 0.0022, "lane_correlation": 0.5}
+    draws = numpy.random.default_rng(7).standard_normal((20000, 2, 8))
+    full, quarter = lane_factors(spread, draws)
+
+    # Lane 0 carries the model itself
+    assert numpy.all(full[:, 0] == 1) and numpy.all(quarter[:, 0] == 1)
+
+    # Measure the drawn lanes as the trim bench's lanes are measured
+    full_deviation = full / full.mean(axis=1, keepdims=True) - 1
+    quarter_deviation = quarter / quarter.mean(axis=1, keepdims=True) - 1
+    freedom = full.shape[0] * (full.shape[1] - 1)
+    assert (numpy.sum(full_deviation ** 2) / freedom) ** 0.5 == pytest.approx(0.0011, rel=0.02)
+    assert (numpy.sum(quarter_deviation ** 2) / freedom) ** 0.5 == pytest.approx(0.0022, rel=0.02)
+    correlation = numpy.sum(full_deviation * quarter_deviation) / numpy.sqrt(
+        numpy.sum(full_deviation ** 2) * numpy.sum(quarter_deviation ** 2))
+    assert correlation == pytest.approx(0.5, abs=0.02)
+
+
+def test_summary_of_every_lane():
+    records = [
+        (20e-6, 0.5, 1.0, 0.9, 2.0),
+        (20e-6, -0.5, 1.0, 1.1, 2.0),
+        (20e-6, 0.2, -1.0, 0.8, 2.6),
+        (15e-6, None, None, None, None),
+    ]
+    figures = summary(records)
+
+    assert figures["samples"] == 4
+    assert figures["rejected"] == 0.25
+    assert figures["inside_20u"] == 0.75 and figures["inside_5u"] == 0.75
+    assert figures["inside_20u_lanes"] == 0.5 and figures["inside_5u_lanes"] == 0.5
+    assert figures["worst_20u"] == 0.5 and figures["worst_5u"] == 1.0
+    assert figures["worst_20u_lanes"] == 1.1 and figures["worst_5u_lanes"] == 2.6
+    assert figures["least_ua"] == pytest.approx(15.0) and figures["greatest_ua"] == pytest.approx(20.0)
+
+
+class LinearLane:
+    """A stand-in for the model in its lane deck: 19 uA at a1 = 1.75, exact 1% steps, ratio 4."""
+
+    def __init__(self, deck, log=None):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def start(self):
+        pass
+
+    def current(self, parameters, code, rng):
+        steps = -(code & 31) if code >> 5 else code
+        return 19e-6 * parameters["a1"] / 1.75 * (1 + steps / 100) / (4 if rng else 1)
+
+
+def test_run_corner_trims_the_mean_of_eight_lanes(tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    (spec / "model" / "tt").mkdir(parents=True)
+    (spec / "model" / "tt" / "ossira_fitted.lib").write_text(
+        ".model ossira_fitted ossira_model a1=1.75 a2=2.0 step_gain=1.0 ratio=4.0\n")
+    for index in range(10):
+        sign = 1 if index % 2 else -1
+        write_sample(spec, "tt", index + 1, 19.0 + 0.1 * sign, up=0.2 * sign, down=-0.2 * sign,
+                     lanes_20u=[20.0 * (1 + 0.002 * lane_sign) for lane_sign in ALTERNATE],
+                     lanes_5u=[5.0 * (1 + 0.004 * lane_sign) for lane_sign in IN_PAIRS])
+    monkeypatch.setattr(trim_yield, "ModelLane", LinearLane)
+    records = run_corner(spec, spec, "tt", 200, 11, lambda text: None)
+
+    assert len(records) == 200
+    assert all(record[1] is not None for record in records)
+
+    # Every lane holds lane 0 among its lanes, so its worst error is never below lane 0's
+    for untrimmed, full, quarter, full_lanes, quarter_lanes in records:
+        assert full_lanes >= abs(full) - 1e-12 and quarter_lanes >= abs(quarter) - 1e-12
+        assert quarter == pytest.approx(full, abs=1e-9)
+
+    # Expect a code found on the mean, because a code found on lane 0 keeps it within half a step
+    figures = summary(records)
+    assert figures["worst_20u"] > 0.5
+    assert figures["inside_20u_lanes"] <= figures["inside_20u"]
+    assert figures["worst_20u_lanes"] >= figures["worst_20u"]
+    assert records == run_corner(spec, spec, "tt", 200, 11, lambda text: None)
 
 
 @pytest.mark.parametrize("steps, code", [(0, 0), (16, 16), (-16, 48), (31, 31), (-31, 63), (-1, 33)])

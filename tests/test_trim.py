@@ -18,6 +18,7 @@ if str(ROOT) not in sys.path:
 from ossira.trim import (  # noqa: E402
     InvalidCurrentError,
     OutOfSpanError,
+    StrayLaneError,
     TrimResult,
     nearest_step,
     parse_current,
@@ -25,7 +26,9 @@ from ossira.trim import (  # noqa: E402
 )
 
 STEP_TOLERANCE = 5e-5
+DISTANCE_TOLERANCE = 5e-5
 FIGURE_NAMES = {"current", "steps", "code", "code_int"}
+REFUSALS = {"invalid": InvalidCurrentError, "stray": StrayLaneError, "span": OutOfSpanError}
 
 
 def read_cases(name):
@@ -87,6 +90,12 @@ REJECTS = read_cases("trim_rejects.csv")
 SPELLINGS = read_cases("trim_spellings.csv")
 GARBLED = read_cases("garbled_inputs.csv")
 ROUNDING = read_cases("trim_rounding.csv")
+LANE_SETS = read_cases("trim_lane_sets.csv")
+LANE_REFUSALS = read_cases("trim_lane_refusals.csv")
+
+
+def lane_entries(row):
+    return row["lanes"].split(";")
 
 
 # Accepted parts
@@ -210,10 +219,104 @@ def test_garbled_command(row):
     assert row["message"] in completed.stderr
 
 
-@pytest.mark.parametrize("arguments", [(), ("21.3u", "18.7u")], ids=["none", "two"])
-def test_argument_count(arguments):
-    completed = run_command(*arguments)
+def test_argument_count():
+    completed = run_command()
 
     assert completed.returncode != 0
     assert completed.stdout == ""
     assert "expected one current" in completed.stderr
+
+
+# Sets of lanes trimmed on their mean
+
+@pytest.mark.parametrize("row", by_case(LANE_SETS))
+def test_lane_set(row):
+    result = trim_code(lane_entries(row))
+    distances = [float(value) for value in row["from_mean_pct"].split(";")]
+
+    assert abs(result.steps - float(row["steps"])) <= STEP_TOLERANCE
+    assert result.code == row["code"]
+    assert result.code_int == int(row["code_int"])
+    assert len(result.lanes) == len(distances)
+    assert result.current == pytest.approx(sum(result.lanes) / len(result.lanes), rel=1e-12)
+    for found, expected in zip(result.from_mean_pct, distances):
+        assert abs(found - expected) <= DISTANCE_TOLERANCE
+    assert abs(sum(result.from_mean_pct)) <= 1e-9
+
+
+@pytest.mark.parametrize("row", by_case(LANE_SETS))
+def test_lane_set_command(row):
+    completed = run_command(*lane_entries(row))
+
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stderr == ""
+    figures = read_figures(completed.stdout)
+    count = len(lane_entries(row))
+    distances = [float(value) for value in row["from_mean_pct"].split(";")]
+    assert set(figures) == FIGURE_NAMES | {"lanes"} | {f"lane{lane}_from_mean_pct" for lane in range(count)}
+    assert int(figures["lanes"]) == count
+    assert abs(float(figures["steps"]) - float(row["steps"])) <= STEP_TOLERANCE
+    assert figures["code"] == row["code"]
+    assert int(figures["code_int"]) == int(row["code_int"])
+    for lane, expected in enumerate(distances):
+        assert abs(float(figures[f"lane{lane}_from_mean_pct"]) - expected) <= DISTANCE_TOLERANCE
+
+
+def test_mean_decides_at_half_step():
+    sets = {row["case"]: lane_entries(row) for row in LANE_SETS}
+
+    # Confirm that lane 0 alone would land on the other side of each half step
+    for name in ("mean_below_half_step", "mean_above_half_step",
+                 "mean_lower_below_half_step", "mean_lower_above_half_step"):
+        lanes = sets[name]
+        assert trim_code(lanes).code_int != trim_code(lanes[0]).code_int, name
+
+
+@pytest.mark.parametrize("row", by_case(CODES))
+def test_one_lane_as_one_current(row):
+    alone = trim_code(row["current"])
+    listed = trim_code([row["current"]])
+
+    assert listed.code == alone.code
+    assert listed.steps == alone.steps
+    assert listed.current == alone.current
+    assert alone.lanes == (alone.current,)
+    assert alone.from_mean_pct == (0.0,)
+
+
+# Sets that are refused
+
+@pytest.mark.parametrize("row", by_case(LANE_REFUSALS))
+def test_lane_refusal(row):
+    with pytest.raises(REFUSALS[row["error"]]) as caught:
+        trim_code(lane_entries(row))
+
+    assert row["message"] in str(caught.value)
+
+
+@pytest.mark.parametrize("row", by_case(LANE_REFUSALS))
+def test_lane_refusal_command(row):
+    completed = run_command(*lane_entries(row))
+
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert row["message"] in completed.stderr
+
+
+@pytest.mark.parametrize("entries", [[], ()], ids=["list", "tuple"])
+def test_empty_set(entries):
+    with pytest.raises(InvalidCurrentError) as caught:
+        trim_code(entries)
+
+    assert "no lane current given" in str(caught.value)
+
+
+@pytest.mark.parametrize("case", ["open_lane_first", "mistyped_scale_last", "low_range_first"])
+def test_stray_lane_mean_inside_span(case):
+    lanes = next(lane_entries(row) for row in LANE_REFUSALS if row["case"] == case)
+    mean = sum(parse_current(lane) for lane in lanes) / len(lanes)
+
+    # Show that the mean alone would be given a code
+    assert trim_code(mean).magnitude > 0
+    with pytest.raises(StrayLaneError):
+        trim_code(lanes)
