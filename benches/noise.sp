@@ -107,6 +107,16 @@ foreach index 0 1 2
     echo "error: the operating point differs from the ramp transient at $case"
     print the_operating_point_differs_from_the_ramp
   end
+
+  * Read the rise at code +31 in 1% steps of code 000000
+  if $index = 0
+    set zero = "$&itran"
+  end
+  if $index = 1
+    let steps = 100*(itran/$zero - 1)
+    echo "steps_p31 = $&steps"
+  end
+
   let margin = $bounded_pct - $worst
   if margin > 0
     set worst = $bounded_pct
