@@ -78,10 +78,15 @@ XRP4 pout_bias3 pout_bias4 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP5 pout_bias4 pout_bias5 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP6 pout_bias5 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 
-* Output gate line resistor
-* The 32 lane units hold about 24 pF of Cgs to VDDA, so no Cf is needed.
-* Rf keeps the line from slewing at start-up (C VSG under 3.5 Isum tau) and
-* sets tau near 0.7 us at tt with the pout diode's 1/gm.
-XRF pout gate VDDA sky130_fd_pr__res_high_po w=0.69 l=32
+* Output gate line filter
+* Rf and the pout diode's 1/gm (12 to 16 kOhm) must stay above VSG / (3.5
+* Isum), 27.2 kOhm at slow, or the line slews at start-up. With Cf the line
+* holds about 30.6 pF at slow, so tau stays within 0.9 us up to 29.4 kOhm.
+* Cf is 3 pF, which leaves that window 8% wide. Rf (13.1 kOhm at tt, 14.3
+* kOhm at slow) puts the line at 28.0 kOhm, below the middle, because more
+* load on the lanes' side lowers only the upper end. Cf also keeps a linear
+* capacitor on the line, however many lanes are enabled.
+XRF pout gate VDDA sky130_fd_pr__res_high_po w=0.69 l=26.7
+XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
 .ends sum_mirror

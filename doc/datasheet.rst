@@ -599,28 +599,77 @@ lane is below 1 nA (rows ``lane_off_20u``, ``lane_off_5u`` and
 Trim procedure
 --------------
 
-Trim each part once, in the 20 uA range:
+One code trims every lane. It is found on the mean of the lanes, so that
+the spread of one lane is not carried into the other seven. Trim each part
+once, in the 20 uA range:
 
-1. Hold the part at 27 C and VDDA = 3.3 V, with code 000000 and RANGE = 0.
-2. Measure IOUT into the lane load once it has settled (50 us after the
-   supply ramp is ample).
-3. Give the current to the trim procedure, which returns the code::
+1. Hold the part at 27 C and VDDA = 3.3 V, with code 000000, RANGE = 0 and
+   every EN pin high, each IOUT into its lane load.
+2. Once the currents have settled (50 us after the supply ramp is ample),
+   measure each lane's pin in turn, IOUT0 to IOUT7. Read every pin on its
+   own, because a single sum of the eight would hide a lane that is open,
+   disabled or in the wrong range.
+3. Give the currents to the trim procedure in pin order, and it returns one
+   code for their mean::
 
-       python3 -m ossira.trim 21.3u
+       python3 -m ossira.trim 21.28u 21.35u 21.30u 21.25u 21.32u 21.22u 21.38u 21.30u
 
-   It prints the current, the unrounded step count k = 100 (20 uA / I - 1)
-   and the 6-bit code, which takes k to the nearest step with halves away
-   from zero. A positive k gives TRIM[5] = 0. The procedure accepts amperes (``21.3e-6``) or a unit
-   suffix (``21.3u``, ``'21.3 uA'``), and it rejects garbled input.
-4. A part whose k lies outside -31 to +31 (15.267 to 28.986 uA) is outside
-   the span. The procedure rejects it with a non-zero exit, and the part is
-   not used.
+   It prints the number of lanes, their mean as the current, the unrounded
+   step count k = 100 (20 uA / I - 1), the 6-bit code and each lane's
+   distance from the mean in percent. The code takes k to the nearest step
+   with halves away from zero, and a positive k gives TRIM[5] = 0. Each
+   current may be given in amperes (``21.3e-6``) or with a unit suffix
+   (``21.3u``, ``'21.3 uA'``). Given one current, as in
+   ``python3 -m ossira.trim 21.3u``, the procedure trims that current and
+   prints only the current, k and the code.
+4. If the procedure refuses the set, it exits non-zero, prints no code and
+   names the lane at fault, if any (lanes are counted from 0 in the order
+   given). Read that lane again. A part whose mean lies outside the span is not
+   used.
 5. Write the code into the trim register (below). The same code serves the
-   5 uA range.
+   5 uA range and every lane.
 
-From Python, ``ossira.trim.trim_code(current)`` returns the code with its
-sign, magnitude and unrounded steps, and raises ``OutOfSpanError`` outside the
-span.
+The procedure refuses the following sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Example
+     - Error printed
+   * - No current
+     - no argument, or an empty list
+     - ``expected one current or up to eight lane currents``
+   * - More than eight currents
+     - nine lanes
+     - ``9 lane currents given``
+   * - A garbled or missing entry, or an unknown unit
+     - ``abc``, ``''``, ``20.0 uV``
+     - ``lane 3: 'abc' is not a current``
+   * - A non-finite, zero or negative entry
+     - ``nan``, ``inf``, ``0``, ``-20u``
+     - ``lane 5: current is NaN``
+   * - A lane more than 1% from the median of the set
+     - ``0.08n`` (open or disabled lane), ``20.1n`` (mistyped scale),
+       ``5.01u`` (lane read in the 5 uA range)
+     - ``lane 0 reads 0.08 nA (-100.00%), more than 1% from the median of the set (20 uA)``
+   * - A mean outside the span, k outside -31 to +31 (15.267 to 28.986 uA)
+     - eight lanes near 15.2 uA
+     - ``part outside the trim span``
+
+The lanes of a good part lie within 0.5% of their mean (row
+``lane_match_20u``), so a lane more than 1% from the median is a fault of
+the test or of that lane. The median is used because one such lane moves
+the mean, and with it every other lane's distance. Seven lanes at 20 uA and
+one open lane, for example, have a mean of 17.5 uA, which lies inside the
+span and would give code +14.
+
+From Python, ``ossira.trim.trim_code(currents)`` takes a list of up to
+eight lane currents, or one current, and returns the code with its sign,
+magnitude and unrounded steps, the lanes and each lane's distance from the
+mean (``from_mean_pct``). It raises ``InvalidCurrentError`` for a set that it
+refuses (``StrayLaneError`` for a lane away from the median) and
+``OutOfSpanError`` outside the span.
 
 
 Trim register

@@ -1,5 +1,4 @@
 # Output stage layout
-import math
 import sys
 
 from kit import GUARD, SD, SPINE, STRIP, Drawing, height
@@ -28,8 +27,9 @@ PORTS = ["VDDA", "VSSA", "VCCD", "pg_p", "pc_p", "pg_c", "pc_c", "RANGE", "TRIM5
          "TRIM1", "TRIM0", "gate", "pout", "pout_c", "nsum", "nsum_c", "s", "s_n", "t4", "t4_n", "t3", "t3_n",
          "t2", "t2_n", "t1", "t1_n", "t0", "t0_n", "range_hv", "range_hv_n"]
 
-# Gate line resistor, res_high_po w = 0.69, drawn as an even number of units of at most 10 um
-RF_LENGTH = 32.0
+# Gate line filter: Rf, res_high_po w = 0.69, and Cf, a square cap_mim_m3_1
+RF_LENGTH = 26.7
+CF_SIDE = 38.5
 
 draw = Drawing("output_stage")
 
@@ -199,23 +199,14 @@ X0 = 60.0
 print("output_stage: drawing the resistors")
 
 
-def resistor_string(x, y, pitch, count, width, length, first, last, below, above, down=False):
-    """Units in series at a fixed pitch under shared implant, rpm and npc; returns the right edge.
-
-    The first end leaves the top head of the first unit for the channel above, or with down
-    its bottom head for the channel below.
-    """
+def resistor_string(x, y, pitch, count, width, length, first, last, channel):
+    """An even count of units in series under shared implant, rpm and npc, both ends to the channel above."""
     units = draw.resistor_array(x, y, pitch, count, width, length)
-    start, turn = (1, 2) if down else (2, 1)
-    near, far = (below, above) if down else (above, below)
     for n in range(count - 1):
-        head = turn if n % 2 == 0 else start
+        head = 1 if n % 2 == 0 else 2
         draw.rect("met1", units[n][0], units[n][head] - 0.3, units[n + 1][0], units[n][head] + 0.3)
-    draw.stub(near, first, units[0][0], units[0][start])
-    if count % 2:
-        draw.stub(far, last, units[-1][0], units[-1][turn])
-    else:
-        draw.stub(near, last, units[-1][0], units[-1][start])
+    draw.stub(channel, first, units[0][0], units[0][2])
+    draw.stub(channel, last, units[-1][0], units[-1][2])
     return units[-1][0] + width / 2
 
 
@@ -225,9 +216,9 @@ heads = draw.channel(R_Y + 20 + 2.08 + 1.5, ["pout", "pout_c", "pref_c", "pref",
 
 # Cascode bias strings over the substrate
 x = X0 + 4
-x = resistor_string(x, R_Y, 2.0, 2, 1.41, 20, "nsum_c", "nsum", None, heads) + 3
-x = resistor_string(x, R_Y, 2.0, 6, 1.41, 20, "pout", "pout_c", None, heads) + 3
-x = resistor_string(x, R_Y, 1.0, 4, 0.35, 14, "pref_c", "pref", None, heads) + 3
+x = resistor_string(x, R_Y, 2.0, 2, 1.41, 20, "nsum_c", "nsum", heads) + 3
+x = resistor_string(x, R_Y, 2.0, 6, 1.41, 20, "pout", "pout_c", heads) + 3
+x = resistor_string(x, R_Y, 1.0, 4, 0.35, 14, "pref_c", "pref", heads) + 3
 draw.tap_strip("p", x, R_Y, x + 0.5, R_Y + 20)
 draw.contacts(x + 0.165, R_Y + 0.14, x + 0.335, R_Y + 20 - 0.14)
 draw.stub(heads, "VSSA", x + 0.25, R_Y + 20 - 0.6)
@@ -374,20 +365,35 @@ for tag, count, lower, upper_lane in (("p", 7, copies_lane, ctat_lane), ("c", 8,
     well_top = Y + height(STACK) + GUARD + STRIP + WELL_MARGIN
     Y = row_above(upper_lane)
 
-# Rf and the line filters beside the mirror, over its n-well at VDDA
+# Rf, Cf and the line filters beside the mirror, over its n-well at VDDA
 # Keep the gate line and the copies' gate lines short and over the well, because their
 # wiring to VSSA lowers the supply rejection.
 print("output_stage: drawing the filters")
-rf_units = 2 * math.ceil(RF_LENGTH / 20)
-x = mirror_right + 8.0
-x = resistor_string(x, copies_lane.top + 1.0 + 2.08, 1.4, rf_units, 0.69, RF_LENGTH / rf_units, "pout", "gate",
-                    copies_lane, None, down=True) + 4.0
+
+# Draw Rf as one unit, because each unit of a string extracts with its own heads (about 0.5 kOhm)
+(rf_x, rf_bottom, rf_top), = draw.resistor_array(mirror_right + 8.0, copies_lane.top + 3.08, 0, 1, 0.69, RF_LENGTH)
+draw.stub(copies_lane, "pout", rf_x, rf_bottom)
+stack_x = draw.stub(copies_lane, "gate", rf_x, rf_top, (rf_x + 0.8, rf_x + 2.0)) + 1.0
+
+# Place Cf beside it, the top plate on the gate track and the bottom plate on VDDA
+# The via stack to the top plate stays 1.75 um clear of the capm edge (capm.2b_a asks 1.34).
+gate_lane, supply_lane = copies_lane.lane["gate"], diode_lane.lane["VDDA"]
+cf_x, cf_y = stack_x + 2.0, diode_lane.top + 1.5
+draw.mim(cf_x, cf_y, CF_SIDE, CF_SIDE, reach=1.6)
+draw.via2(stack_x, gate_lane)
+draw.via3(stack_x, gate_lane)
+draw.rect("met4", stack_x - 0.25, gate_lane - 0.4, cf_x + 1.0, gate_lane + 0.4)
+draw.via2(cf_x + 1.0, supply_lane)
+draw.rect("met3", cf_x + 0.75, supply_lane, cf_x + 1.25, cf_y)
+copies_lane.pins["gate"].append(stack_x)
+diode_lane.pins["VDDA"].append(cf_x + 1.0)
+x = cf_x + CF_SIDE + 4.0
 
 # Line filters, each under the channel of its copies and clear of the DAC units below
 x = max(x, units_right + 3.0)
-x = resistor_string(x, copies_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_p", "pg_p_filtered", None,
+x = resistor_string(x, copies_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_p", "pg_p_filtered",
                     copies_lane) + 3.0
-x = resistor_string(x, ctat_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_c", "pg_c_filtered", None,
+x = resistor_string(x, ctat_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_c", "pg_c_filtered",
                     ctat_lane)
 width_used = max(width_used, x + 3.0)
 draw.rect("nwell", X0 - 3, well_bottom, width_used + 3, well_top)
