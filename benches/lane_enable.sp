@@ -17,12 +17,34 @@ reset
 option method=gear
 tran 100n 100u
 
-* Write the pin and lane 0 for the figures
+* Write the pin, lane 0 and lane 7 for the figures
 let pin = v(en7)
 let iout = i(vlane)
 let lane7 = i(vlane7)
 set wr_singlescale
 set wr_vecnames
 wrdata lane_enable.txt pin iout lane7
+
+* The same with lanes 6 and 7, then 4 to 7, switched together
+alterparam tflip6=40u
+alterparam tback6=70u
+reset
+option method=gear
+tran 100n 100u
+let pin = v(en7)
+let iout = i(vlane)
+let lane7 = i(vlane7)
+wrdata lane_enable_2.txt pin iout lane7
+alterparam tflip5=40u
+alterparam tback5=70u
+alterparam tflip4=40u
+alterparam tback4=70u
+reset
+option method=gear
+tran 100n 100u
+let pin = v(en7)
+let iout = i(vlane)
+let lane7 = i(vlane7)
+wrdata lane_enable_4.txt pin iout lane7
 .endc
 .end

@@ -3,8 +3,9 @@
 
 * Bench settings
 * VDDA's source is held at 0 V until tvdda, then ramps. The switch leaves the
-* VDDA pin floating from tfloat until tvdda. code16 drives TRIM4 with VCCD.
-.param tramp=10u tvdda=50u tfloat=20u code16=1
+* VDDA pin floating from tfloat until tvdda. coded drives TRIM4 and TRIM3
+* with VCCD.
+.param tramp=10u tvdda=50u tfloat=20u coded=1
 
 * Supplies
 VCCD VCCD 0 PWL(0 0 {tramp} {vccd})
@@ -21,11 +22,14 @@ XDUT VDDA 0 VCCD IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 RANGE TRIM5 TRIM
 .param tvccd=0 held=0
 .include benches/lanes.inc
 
-* Pins through 1 kOhm, code +16 in the 20 uA range, driven as VCCD rises
-VTRIM4 trim4_pin 0 PWL(0 0 {tramp} {vccd*code16})
+* Pins through 1 kOhm, code +24 in the 20 uA range, driven as VCCD rises
+* Two bits high, so that one sink leg of the wrong size shows as well as a
+* shifter in the wrong state.
+VTRIM4 trim4_pin 0 PWL(0 0 {tramp} {vccd*coded})
 RTRIM4 trim4_pin TRIM4 1k
+VTRIM3 trim3_pin 0 PWL(0 0 {tramp} {vccd*coded})
+RTRIM3 trim3_pin TRIM3 1k
 RTRIM5 TRIM5 0 1k
-RTRIM3 TRIM3 0 1k
 RTRIM2 TRIM2 0 1k
 RTRIM1 TRIM1 0 1k
 RTRIM0 TRIM0 0 1k
@@ -35,7 +39,7 @@ RRANGE RANGE 0 1k
 set num_threads=1
 
 * Code 000000 with both supplies together
-alterparam code16=0
+alterparam coded=0
 alterparam tvdda=0
 alterparam tfloat=1
 reset
@@ -44,7 +48,7 @@ meas tran zero avg i(vlane) from=55u to=60u
 set together = $curplot
 
 * VCCD first: VDDA held at 0 V, then floating, then ramped 50 us after VCCD
-alterparam code16=1
+alterparam coded=1
 alterparam tvdda=50u
 alterparam tfloat=20u
 reset

@@ -1,4 +1,3 @@
-.param park_string=385
 * Lane array: eight output legs with enables
 .include level_shifter.spice
 
@@ -27,29 +26,23 @@ XRUPS dly lane_on_n ramp_up VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 
 XRDNS dly lane_on_n ramp_down VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRDN ramp_down lane_bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Cd, split so that dly starts at about 0.3 VDDA as VDDA comes up
-* That is below the inverter's threshold, so a lane starts on park, and
+* That is below the gates' threshold, so a lane starts on park, and
 * an enabled lane leaves park sooner at power-up than after an EN edge.
 XCDLY dly VSSA sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 XCDLYT VDDA dly sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
-* Sharpen dly
-* Long inverters, because dly crosses their threshold slowly.
-XD1P dly_n dly VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1N dly_n dly VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD2P late dly_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD2N late dly_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Steering off only when lane_on and late are both low, lane_low = NOR
+* Steering off only when lane_on and dly are both low, lane_low = NOR
+* dly's devices are long, because it crosses their threshold slowly.
 XNRP1 nor_mid lane_on VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNRP2 lane_low late nor_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRP2 lane_low dly nor_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNRN1 lane_low lane_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRN2 lane_low late VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRN2 lane_low dly VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Gate on the line only when lane_on and late are both high, line_n = NAND
+* Gate on the line only when lane_on and dly are both high, line_n = NAND
 XNDP1 line_n lane_on VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDP2 line_n late VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDP2 line_n dly VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDN1 line_n lane_on nand_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNDN2 nand_mid late VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDN2 nand_mid dly VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLNP line line_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLNN line line_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -69,7 +62,8 @@ XTPP park_node park lane_gate VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.5
 
 * Cascode gate switches
 * The cascodes move about 0.2 pC a lane on pout_c, which reaches the pout
-* diode through its bias string, so they are parked with the units.
+* diode through its bias string, so they are parked with the units. Each
+* switch is a pair, whose gate swings cancel on pout_c's small capacitance.
 XTCN pout_c line lane_cas VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTCP pout_c line_n lane_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTQN park_cas park_n lane_cas VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -82,7 +76,7 @@ XTQP park_cas park lane_cas VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 
 * The string below it is the pout_c string scaled by 20 uA / 1.5 uA, in the
 * same poly, so park_cas sits at pout_c.
 XPKD park_node park_node VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPKR park_node park_cas VSSA sky130_fd_pr__res_high_po w=0.35 l={park_string}
+XPKR park_node park_cas VSSA sky130_fd_pr__res_high_po w=0.35 l=385
 XCPC VDDA park_cas sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XPKS park_cas park_n park_sink VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPKI park_sink lane_bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=6 L=20 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -79,7 +79,7 @@ XRP5 pout_bias4 pout_bias5 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP6 pout_bias5 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 
 * Output gate line filter
-* Rf and the pout diode's 1/gm (12 to 16 kOhm) must stay above VSG / (3.5
+* Rf plus the pout diode's 1/gm (12 to 16 kOhm) must stay above VSG / (3.5
 * Isum), 27.2 kOhm at slow, or the line slews at start-up. With Cf the line
 * holds about 30.6 pF at slow, so tau stays within 0.9 us up to 29.4 kOhm.
 * Cf is 3 pF, which leaves that window 8% wide. Rf (13.1 kOhm at tt, 14.3

@@ -44,6 +44,11 @@ ENABLE_AVERAGE = 5e-6
 ENABLE_PEAK_PCT = 5.0
 ENABLE_BEFORE = 10e-6
 COLOURS = ["C0", "C1", "C3", "C2", "C4", "C5"]
+KICK_COUNTS = [1, 2, 4, 7]
+KICK_FIGURES = {
+    "lane_enable": {1: "peak_pct", 2: "lanes_2_peak_pct", 4: "lanes_4_peak_pct"},
+    "lanes_at_once": {7: "peak_pct"},
+}
 CODE_COLOURS = {0: "C0", 31: "C1", -31: "C3"}
 RANGE_STYLES = {0: "-", 1: "--"}
 TEMPERATURE_STYLES = ["-", "--", ":"]
@@ -284,6 +289,39 @@ def read_enable(spec, corners):
     return records
 
 
+def post_figures(path, names):
+    """Named figures from the post log of one run folder."""
+    record = path / "post.log"
+    if not record.is_file():
+        raise PlotError(f"{path} holds no post.log")
+    figures = {}
+    for line in record.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name in names:
+            figures[name] = number(value, f"{record}, {name}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise PlotError(f"{record} gives no {', '.join(missing)}")
+    print(f"read {record}")
+    return figures
+
+
+def read_kicks(spec, corners):
+    """Lane 0's peak move against the number of lanes switched at once, by corner."""
+    kicks = {}
+    for bench, counts in KICK_FIGURES.items():
+        for path, corner, settings in run_folders(folder_of(spec, bench), corners):
+            if settings:
+                raise PlotError(f"run folder {path.name} is not one corner at its own supply and temperature")
+            figures = post_figures(path, list(counts.values()))
+            for count, name in counts.items():
+                kicks.setdefault(corner, {})[count] = figures[name]
+    incomplete = [corner for corner, peaks in kicks.items() if sorted(peaks) != KICK_COUNTS]
+    if incomplete:
+        raise PlotError(f"lane_enable and lanes_at_once do not both hold {', '.join(incomplete)}")
+    return {corner: [peaks[count] for count in KICK_COUNTS] for corner, peaks in kicks.items()}
+
+
 def sweep_at(frequencies, values, frequency, where):
     matches = [index for index, point in enumerate(frequencies) if abs(point / frequency - 1) < 1e-9]
     if not matches:
@@ -488,6 +526,22 @@ def plot_lane_enable(records, colours, path, source):
     save(figure, path, source)
 
 
+def plot_kicks(kicks, bound, colours, path, source):
+    """Peak move of lane 0 against the number of lanes switched at once."""
+    figure, axis = new_figure()
+    for corner, peaks in kicks.items():
+        axis.plot(KICK_COUNTS, peaks, marker="o", color=colours[corner], label=corner)
+    axis.axhline(bound, color="0.3", linestyle=":")
+    axis.set_xticks(KICK_COUNTS)
+    axis.set_xlabel("Lanes disabled or enabled at once")
+    axis.set_ylabel("lane 0 peak move, worse edge (%)")
+    axis.set_ylim(0, 1.2 * bound)
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper left")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, path, source)
+
+
 # Main
 
 def make_plots(run, limits=LIMITS, output=OUTPUT, psrr_run=None):
@@ -531,6 +585,7 @@ def make_plots(run, limits=LIMITS, output=OUTPUT, psrr_run=None):
         raise PlotError("row settle_fast_ramp lists more temperatures than there are line styles")
     ramps = read_ramps(spec, ramp_corners, temperatures)
     enables = read_enable(spec, corners)
+    kicks = read_kicks(spec, corners)
 
     # Draw the figures
     plot_iout_temperature(sweeps, colours, output / "iout_temperature.png", source)
@@ -538,6 +593,7 @@ def make_plots(run, limits=LIMITS, output=OUTPUT, psrr_run=None):
     plot_rejection(rejection, rejection_bound, output / "rejection.png", psrr_source)
     plot_startup(ramps, ramp_corners, temperatures, colours, output / "startup.png", source)
     plot_lane_enable(enables, colours, output / "lane_enable.png", source)
+    plot_kicks(kicks, ENABLE_PEAK_PCT, colours, output / "lanes_at_once.png", source)
 
 
 def main(argv=None):

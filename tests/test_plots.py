@@ -12,7 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUN = ROOT / "tests" / "cases" / "plot_run"
 SCRIPT = ROOT / "doc" / "plots.py"
-FIGURES = ["iout_temperature.png", "trim_error.png", "rejection.png", "startup.png", "lane_enable.png"]
+FIGURES = ["iout_temperature.png", "trim_error.png", "rejection.png", "startup.png", "lane_enable.png", "lanes_at_once.png"]
 LARGEST_FIGURE = 80 * 1024
 
 # Load the script as a module, because doc is no package
@@ -102,6 +102,8 @@ def test_run_names_take_the_longest_corner(name, corner):
         "spec/ramp_fast/slow_temp_-40",
         "spec/lane_enable/slow/lane_enable.txt",
         "spec/lane_enable",
+        "spec/lanes_at_once/slow/post.log",
+        "spec/lane_enable/slow/post.log",
         "commit",
     ],
 )
@@ -138,6 +140,9 @@ def test_missing_file_fails(run, tmp_path, capsys, missing):
         ("limits.toml", "min = 40", "min = forty"),
         ("limits.toml", "samples = 3\ncorners", "samples = 4\ncorners"),
         ("spec/lane_enable/slow/lane_enable.txt", " iout", " lane0"),
+        ("spec/lane_enable/slow/post.log", "lanes_2_peak_pct = 0.6000", "lanes_2_peak_pct = 0.6x00"),
+        ("spec/lane_enable/slow/post.log", "lanes_4_peak_pct = 1.2000", "lanes_4_back_pct = 1.2000"),
+        ("spec/lanes_at_once/slow/post.log", "peak_pct = 2.2000", "peak_pct ="),
         ("commit", "1234abc", "a folder"),
     ],
 )
