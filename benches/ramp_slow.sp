@@ -12,7 +12,10 @@ set num_threads=1
 alterparam tramp=1m
 alterparam tpin=1m
 reset
-tran 500n 1.06m
+
+* Let the step grow to 5 us along the slow ramp
+* The print step alone would hold it to 500 ns over the whole millisecond.
+tran 500n 1.06m 0 5u
 let iout = i(vlane)
 let vr1 = v(xdut.xcore.r1_top) - v(xdut.xcore.r1_bottom)
 let vr2 = v(xdut.xcore.r2_top)
@@ -37,7 +40,7 @@ alterparam en5=0
 alterparam en6=0
 alterparam en7=0
 reset
-tran 500n 1.06m
+tran 500n 1.06m 0 5u
 let iout = i(vlane)
 wrdata settle_alone.txt iout
 let off = vecmax(abs(i(vlane1)))

@@ -7,9 +7,10 @@ eight receive lanes of a serial-link chip on SKY130. It sources 20 uA, or
 and each lane has its own enable pin. It runs from a 3.0 to 3.6 V analog
 supply over -40 to 105 C. After one trim at 27 C and 3.3 V, the 20 uA output
 of lane 0, on 30 mismatch samples at each of tt, slow and fast, with all
-eight lanes enabled and loaded, is within 0.57% (-0.56% to +0.51%) there (row
-``trim_error_20u``), and every lane is within 1.005% (row open, see the pending list: 0.98% at slow and 1.005% at fast against 1.0%) (row
-``trim_every_lane_20u``). A trimmed typical part stays within 1.27% (-1.27% at fast) at
+eight lanes enabled and loaded, is within 0.70% (-0.62% to +0.69%) there (row
+``trim_error_20u``), and every lane is within 0.73% (row
+``trim_every_lane_20u``), with the one code found on the mean of the eight
+lanes. A trimmed typical part stays within 1.27% (-1.27% at fast) at
 the four sign-off corners (row ``function_corners``), which pair each
 process with one end of the supply and temperature ranges. The crossings
 outside them are in the design review.
@@ -123,24 +124,25 @@ Supply order
 VDDA and VCCD may come up in either order. While VCCD is absent every level
 shifter rests at its logic 0, so the trim DAC sits at code 000000, the
 range at 20 uA, and every lane is disabled. With VCCD held at 0 V for 50 us
-after VDDA, a disabled lane sources 0.079 nA at most just before VCCD rises (row
+after VDDA, a disabled lane sources 0.024 nA at most just before VCCD rises (row
 ``vccd_late_lane_off``, at most 1 nA), the pout diode's current, read on the
 gate line, stays within half a trim step of its value at code 000000 (row
 ``vccd_late_before``), and once VCCD has come up with EN0 high, IOUT is
 within half a trim step of that value (row ``vccd_late_after``). No junction
 joins VCCD to VDDA, because the input PMOS of each level shifter sits in an
 n-well of its own tied to VCCD. With VCCD up first and VDDA held at 0 V,
-VCCD draws 2.1 nA (fast) at most (row ``vccd_first_current``, at most 1 uA),
-and a floating VDDA pin stays below 1.2 uV (fast) (row ``vccd_first_float``,
-at most 0.2 V). When VDDA then comes up 50 us after VCCD with code +16 on
-the pins, IOUT rises by 16.00 to 16.01 steps (row ``vccd_first_steps``, 15 to
-17), so every shifter takes its pin's state. Each core has its own start-up
+VCCD draws 1.7 nA (fast) at most (row ``vccd_first_current``, at most 1 uA),
+and a floating VDDA pin stays below 1 uV (fast) (row ``vccd_first_float``,
+at most 0.2 V). When VDDA then comes up 50 us after VCCD with code +24 on
+the pins, IOUT rises by 24.00 to 24.01 steps (row ``vccd_first_steps``, 23 to
+25), so every shifter takes its pin's state. Each core has its own start-up
 leg, which injects until the core's current passes a quarter to a half of
 its running value (rows ``startup_release_*``) and then turns off. On a 10 us
-supply ramp, with all eight lanes enabled, lane 0 is within 1% of its final
-value 17.6 us after the ramp starts at the slowest corner (slow, 105 C,
-row ``settle_fast_ramp``). On a 1 ms ramp it is within 1% by the end of the
-ramp.
+supply ramp lane 0 is within 1% of its final value 17.8 us after the ramp
+starts at the slowest corner with all eight lanes enabled, and 15.3 us with
+lane 0 alone (slow, 105 C, row ``settle_fast_ramp``). On a 1 ms ramp it is
+within 1% by the end of the ramp. These figures come from the clean-clone CI
+run of ``signoff run signoff/ossira.toml`` at commit 05a3263.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
 new value in well under 1 us (row ``range_toggle_back``), because the output
@@ -165,7 +167,8 @@ range, with all eight lanes enabled and loaded, and ramps TRIM4 and RANGE up
 and back at 9 mV/us. The ``supply`` bench reads both supplies at code 000000
 in each range with lane 0 alone enabled, as a reference that serves one
 lane, and then with all eight (see Lanes). The figures below come from the
-run named under Electrical characteristics, at each corner.
+clean-clone CI run of ``signoff run signoff/ossira.toml`` at commit 05a3263,
+at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -186,37 +189,37 @@ run named under Electrical characteristics, at each corner.
      - 0.00 to 2.84
      - 0.00 to 2.39
    * - Output resistance, 20 uA range (GOhm)
-     - 10.2
-     - 14.4
-     - 5.2
-     - 11.3
+     - 9.1
+     - 14.0
+     - 5.1
+     - 10.7
    * - Output resistance, 5 uA range (GOhm)
-     - 30.7
-     - 37.2
-     - 17.8
-     - 30.3
+     - 30.8
+     - 37.8
+     - 18.4
+     - 29.9
    * - VDDA current, lane 0 alone, 20 uA range (uA)
-     - 95.8
-     - 83.6
-     - 110.8
-     - 111.2
+     - 107.2
+     - 93.6
+     - 124.0
+     - 124.4
    * - VDDA current, lane 0 alone, 5 uA range (uA)
-     - 95.8
-     - 83.6
-     - 110.8
-     - 111.2
+     - 107.2
+     - 93.6
+     - 124.0
+     - 124.4
    * - VCCD current, 20 / 5 uA range (nA)
-     - 0.064 / 0.061
-     - 0.025 / 0.025
-     - 4.640 / 4.317
-     - 0.025 / 0.024
+     - 0.063 / 0.060
+     - 0.024 / 0.024
+     - 4.639 / 4.316
+     - 0.024 / 0.024
    * - TRIM4 threshold, rising / falling (V)
-     - 1.016 / 0.833
+     - 1.017 / 0.834
      - 1.099 / 0.690
      - 0.930 / 0.920
      - 1.099 / 0.690
    * - RANGE threshold, rising / falling (V)
-     - 1.016 / 0.833
+     - 1.016 / 0.834
      - 1.099 / 0.692
      - 0.929 / 0.920
      - 1.099 / 0.692
@@ -250,7 +253,8 @@ diode. It is held at 40 dB or more at every frequency from 10 kHz to 1 MHz
 ranges and of codes 0, +31 and -31. Above 1 MHz it falls to a floor set by
 the capacitance from IOUT to nodes that follow VDDA, against the 0.57 pF of
 the load and its route. The ``psrr`` bench gives, on the extractions of both
-leaves:
+leaves (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit
+05a3263):
 
 .. list-table::
    :header-rows: 1
@@ -261,24 +265,24 @@ leaves:
      - 10 MHz
      - 100 MHz
    * - tt
-     - 43.0 dB at 355 kHz (20 uA, code +31)
-     - 47.5 dB
+     - 41.9 dB at 355 kHz (20 uA, code +31)
+     - 45.8 dB
      - 30.8 dB
      - 20.4 dB
    * - slow
-     - 44.7 dB at 316 kHz (20 uA, code +31)
-     - 49.4 dB
+     - 43.7 dB at 335 kHz (20 uA, code +31)
+     - 47.8 dB
      - 31.2 dB
-     - 20.2 dB
+     - 20.1 dB
    * - fast
-     - 42.5 dB at 355 kHz (20 uA, code +31)
-     - 46.8 dB
+     - 41.4 dB at 355 kHz (20 uA, code +31)
+     - 45.0 dB
      - 30.6 dB
      - 20.7 dB
    * - slow_lowres
-     - 42.2 dB at 211 kHz (20 uA, code +31)
-     - 49.4 dB
-     - 32.9 dB
+     - 41.6 dB at 224 kHz (20 uA, code +31)
+     - 47.7 dB
+     - 33.0 dB
      - 20.1 dB
 
 The extracted wiring from nets that follow VDDA to VSSA and to the output
@@ -290,7 +294,8 @@ The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
 the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
 gate of its local mirror with a first-order RC from the diode node: a corner
 at 3.4 MHz or lower holds 40 dB at every frequency up to 100 MHz in every
-case and corner of the run above, while 45 dB would need a filter inside the
+case and corner of the run at commit 5337b15, before the lane enables were
+redrawn, while 45 dB would need a filter inside the
 band, where the lowest points lie below it. The binding point lies near
 15 MHz (27.0 dB at fast, 20 uA range, code -31). For example, 200 kOhm of
 res_high_po into 0.68 pF at the mirror's gates gives 1.2 MHz.
@@ -300,16 +305,160 @@ Lanes
 -----
 
 ``lane_array`` holds eight legs, one a lane. Each leg is four cascoded PMOS
-output units on the shared gate line: unit 1 always feeds the lane's IOUT,
-and units 2 to 4 feed IOUT in the 20 uA range and VSSA in the 5 uA range, so
-each lane's 4:1 ratio rests on its own four units. Each leg has its own
-level shifter for its EN pin and its own steering gates in the VDDA domain.
-With EN low every steering gate of the lane sits at VDDA, so its units carry
-nothing in either range; the low level of the steering gates moves at a
-starved rate, a tenth of a unit each way, so that a lane's units leave
-triode slowly and the shared gate line is kicked little. The pout diode in
-output_stage is one lane's four units wide, so it and every lane mirror 1:1.
-The trim procedure reads lane 0, and its code serves every lane.
+output units: unit 1 always feeds the lane's IOUT, and units 2 to 4 feed
+IOUT in the 20 uA range and VSSA in the 5 uA range, so each lane's 4:1 ratio
+rests on its own four units. Each leg has its own level shifter for its EN
+pin and its own steering gates in the VDDA domain. With EN low every
+steering gate of the lane sits at VDDA, so its units carry nothing in either
+range. The pout diode in output_stage is one lane's four units wide, so it
+and every lane mirror 1:1. The trim procedure reads every lane's pin and
+finds one code for their mean, and that code serves every lane.
+
+An enabled lane's unit gates and cascode gates sit on the shared gate line
+and on pout_c. A disabled lane's sit on a park leg of its own, a 6 um PMOS
+diode at the units' current density with a poly string below it that copies
+pout_c, so a disabled lane adds no load to the gate line. A lane's units
+move about 0.86 pC of gate charge as their steering turns on or off, and
+that charge is always taken from the park leg: on an EN rising edge the
+steering turns on first and the gates move to the gate line about 4 us
+later, and on a falling edge the gates move to park first and the steering
+turns off about 6 us later. The gate line therefore sees only the switches'
+own charge, whichever lanes are switched together.
+
+Enabling and disabling lanes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+You can enable or disable any set of lanes at any time, with one write of
+the EN bus or several. The running lanes move by at most the ``lanes_at_once``
+figure below and are back within 1% well inside its limit. An enabled lane
+carries its current from its park leg within a few microseconds of its EN
+edge and from the gate line after the delay, and it is within 0.5% of its
+final current by the ``lane_turn_on`` figure. A disabled lane's IOUT falls
+below 1 nA once its steering is off.
+
+Lane 0's peak move and its time back within 1%, with lane 7 alone, lanes 6
+and 7, lanes 4 to 7 and lanes 1 to 7 disabled and enabled again together,
+the worse of both edges, and lane 7's turn-on time (``lane_enable`` and
+``lanes_at_once`` benches, clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - One lane (%, us)
+     - Two lanes (%, us)
+     - Four lanes (%, us)
+     - Seven lanes (%, us)
+     - Turn-on to 0.5% (us)
+   * - tt
+     - 0.16 / 0.00
+     - 0.32 / 0.00
+     - 0.64 / 0.00
+     - 1.88 / 3.49
+     - 3.38
+   * - slow
+     - 0.12 / 0.00
+     - 0.26 / 0.00
+     - 0.71 / 0.00
+     - 2.29 / 0.00
+     - 4.20
+   * - fast
+     - 0.37 / 0.00
+     - 0.73 / 0.00
+     - 1.48 / 3.11
+     - 2.65 / 3.60
+     - 2.78
+   * - slow_lowres
+     - 0.11 / 0.00
+     - 0.23 / 0.00
+     - 0.62 / 0.00
+     - 1.99 / 0.00
+     - 3.31
+
+.. figure:: plots/lanes_at_once.png
+
+   Lane 0's peak move against the number of lanes disabled or enabled at
+   once, at every corner (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263). The dotted line is the rows' 5% limit.
+
+At power-up each lane comes up in the state of its EN pin. Without VCCD
+every enable shifter rests at 0, so every lane stays disabled until the chip
+drives its EN pin high. A disabled lane's steering gates follow VDDA from
+the start of the ramp, so it never conducts (row ``lane_off_power_up``). An
+enabled lane leaves park before the reference has any current, so it starts
+with the gate line like the pout diode, and the settling rows hold with
+eight lanes and with lane 0 alone. A park leg draws 1.5 uA a disabled lane
+and nothing for an enabled one, which the supply table below includes.
+Settling to within 1% from the start of the 10 us ramp and from the end of
+the 1 ms ramp, and the largest IOUT of a disabled lane during and after the
+10 us ramp with lane 0 alone (``ramp_fast`` and ``ramp_slow`` benches,
+clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - 10 us ramp, eight lanes (us)
+     - 10 us ramp, lane 0 alone (us)
+     - 1 ms ramp, eight lanes (us)
+     - 1 ms ramp, lane 0 alone (us)
+     - Disabled lane at power-up (nA)
+   * - tt
+     - -40
+     - 15.30
+     - 12.53
+     - 0.00
+     - 0.00
+     - 20.4
+   * - tt
+     - 105
+     - 15.78
+     - 13.40
+     - 0.00
+     - 0.00
+     - 17.9
+   * - slow
+     - -40
+     - 17.32
+     - 14.39
+     - 0.00
+     - 0.00
+     - 53.3
+   * - slow
+     - 105
+     - 17.76
+     - 15.29
+     - 0.00
+     - 0.00
+     - 23.3
+   * - fast
+     - -40
+     - 13.50
+     - 11.11
+     - 0.00
+     - 0.00
+     - 14.2
+   * - fast
+     - 105
+     - 14.04
+     - 11.94
+     - 0.00
+     - 0.00
+     - 10.9
+   * - slow_lowres
+     - -40
+     - 15.08
+     - 12.27
+     - 0.00
+     - 0.00
+     - 15.1
+   * - slow_lowres
+     - 105
+     - 15.58
+     - 13.21
+     - 0.00
+     - 0.00
+     - 17.7
 
 Output unit
 ~~~~~~~~~~~
@@ -383,11 +532,19 @@ The kit's mismatch model gives the same spread for every width at
 L = 20 um, so a unit wider than 20 um buys no matching and only adds gate
 load: W = 20 um, L = 20 um is the smallest unit at that floor, and its
 overdrive lies near the 0.55 V that the gate line's window asks for. The
-table's sigma is one unit's; a lane of four units has half of it. With
-Cf gone and Rf at 15 kOhm (res_high_po, w = 0.69 um, l = 32 um), the
-``loop`` bench reads the gate line's pole as its impedance from a probe
-current, all eight lanes enabled (``signoff run signoff/ossira.toml``,
-commit 5337b15):
+table's sigma is one unit's; a lane of four units has half of it.
+
+The gate line carries Cf, a 3 pF MIM to VDDA (w = l = 38.5 um), and Rf, one
+res_high_po unit of w = 0.69 um and l = 26.7 um (13.1 kOhm at tt). Rf and the
+pout diode's 1/gm must stay above VSG / (3.5 Isum), 27.2 kOhm at slow, or
+the line slews at start-up, and with about 30.6 pF on the line at slow, tau
+stays within 0.9 us up to 29.4 kOhm. Rf puts the line near 28 kOhm, a little
+below the middle of that window, because more load on the lanes' side lowers
+only its upper end. Cf keeps a linear capacitor on the line that output_stage
+holds itself, however many lanes are enabled. The ``loop`` bench reads the
+gate line's pole as its impedance from a probe current, with all eight lanes
+enabled and with lane 0 alone, whose disabled lanes sit on park and off the
+line (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263):
 
 .. list-table::
    :header-rows: 1
@@ -399,53 +556,66 @@ commit 5337b15):
      - VSG (V)
      - Isum, lane 0 (uA)
      - C_gate VSG / (3.5 Isum tau)
+     - tau, lane 0 alone (us)
+     - C_gate, lane 0 alone (pF)
    * - tt
-     - 0.879
-     - 27.35
-     - 32.1
+     - 0.850
+     - 30.29
+     - 28.1
      - 1.562
      - 19.46
-     - 0.71
+     - 0.82
+     - 0.209
+     - 7.46
    * - slow
-     - 0.888
-     - 27.38
-     - 32.4
+     - 0.857
+     - 30.64
+     - 28.0
      - 1.620
      - 17.04
-     - 0.84
+     - 0.97
+     - 0.216
+     - 7.72
    * - fast
-     - 0.864
-     - 27.38
-     - 31.5
+     - 0.836
+     - 29.99
+     - 27.9
      - 1.503
      - 22.44
-     - 0.61
+     - 0.69
+     - 0.202
+     - 7.23
    * - slow_lowres
-     - 0.729
-     - 27.94
-     - 26.1
+     - 0.693
+     - 30.54
+     - 22.7
      - 1.692
      - 22.70
-     - 0.82
+     - 0.94
+     - 0.164
+     - 7.22
 
-tau is no larger than that of the four-unit reference (about 1.0 us at
-slow), and C_gate VSG stays below 3.5 Isum tau at every corner (slew ratio
-under 1), so the line settles linearly rather than slewing at start-up.
+tau stays within 0.9 us and C_gate VSG below 3.5 Isum tau at every corner,
+with eight lanes and with lane 0 alone (slew ratio under 1), so the line
+settles linearly rather than slewing at start-up.
 
 Lane figures
 ~~~~~~~~~~~~
 
 Lane match is the largest deviation of a lane from the eight-lane mean, and
-trim every lane the largest error of any lane after the code found on lane
-0, both read inside the trim bench's transients on the 30 mismatch samples.
-Lane isolation is the lowest ratio, from 10 kHz to 100 MHz, of ripple on
-lane 0's diode ground to ripple across another lane's diode. Lane fault is
-the largest move of lanes 1 to 7 with IOUT0 shorted to VSSA or left open.
-Lane enable is the peak move of lane 0 when lane 7 is disabled and enabled
-again, and the time until lane 0 is back within 1%. Lane off is a disabled
-lane's IOUT in either range. The rows are the project's own, in
-``signoff/ossira.toml``; the figures are the worst over each row's corners
-and samples from the run named under Electrical characteristics.
+trim every lane the largest error of any lane after the one code found on the
+mean of the eight lanes, both read inside the trim bench's transients on the
+30 mismatch samples. Lane isolation is the lowest ratio, from 10 kHz to
+100 MHz, of ripple on lane 0's diode ground to ripple across another lane's
+diode. Lane fault is the largest move of lanes 1 to 7 with IOUT0 shorted to
+VSSA or left open. Lane enable and lanes at once give the peak move of lane 0
+when lane 7, or lanes 1 to 7 together, are disabled and enabled again, and
+the time until lane 0 is back within 1%. Lane turn-on is the time from EN7's
+edge until lane 7 is within 0.5% of its final current. Lane off is a
+disabled lane's IOUT in either range, and lane off at power-up the largest
+IOUT of a disabled lane during and after the 10 us ramp. The rows are the
+project's own, in ``signoff/ossira.toml``; the figures are the worst over
+each row's corners and samples (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263).
 
 .. list-table::
    :header-rows: 1
@@ -459,90 +629,115 @@ and samples from the run named under Electrical characteristics.
    * - ``lane_match_20u``
      - at most 0.5 %
      - 0.3%
-     - 0.3963 %
-     - fast temp=27 vdd=3.3 sample 5
+     - 0.2546 %
+     - fast temp=27 vdd=3.3 sample 27
      - met on the schematic
    * - ``lane_match_5u``
      - at most 1 %
      - 0.6%
-     - 0.5433 %
-     - fast temp=27 vdd=3.3 sample 22
+     - 0.5164 %
+     - fast temp=27 vdd=3.3 sample 14
      - met on the schematic
    * - ``trim_every_lane_20u``
      - at most 1 %
      - -
-     - 1.005 %
-     - fast temp=27 vdd=3.3 sample 29
-     - missed on the schematic
+     - 0.7301 %
+     - fast temp=27 vdd=3.3 sample 7
+     - met on the schematic
    * - ``trim_every_lane_5u``
      - at most 2.5 %
      - -
-     - 1.1956 %
-     - fast temp=27 vdd=3.3 sample 18
+     - 0.9787 %
+     - fast temp=27 vdd=3.3 sample 7
      - met on the schematic
    * - ``lane_isolation``
      - at least 40 dB
      - 60 dB
-     - 58.445 dB
+     - 58.442 dB
      - fast
      - met on the schematic
    * - ``lane_fault``
      - at most 0.1 %
      - -
-     - 0.00017603 %
-     - slow
+     - 0.00022025 %
+     - slow_lowres
      - met on the schematic
    * - ``lane_enable_peak``
      - at most 5 %
      - -
-     - 3.6016 %
-     - tt
+     - 0.366 %
+     - fast
      - met on the schematic
    * - ``lane_enable_back``
      - at most 10 us
      - -
-     - 5.8103 us
+     - 0 us
      - tt
+     - met on the schematic
+   * - ``lanes_at_once_peak``
+     - at most 5 %
+     - -
+     - 2.6475 %
+     - fast
+     - met on the schematic
+   * - ``lanes_at_once_back``
+     - at most 30 us
+     - -
+     - 3.5965 us
+     - fast
+     - met on the schematic
+   * - ``lane_turn_on``
+     - at most 15 us
+     - -
+     - 4.2036 us
+     - slow
+     - met on the schematic
+   * - ``lane_off_power_up``
+     - at most 0.1 uA
+     - -
+     - 0.05329 uA
+     - slow temp=-40
      - met on the schematic
    * - ``lane_off_20u``
      - at most 1 nA
      - -
-     - 0.080608 nA
+     - 0.024406 nA
      - fast
      - met on the schematic
    * - ``lane_off_5u``
      - at most 1 nA
      - -
-     - 0.078961 nA
+     - 0.024358 nA
      - fast
      - met on the schematic
    * - ``eight_lane_supply``
      - at most 80 uA
      - -
-     - 76.319 uA
+     - 77.292 uA
      - tt
      - met on the schematic
    * - ``vccd_late_lane_off``
      - at most 1 nA
      - -
-     - 0.078929 nA
+     - 0.02398 nA
      - fast
      - met on the schematic
 
 .. figure:: plots/lane_enable.png
 
    EN7 and lane 0 while lane 7 is disabled at 40 us and enabled again at
-   70 us, all other lanes running (``lane_enable`` bench, tt and slow).
+   70 us, all other lanes running (``lane_enable`` bench, every corner,
+   clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263).
 
 Supply with one and eight lanes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 VDDA current at code 000000, load currents included, with lane 0 alone
 enabled and with all eight lanes enabled and loaded (``supply`` bench,
-``signoff run signoff/ossira.toml``, commit 5337b15). The
-overhead is the VDDA current less the eight IOUT currents. In the 5 uA range
-each enabled lane steers 15 uA to VSSA, so the supply is the same in both
-ranges and the 5 uA overhead includes the steered current.
+clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263). The overhead is the VDDA current less the eight IOUT currents. In the
+5 uA range each enabled lane steers 15 uA to VSSA, so the supply is the same
+in both ranges and the 5 uA overhead includes the steered current. With lane
+0 alone the seven park legs draw about 10 uA of it.
 
 .. list-table::
    :header-rows: 1
@@ -556,43 +751,47 @@ ranges and the 5 uA overhead includes the steered current.
      - Overhead, 5 uA (uA)
      - Disabled lane, 20 / 5 uA (nA)
    * - tt
-     - 95.8
-     - 95.8
-     - 232.0
-     - 232.0
-     - 76.3
-     - 193.1
-     - 0.066 / 0.065
+     - 107.2
+     - 107.2
+     - 233.0
+     - 233.0
+     - 77.3
+     - 194.0
+     - 0.012 / 0.012
    * - slow
-     - 83.6
-     - 83.6
-     - 202.9
-     - 202.9
-     - 66.6
-     - 168.8
-     - 0.055 / 0.053
+     - 93.6
+     - 93.6
+     - 203.7
+     - 203.7
+     - 67.4
+     - 169.7
+     - 0.011 / 0.011
    * - fast
-     - 110.8
-     - 110.8
-     - 267.9
-     - 267.9
-     - 88.4
-     - 223.0
-     - 0.081 / 0.079
+     - 124.0
+     - 124.0
+     - 269.1
+     - 269.1
+     - 89.6
+     - 224.2
+     - 0.024 / 0.024
    * - slow_lowres
-     - 111.2
-     - 111.2
-     - 270.1
-     - 270.1
-     - 88.5
-     - 224.7
-     - 0.051 / 0.050
+     - 124.4
+     - 124.4
+     - 271.3
+     - 271.3
+     - 89.6
+     - 225.8
+     - 0.011 / 0.011
 
-A disabled lane can pass a brief pulse of a few uA while VDDA ramps,
-because its steering gates' low level starts at VSSA and rises at the
-starved rate. This was seen in the supply bench's waveforms while the lanes
-were designed, and no row holds it. Once the supply has settled, a disabled
-lane is below 1 nA (rows ``lane_off_20u``, ``lane_off_5u`` and
+A disabled lane's steering gates follow VDDA from the start of the supply
+ramp, so it never conducts at power-up: on the 10 us ramp with lane 0 alone
+enabled, lanes 1 to 7 carry 53 nA (slow, -40 C) at most, during and after the
+ramp (row ``lane_off_power_up``, at most 0.1 uA). That largest figure is
+lane 1's share of lane 0's own turn-on edge, through the 1 fF estimated
+between neighbouring IOUT routes, for a few time steps; lanes 2 to 7 stay
+below 6 nA (a rerun of that corner's deck with every lane's current written
+out). Once the supply has settled, a
+disabled lane is below 1 nA (rows ``lane_off_20u``, ``lane_off_5u`` and
 ``vccd_late_lane_off``).
 
 
@@ -804,12 +1003,13 @@ The typical card, ``model/ossira_typical.lib``:
      - relative change of IOUT per volt of VDDA, and the supply it refers to
 
 The largest difference of model and transistors over -40 to 105 C, codes 0,
-+31 and -31 and both ranges, is 0.079% at tt, 0.070% at slow, 0.091% at
-fast and 0.082% at slow_lowres, against the specification's 1%. The
-``model_agreement`` row's planted fault
-(``tests/faults/dac_bit3_sink_units.patch``) gives the bit 3 sink leg sixteen
-units instead of eight. Neither the block runs nor the single points drive
-that leg, and the row fails with 5.52% to 5.59% over its corners at code +31.
++31 and -31 and both ranges, is 0.080% at tt, 0.071% at slow, 0.091% at
+fast and 0.082% at slow_lowres, against the specification's 1%. A DAC leg
+of the wrong size (``tests/faults/dac_bit3_sink_units.patch`` gives the bit 3
+sink leg sixteen units instead of eight) escapes the fit, because neither the
+block runs nor the single points drive that leg. It is caught on the
+VCCD-first bench's code +24, which drives bit 3, and on the full-code steps
+that the noise bench reads.
 
 
 Electrical characteristics
@@ -824,8 +1024,9 @@ range-ratio rows run on signoff's 30 fixed-seed mismatch samples. Both drawn
 leaves, bias_core and output_stage, are simulated from their extracted
 layouts in every row of the whole reference, and lane_array from its
 schematic. Every row reads lane 0 with all eight lanes enabled and loaded,
-except the supply rows, which enable lane 0 alone. Rows named ``stretch`` gate
-nothing.
+except the supply rows, which enable lane 0 alone, and the settling rows,
+which read the later of eight lanes and lane 0 alone. Rows named ``stretch``
+gate nothing.
 
 .. include:: rows_ossira.rst
 
@@ -840,8 +1041,9 @@ The drawn output stage alone, fed by the schematic of the core in the lane:
 The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*``,
 ``vccd_first_*``, ``psrr_band``, ``cosim_*``, ``model_weight_move``,
 ``output_compliance_*``, ``supply_current_corners*``, ``vccd_current`` and
-the lane rows (``lane_*``, ``trim_every_lane_*`` and ``eight_lane_supply``)
-are the project's own, from the cases of the design review, the
+the lane rows (``lane_*``, ``lanes_at_once_*``, ``trim_every_lane_*`` and
+``eight_lane_supply``), the gate line rows (``gate_*``) and
+``full_code_steps`` are the project's own, from the cases of the design review, the
 co-simulation with the trim register and the connection figures above, and
 ``signoff/ossira.toml`` gives the reason for each limit. Every other row is
 the specification's. The ``cosim`` rows read IOUT after reset and after two
@@ -849,8 +1051,8 @@ writes over the bus: code +16 in the 20 uA range must raise IOUT by 16 steps
 within one step, and code -16 in the 5 uA range must give a quarter of 0.84
 times the reset current within the range ratio's 2% and one step.
 
-The stretch row of rejection at 1 MHz (50 dB) is missed: 47.5 dB at tt,
-49.4 dB at slow, 46.8 dB at fast, 49.4 dB at slow_lowres. A stretch row gates
+The stretch row of rejection at 1 MHz (50 dB) is missed: 45.8 dB at tt,
+47.8 dB at slow, 45.0 dB at fast, 47.7 dB at slow_lowres. A stretch row gates
 nothing. The stretch rows of drift at typical (80 ppm/C) are met with
 67.4 ppm/C in the 20 uA range and 67.4 ppm/C in the 5 uA range.
 
@@ -876,27 +1078,28 @@ three codes with the bound:
      - Code -31, .noise / bound / both
      - Row figure
    * - tt
-     - 0.0251%
-     - 0.0312% / 0.1587% / 0.1618%
-     - 0.0196% / 0.0443% / 0.0484%
-     - 0.1618%
+     - 0.0261%
+     - 0.0323% / 0.1587% / 0.1620%
+     - 0.0206% / 0.0443% / 0.0489%
+     - 0.1620%
    * - slow
-     - 0.0229%
-     - 0.0285% / 0.1583% / 0.1608%
-     - 0.0178% / 0.0152% / 0.0234%
-     - 0.1608%
+     - 0.0239%
+     - 0.0295% / 0.1583% / 0.1610%
+     - 0.0188% / 0.0152% / 0.0242%
+     - 0.1610%
    * - fast
-     - 0.0275%
-     - 0.0342% / 0.1604% / 0.1640%
-     - 0.0215% / 0.0616% / 0.0653%
-     - 0.1640%
+     - 0.0286%
+     - 0.0354% / 0.1604% / 0.1642%
+     - 0.0226% / 0.0616% / 0.0657%
+     - 0.1642%
    * - slow_lowres
-     - 0.0260%
-     - 0.0327% / 0.1716% / 0.1747%
-     - 0.0200% / 0.0097% / 0.0222%
-     - 0.1747%
+     - 0.0271%
+     - 0.0338% / 0.1716% / 0.1749%
+     - 0.0210% / 0.0097% / 0.0232%
+     - 0.1749%
 
-Each figure is in percent of 20 uA, rms over 10 kHz to 10 MHz.
+Each figure is in percent of 20 uA, rms over 10 kHz to 10 MHz (clean-clone CI
+run of ``signoff run signoff/ossira.toml``, commit 05a3263).
 
 Each planted fault of ``signoff/ossira.toml``, ``signoff/bias_core.toml`` and
 ``signoff/output_stage.toml``
@@ -910,10 +1113,10 @@ is applied to a copy of the project by the same runs, and each was caught:
      - Caught by
    * - ``sign_swapped``
      - the sign bit's level shifter wired with its outputs swapped
-     - ``function_corners``
+     - ``vccd_first_steps``
    * - ``dac_bit3_sink_units``
      - the bit 3 sink leg with sixteen units instead of eight
-     - ``model_agreement``
+     - ``vccd_first_steps``
    * - ``trim5_reset``
      - TRIM[5] reset to 1 in the trim register
      - ``logic_bench``
@@ -927,7 +1130,11 @@ is applied to a copy of the project by the same runs, and each was caught:
    * - ``lane_unit1_always_on``
      - unit 1's steering device of every lane with its gate on VSSA, so a
        disabled lane still sources 5 uA
-     - ``lane_off_20u``
+     - ``vccd_late_lane_off``
+   * - ``lane_delay_short``
+     - every lane's delay capacitor cut to a tenth, so a lane leaves park
+       before its park leg has settled
+     - ``lanes_at_once_peak``
 
 
 Trim yield

@@ -8,7 +8,9 @@ added nine more (C1 to C9). A review of the complete reference, read as
 netlists, layout script, benches and documents, added the D cases, and a
 review of the planned repair added the A cases. A review of the quiet
 reference added the E cases, and a review of the eight-lane change, by
-reading and hand calculation only, added the B cases.
+reading and hand calculation only, added the B cases. The review of the
+eight lanes at transistor level added the F cases from runs, and a reading
+of its repair plan added the G cases.
 The table gives each failing case, its severity, the fix, and the bench,
 row or test that covers it now. Rows of the locked limits are named by their
 row name, and rows of the project's own are those in ``signoff/ossira.toml``.
@@ -407,8 +409,101 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
      - moderate
      - The steering gates' low level moves at a starved rate, a tenth of
        a unit each way, so a lane's units leave triode slowly.
-     - ``lane_enable`` at tt and slow (rows ``lane_enable_peak`` and
-       ``lane_enable_back``).
+     - Superseded by F1: the starved steering spread a lane's gate charge
+       over a few microseconds but still took it from the gate line.
+       ``lane_enable`` now runs at every corner.
+   * - F1
+     - A running lane moved by 26% when the other seven were switched at
+       once, because each lane's four units moved about 0.86 pC of gate
+       charge on the shared gate line as they entered or left triode.
+     - serious
+     - Each lane parks its unit gates and cascode gates on a park leg of
+       its own (a 6 um PMOS diode at the units' current density, fed from
+       lane_bias, and a poly string that copies pout_c) while its steering
+       turns on or off. A starved delay orders the switches: on enable the
+       steering turns on first and the gates move to the line about 4 us
+       later, on disable the gates leave first. The charge moves on the
+       park leg, never on the line.
+     - ``lanes_at_once`` at every corner (``lanes_at_once_peak``,
+       ``lanes_at_once_back``), ``lane_enable`` at every corner; planted
+       fault ``lane_delay_short``.
+   * - F2
+     - Trimming on lane 0 added a second lane's spread to every other lane,
+       so one lane reached 1.005% at fast.
+     - moderate
+     - ``ossira/trim.py`` finds one code for the mean of the lanes read, and
+       the trim bench trims the mean of its eight lanes.
+     - ``trim`` at tt, slow and fast (``trim_every_lane_20u``,
+       ``trim_every_lane_5u``); ``tests/test_trim.py``.
+   * - F3
+     - The summing mirror's MIM gate filter had been dropped.
+     - moderate
+     - Cf, 3 pF from the gate line to VDDA, is back in sum_mirror and drawn
+       in output_stage, with Rf re-chosen (w = 0.69 um, l = 26.7 um).
+     - ``loop`` at every corner (``gate_tau``, ``gate_slew`` and their
+       lane 0 alone twins); DRC and LVS of output_stage.
+   * - F4
+     - CI reached 33.2 min, a third of it in planted faults after the rows,
+       mostly the DAC fault's model bench at four corners.
+     - moderate
+     - The DAC fault is caught on the full-code steps that the noise bench
+       reads from transients it already runs (row ``full_code_steps``), and
+       the swapped sign on the VCCD-first steps. Each fault now runs a
+       bench of a minute or two a corner.
+     - The clean-clone CI time in the README.
+   * - F5
+     - The 5 uA range saves no current, because each enabled lane steers
+       15 uA to VSSA.
+     - minor
+     - Not done in this change. A 5 uA range that turns units 2 to 4 off
+       would move three quarters of a lane's gate charge on every range
+       change, and the park legs now give a way to do that quietly.
+     - None yet; ``supply`` prints both ranges' eight-lane figures.
+   * - G1
+     - An enable ramp slow enough for seven lanes would leave lane 0 tens of
+       percent low when the late-VCCD row reads it.
+     - serious
+     - The park legs make the transition charge-neutral, so no slow ramp is
+       needed. A lane is on park at its final current within a few
+       microseconds and on the line about 4 us after its EN edge.
+     - ``lane_enable`` (``lane_turn_on``, 15 us to 0.5%) at every corner;
+       ``vccd_late`` at slow and fast.
+   * - G2
+     - Every lane powered up conducting, and the disabled ones turned off
+       together after start-up, so settling with lane 0 alone took up to
+       23.4 us.
+     - serious
+     - A disabled lane's steering gates are driven from its enable shifter
+       through static CMOS, so they follow VDDA from the start of the ramp.
+       Disabled lanes are parked off the gate line, which then carries only
+       the enabled lanes' load.
+     - ``ramp_fast`` and ``ramp_slow`` with eight lanes and with lane 0
+       alone (``settle_fast_ramp``, ``settle_slow_ramp`` read the later),
+       ``lane_off_power_up``, and ``loop`` in both.
+   * - G3
+     - Trimming on a mean would let one dead, mistyped or wrong-range lane
+       through.
+     - serious
+     - The procedure refuses a set with any entry more than 1% from the
+       median, and the test reads each pin.
+     - ``tests/test_trim.py`` (outlier first and last, garbled lane, nine
+       lanes, mean outside the span).
+   * - G4
+     - A starved ramp's kick is worst at fast, where the enable rows did not
+       run.
+     - moderate
+     - The transition no longer depends on a ramp rate. Every enable row
+       runs at every corner.
+     - ``lane_enable`` and ``lanes_at_once`` at tt, slow, fast and
+       slow_lowres.
+   * - G5
+     - A buffer on the gate line alone would need about 5 uA and break the
+       eight-lane supply row.
+     - moderate
+     - No buffer. The park legs draw 1.5 uA a disabled lane and nothing for
+       an enabled one, and lane_bias draws 1.5 uA.
+     - ``supply`` (``eight_lane_supply`` at tt, ``supply_current_corners``
+       with lane 0 alone at every corner).
 
 Crossing corners
 ----------------

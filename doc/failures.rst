@@ -642,3 +642,64 @@ of 0.902% at fast (sample 5), 0.586% at slow and 0.661% at tt, so the row is
 met. In the 5 uA range the worst lane is 1.125% at fast against 2.5%, and
 lane 0 alone stays within 0.66% and 0.93% in the two ranges (rows
 ``trim_error_20u`` and ``trim_error_5u``).
+
+Seven lanes switched at once
+----------------------------
+
+With lanes 1 to 7 disabled and enabled together, lane 0 moved by 26% at tt,
+slow and fast (design review, F1). Each lane's four units move about 0.86 pC
+of gate charge as they enter or leave triode, and the shared gate line took
+it through about 30 kOhm. Slowing the steering alone could not help, because
+seven lanes need a transition of about 14 us for 5%, and the lane must be on
+within 15 us.
+
+Each lane now parks its unit gates on a park leg of its own while its
+steering turns on or off, and moves them to the gate line only once the leg
+has settled. The first cut still gave 32% at enable (scratch runs of the
+seven-lane case on the extracted leaves of commit 845241d, ngspice on
+signoff's tt header). Three paths were left, and each was closed in turn:
+
+1. The cascodes, still on pout_c, moved about 0.2 pC a lane, which reached
+   the pout diode through its bias string. Their gates are now parked too,
+   on a poly string below the park leg that copies pout_c.
+2. The starved pull-up of the delay took its gate from the gate line, so its
+   own triode charge landed there. It now runs from VDDA through two long
+   PMOS with their gates at VSSA.
+3. The park leg was mirrored through a W = 2 um replica, and the narrow
+   device put park 45 mV below the gate line at tt. Both replica and park
+   diode are now 6 um wide, and park sits within 0.3 to 3.5 mV of the line.
+
+The same scratch runs then gave 1.2% at tt, 1.3% at slow and 2.3% at fast
+with seven lanes.
+
+Lane 0 late after a slow steering edge
+--------------------------------------
+
+While the cascodes were not yet parked, the steering gates were starved to a
+microsecond-long edge, with a MIM to VDDA so that a disabled lane stayed off
+at power-up. The starved pull-down had no current until the reference ran,
+so an enabled lane came on about 5 us after the cores, and settling after
+the 10 us ramp reached 21.0 us at slow and 105 C (``signoff sim
+signoff/ossira.toml ramp_fast --corner tt,slow,fast``). With the cascodes
+parked the edge no longer matters, and the steering gates are driven by
+static CMOS from the enable shifter.
+
+Settling with lane 0 alone
+--------------------------
+
+Every lane used to power up conducting, because its steering gate's MIM held
+it at VSSA, and the disabled lanes turned off together once the reference
+had started. With lane 0 alone enabled, settling after the 10 us ramp took
+22.3 us at slow and -40 C and 23.4 us at slow and 105 C (design review, G2).
+Disabled units also sat in triode on the gate line and added about 10 pF.
+
+A disabled lane's steering gates now follow VDDA from the start of the ramp,
+and its unit gates sit on park, off the gate line. The delay capacitor is
+split, 0.3 of it to VDDA, so that an enabled lane leaves park before the
+reference has any current. With the delay's pull-up first from VDDA through
+one long PMOS, an enabled lane left park too early after an EN edge and
+lane 0 moved 9.5% at fast with seven lanes. Two in series, with the split
+capacitor, give 3.4 to 5.9 us after an EN edge and reach the line before the
+cores start at power-up. ``ramp_fast`` at every corner (``signoff sim``,
+working tree at commit a89bde2) then gave 17.8 us at slow and 105 C
+with eight lanes and 15.3 us with lane 0 alone.

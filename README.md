@@ -56,9 +56,9 @@ order VDDA VSSA VCCD IOUT0 ... IOUT7 RANGE TRIM5 ... TRIM0 EN7 ... EN0.
 ## Results
 
 Every row reads lane 0 with all eight lanes enabled and loaded, except the
-supply rows, which enable lane 0 alone. The lane rows are the project's own.
-One row is open: every lane after trim in the 20 uA range, 1.005% against
-1.0% at fast (see `signoff/pending`).
+supply rows, which enable lane 0 alone, and the settling rows, which read
+the later of eight lanes and lane 0 alone. The lane and gate line rows are
+the project's own. No row is open, and `signoff/pending` lists nothing.
 
 | Figure | Result | Limit | View | Run |
 |---|---|---|---|---|
