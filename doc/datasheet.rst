@@ -1144,49 +1144,53 @@ Trim yield
 model at each of tt, slow and fast, at 27 C and 3.3 V, with the procedure
 above. Each sample scales the model's untrimmed current, step gain and range
 ratio by normal draws from a fixed seed, with the sigmas that the trim bench
-measured on the 30 mismatch samples of that corner. The step gain comes from
-``make steps``, which runs the trim bench with its step gain at codes +16 and
--16; no row reads that figure, so sign-off leaves those two transients out.
-Every sample is trimmed with ``ossira.trim``, and the trimmed current is read
-from the model in both ranges.
+measured on the 30 mismatch samples of that corner, and gives the part eight
+lanes, each off the part's current by a draw with the lane sigma and the
+correlation between the two ranges that the same trim runs measured. The
+step gain comes from ``make steps``, which runs the trim bench with its step
+gain at codes +16 and -16; no row reads that figure, so sign-off leaves
+those two transients out. The one code is found with ``ossira.trim`` on the
+mean of the eight lanes, and every lane is read from the model in both
+ranges.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Sigma of untrimmed current, step gain, ratio
-     - Inside 1.0%, 20 uA range
-     - Inside 2.5%, 5 uA range
+     - Sigma of untrimmed current, step gain, ratio, lane (20 / 5 uA)
+     - Inside 1.0%, 20 uA range, lane 0 / every lane
+     - Inside 2.5%, 5 uA range, lane 0 / every lane
      - Rejected
-     - Worst error, 20 uA / 5 uA
+     - Worst error, 20 uA / 5 uA, lane 0 / every lane
    * - tt
-     - 0.720%, 0.553%, 0.170%
-     - 10,000 of 10,000
-     - 10,000 of 10,000
+     - 0.802%, 0.562%, 0.189%, 0.110% / 0.231%
+     - 10,000 / 10,000 of 10,000
+     - 10,000 / 10,000 of 10,000
      - 0
-     - 0.528% / 0.972%
+     - 0.855% / 1.191%, 0.855% / 1.767%
    * - slow
-     - 0.738%, 0.571%, 0.169%
-     - 10,000 of 10,000
-     - 10,000 of 10,000
+     - 0.825%, 0.584%, 0.187%, 0.109% / 0.229%
+     - 10,000 / 10,000 of 10,000
+     - 10,000 / 10,000 of 10,000
      - 0
-     - 0.650% / 1.008%
+     - 0.912% / 1.103%, 0.912% / 1.981%
    * - fast
-     - 0.697%, 0.527%, 0.171%
-     - 10,000 of 10,000
-     - 10,000 of 10,000
+     - 0.775%, 0.533%, 0.190%, 0.111% / 0.233%
+     - 10,000 / 9,999 of 10,000
+     - 10,000 / 10,000 of 10,000
      - 0
-     - 0.782% / 1.179%
+     - 0.918% / 1.199%, 1.015% / 2.256%
 
-These figures come from ``make yield`` on the model cards of the sign-off
-run named under Electrical characteristics and on ``make steps`` run at the
-same commit (5337b15), with the yield script of a later commit that differs
-only in where it reads a run's commit. The corners stand for the process
-spread, and the samples spread only by mismatch about each corner, so the
-run has no distribution of process between the corners. The untrimmed
-currents (16.750 to 23.274 uA) lie well inside the span of 15.27 to 28.99 uA,
-which is why no sample is rejected. The model carries lane 0 alone, so the
-yield leaves out the lane-to-lane spread of row ``trim_every_lane_20u``.
+These figures come from ``make yield`` on the model cards of the
+clean-clone CI run of ``signoff run signoff/ossira.toml`` at commit 05a3263
+and on ``make steps`` run on the same commit, whose working tree then
+differed from it only in documents and in the slow-ramp bench. The corners stand for the process spread, and the
+samples spread only by mismatch about each corner, so the run has no
+distribution of process between the corners. The untrimmed currents (16.691
+to 23.345 uA) lie well inside the span of 15.27 to 28.99 uA, which is why no
+sample is rejected. One part in 10,000 at fast has a lane at 1.015% after
+trim, the tail of the lane spread on top of half a step. The transistor
+runs of row ``trim_every_lane_20u`` (90 samples) reach 0.73%.
 
 .. figure:: plots/trim_yield.png
 

@@ -14,7 +14,7 @@ units with an enable pin; RANGE switches every lane 4:1. Three leaves make
 it: bias_core (the two cores and their start-up) and output_stage (the
 summing mirror, the pout diode and gate line, the trim DAC and the seven
 level shifters) are drawn; lane_array (the eight lane legs, each with its
-enable shifter and steering) is a schematic leaf, not drawn yet.
+enable shifter, steering and park leg) is a schematic leaf, not drawn yet.
 
 ```
           +------------------ bias_core ------------------+
@@ -62,31 +62,39 @@ the project's own. No row is open, and `signoff/pending` lists nothing.
 
 | Figure | Result | Limit | View | Run |
 |---|---|---|---|---|
-| Error after trim, 20 uA range, lane 0 | -0.5612 % (worst, fast temp=27 vdd=3.3 sample 26) | at least -1, at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Error after trim, 5 uA range, lane 0 | 0.888 % (worst, fast temp=27 vdd=3.3 sample 15) | at least -2.5, at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Drift, -40 to 105 C, 20 uA range | 69.25 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Trimmed error at the four corners | -1.2698 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Range ratio 4:1 | 0.51695 % (worst, slow sample 25) | at least -2, at most 2 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Supply rejection at 1 MHz | 46.819 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Supply rejection, 10 kHz to 1 MHz | 42.197 dB (worst, slow_lowres) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Noise, 10 kHz to 10 MHz | 0.17466 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Settling after a 10 us supply ramp | 17.635 us (worst, slow temp=105) | at most 20 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| VDDA current, lane 0 alone, typical | 95.777 uA (worst, tt) | at most 150 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Model against transistors | 0.0907 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Weight move, half to full current | 0.0858 % (worst, fast) | at most 0.1 | block runs, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Lane match, 20 uA range | 0.3963 % (worst, fast temp=27 vdd=3.3 sample 5) | at most 0.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Lane match, 5 uA range | 0.5433 % (worst, fast temp=27 vdd=3.3 sample 22) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Every lane after trim, 20 uA range | 1.005 % (worst, fast temp=27 vdd=3.3 sample 29), open (signoff/pending) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Every lane after trim, 5 uA range | 1.1956 % (worst, fast temp=27 vdd=3.3 sample 18) | at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Lane isolation, 10 kHz to 100 MHz | 58.445 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Lane fault, IOUT0 shorted or open | 0.00017603 % (worst, slow) | at most 0.1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Lane enable, peak move of lane 0 | 3.6016 % (worst, tt) | at most 5 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Lane enable, back within 1% | 5.8103 us (worst, tt) | at most 10 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Disabled lane, 20 uA range | 0.080608 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Disabled lane, 5 uA range | 0.078961 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Eight-lane supply less the lane currents | 76.319 uA (worst, tt) | at most 80 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 5337b15 |
-| Output stage rejection at 1 MHz | 46.227 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, commit 5337b15 |
-| Core start-up | 13.286 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, commit 5337b15 |
+| Error after trim, 20 uA range, lane 0 | 0.6915 % (worst, fast temp=27 vdd=3.3 sample 30) | at least -1, at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Error after trim, 5 uA range, lane 0 | 0.9258 % (worst, fast temp=27 vdd=3.3 sample 30) | at least -2.5, at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Drift, -40 to 105 C, 20 uA range | 69.25 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Trimmed error at the four corners | -1.2691 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Range ratio 4:1 | -0.51936 % (worst, slow sample 25) | at least -2, at most 2 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Supply rejection at 1 MHz | 45.048 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Supply rejection, 10 kHz to 1 MHz | 41.367 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Noise, 10 kHz to 10 MHz | 0.17487 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Settling after a 10 us supply ramp, eight lanes and lane 0 alone | 17.761 us (worst, slow temp=105) | at most 20 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| VDDA current, lane 0 alone, typical | 107.17 uA (worst, tt) | at most 150 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Model against transistors | 0.0912 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Weight move, half to full current | 0.0867 % (worst, fast) | at most 0.1 | block runs, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Gate line tau, eight lanes | 0.85707 us (worst, slow) | at most 0.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Gate line tau, lane 0 alone | 0.21588 us (worst, slow) | at most 0.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Gate line slew ratio, eight lanes | 0.97085 (worst, slow) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Gate line slew ratio, lane 0 alone | 0.97083 (worst, slow) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lane match, 20 uA range | 0.2546 % (worst, fast temp=27 vdd=3.3 sample 27) | at most 0.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lane match, 5 uA range | 0.5164 % (worst, fast temp=27 vdd=3.3 sample 14) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Every lane after trim on the lanes' mean, 20 uA range | 0.7301 % (worst, fast temp=27 vdd=3.3 sample 7) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Every lane after trim on the lanes' mean, 5 uA range | 0.9787 % (worst, fast temp=27 vdd=3.3 sample 7) | at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lane isolation, 10 kHz to 100 MHz | 58.442 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lane fault, IOUT0 shorted or open | 0.00022025 % (worst, slow_lowres) | at most 0.1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lane 7 switched, peak move of lane 0 | 0.366 % (worst, fast) | at most 5 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lane 7 switched, lane 0 back within 1% | 0 us (worst, tt) | at most 10 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lanes 1 to 7 switched at once, peak move of lane 0 | 2.6475 % (worst, fast) | at most 5 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lanes 1 to 7 switched at once, lane 0 back within 1% | 3.5965 us (worst, fast) | at most 30 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Lane turn-on to within 0.5% | 4.2036 us (worst, slow) | at most 15 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Disabled lane during the 10 us supply ramp | 0.05329 uA (worst, slow temp=-40) | at most 0.1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Disabled lane, 20 uA range | 0.024406 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Disabled lane, 5 uA range | 0.024358 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Eight-lane supply less the lane currents | 77.292 uA (worst, tt) | at most 80 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Output stage rejection at 1 MHz | 44.544 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, commit 05a3263 |
+| Core start-up | 13.286 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, commit 05a3263 |
 
 The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating
 conditions, supply order, connection, supply rejection, the lanes (the
