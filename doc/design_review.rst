@@ -446,11 +446,18 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
      - CI reached 33.2 min, a third of it in planted faults after the rows,
        mostly the DAC fault's model bench at four corners.
      - moderate
-     - The DAC fault is caught on the full-code steps that the noise bench
-       reads from transients it already runs (row ``full_code_steps``), and
-       the swapped sign on the VCCD-first steps. Each fault now runs a
-       bench of a minute or two a corner.
-     - The clean-clone CI time in the README.
+     - The VCCD-first bench drives code +24, so that a sink leg of bit 4 or
+       bit 3 of the wrong size shows there, and both the DAC fault and the
+       swapped sign are caught on its steps (row ``vccd_first_steps``, 23
+       to 25). The lane fault is caught on the late-VCCD bench and the
+       planted enable fault on the one-transient ``lanes_at_once`` bench.
+       Each fault now runs a bench of about 20 to 30 s a corner, and the
+       fault stage takes 108 s. The noise bench also prints the full-code
+       steps from transients it already runs (row ``full_code_steps``).
+     - The clean-clone CI time in the README: 31.2 min at commit 602b07f,
+       still over the 30 minutes aimed at, because the park legs made
+       every whole-reference run dearer (design failures, "CI past 30
+       minutes with the park legs").
    * - F5
      - The 5 uA range saves no current, because each enabled lane steers
        15 uA to VSSA.

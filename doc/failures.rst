@@ -703,3 +703,28 @@ capacitor, give 3.4 to 5.9 us after an EN edge and reach the line before the
 cores start at power-up. ``ramp_fast`` at every corner (``signoff sim``,
 working tree at commit a89bde2) then gave 17.8 us at slow and 105 C
 with eight lanes and 15.3 us with lane 0 alone.
+
+CI past 30 minutes with the park legs
+-------------------------------------
+
+The park legs, their delay and their switches add about 30 devices to each
+lane, and every bench of the whole reference carries all eight lanes. One
+trim sample then took 45 s against 17.5 s at the commit before the change
+(``signoff sim signoff/ossira.toml trim --corner tt --samples 2``, both on
+an otherwise idle machine), and ngspice spent 3.7 ms an iteration against
+2.5 ms on a 60 us power-up transient at tt. The first clean-clone CI run of
+the change took 42.7 min (commit e87b03a), 8.9 min of it in planted faults,
+which signoff runs one at a time.
+
+Three changes brought it down, none dropping a corner, row, sample or fault.
+The DAC, sign and lane faults moved to the VCCD-first and late-VCCD benches,
+which run at two corners in about 20 s each, so the fault stage fell from
+532 s to 108 s. The seven-lane case runs one transient, and the two- and
+four-lane cases for the datasheet moved into the lane enable bench, which
+the planted enable fault does not rerun. The slow ramp lets its step grow to
+5 us along the millisecond ramp. Two logic inverters a lane were also
+dropped, because the delay node drives the gates directly. The clean-clone
+CI run at commit 602b07f took 31.2 min with an empty HOME, still 1.2 min
+over the 30 minutes aimed at. The model bench starts last in signoff's
+order of rows and runs alone on half the cores for its last two and a half
+minutes.

@@ -58,7 +58,12 @@ order VDDA VSSA VCCD IOUT0 ... IOUT7 RANGE TRIM5 ... TRIM0 EN7 ... EN0.
 Every row reads lane 0 with all eight lanes enabled and loaded, except the
 supply rows, which enable lane 0 alone, and the settling rows, which read
 the later of eight lanes and lane 0 alone. The lane and gate line rows are
-the project's own. No row is open, and `signoff/pending` lists nothing.
+the project's own. No row is open, and `signoff/pending` lists nothing. The
+figures come from the clean-clone CI run at commit 05a3263; the final
+clean-clone CI run at commit 602b07f, after the slow ramp's step change and
+the documents, gave the same figure for every row of all three
+configurations and took 31.2 minutes with an empty HOME, 1.2 minutes over
+the 30 minutes aimed at (see doc/failures.rst).
 
 | Figure | Result | Limit | View | Run |
 |---|---|---|---|---|
@@ -119,7 +124,7 @@ numpy and matplotlib, a Python with the klayout module (given as
 and `signoff`, the project's sign-off command. Two commands cover the work:
 
     make sim     # about 5 minutes: draws both leaves, prints the typical figures
-    make test    # about 28 minutes on 8 cores: unit tests, then sign-off of all three configurations
+    make test    # about 31 minutes on 8 cores: unit tests, then sign-off of all three configurations
 
 `make sim` draws both leaves and runs the benches `whole`, `supply`, `ratio`,
 `psrr`, `noise`, `loop` and `pins` at tt on their extractions. `make test`
