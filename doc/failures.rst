@@ -728,3 +728,16 @@ CI run at commit 602b07f took 31.2 min with an empty HOME, still 1.2 min
 over the 30 minutes aimed at. The model bench starts last in signoff's
 order of rows and runs alone on half the cores for its last two and a half
 minutes.
+
+NMOS switches alone on pout_c
+-----------------------------
+
+To save devices, the gate and cascode switches of each lane were tried as
+single NMOS devices, since the gate line and pout_c lie at least 1.5 V below
+VDDA. Seven lanes switched together then moved lane 0 by 4.8% at tt and 5.5%
+at slow (scratch runs of the seven-lane case on signoff's headers), against
+1.9% and 2.3% with complementary pairs. pout_c holds only a few hundred fF,
+and the NMOS gates' 3 V swing, no longer cancelled by a PMOS beside it,
+coupled through their overlap capacitance onto it. The switches are pairs
+again, and the delay node drives the lane's gates directly in place of two
+sharpening inverters.
