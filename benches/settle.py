@@ -16,6 +16,13 @@ AVERAGE = 5e-6
 TOLERANCE = 0.01
 
 
+def settled_after(times, values, after):
+    """Last exit from 1% of the mean over the record's last 5 us, from after on."""
+    end = times[-1]
+    final = window_mean(times, values, end - AVERAGE, end)
+    return settle_time(times, values, final, TOLERANCE, start=after)
+
+
 def body(folder, argv):
     parser = argparse.ArgumentParser(description="Settling times from the waveforms of a ramp deck")
     parser.add_argument("--after", type=float, required=True, help="time in s from which settling counts")
@@ -34,20 +41,16 @@ def body(folder, argv):
     print(f"settle: {len(times)} points to {times[-1] * 1e6:g} us in {RECORD}")
 
     # Take each final value over the last 5 us, then the last exit from 1%
-    end = times[-1]
     settled = {}
     for name in options.signals:
-        final = window_mean(times, signals[name], end - AVERAGE, end)
-        settled[name] = settle_time(times, signals[name], final, TOLERANCE, start=options.after)
+        settled[name] = settled_after(times, signals[name], options.after)
         if not (options.alone and name == "iout"):
             print(f"{FIGURES[name]} = {settled[name] * 1e6:.4f}")
 
     # Take the later of eight lanes and lane 0 alone
     if options.alone:
         alone_times, alone = read_waveforms(folder / ALONE, ["iout"])
-        alone_end = alone_times[-1]
-        final = window_mean(alone_times, alone["iout"], alone_end - AVERAGE, alone_end)
-        alone_settled = settle_time(alone_times, alone["iout"], final, TOLERANCE, start=options.after)
+        alone_settled = settled_after(alone_times, alone["iout"], options.after)
         print(f"settle_eight_us = {settled['iout'] * 1e6:.4f}")
         print(f"settle_alone_us = {alone_settled * 1e6:.4f}")
         print(f"settle_us = {max(settled['iout'], alone_settled) * 1e6:.4f}")

@@ -29,6 +29,7 @@ from ossira.measure import (  # noqa: E402
     rejection_cases,
     run_commit,
 )
+from ossira.spice import SimulationError, parse_figures  # noqa: E402
 from ossira.trim import TARGET  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "ossira.limits.toml"
@@ -294,11 +295,10 @@ def post_figures(path, names):
     record = path / "post.log"
     if not record.is_file():
         raise PlotError(f"{path} holds no post.log")
-    figures = {}
-    for line in record.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if name in names:
-            figures[name] = number(value, f"{record}, {name}")
+    try:
+        figures = parse_figures(record.read_text())
+    except SimulationError as error:
+        raise PlotError(f"{record}: {error}") from None
     missing = [name for name in names if name not in figures]
     if missing:
         raise PlotError(f"{record} gives no {', '.join(missing)}")
