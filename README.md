@@ -62,8 +62,10 @@ the project's own. No row is open, and `signoff/pending` lists nothing. The
 figures come from the clean-clone CI run at commit 05a3263; the final
 clean-clone CI run at commit 602b07f, after the slow ramp's step change and
 the documents, gave the same figure for every row of all three
-configurations and took 31.2 minutes with an empty HOME, 1.2 minutes over
-the 30 minutes aimed at (see doc/failures.rst).
+configurations and took 31.2 minutes with an empty HOME. The last one, at
+commit 78a510d, gave the same figures again in 29.3 minutes; the same
+circuit and benches thus sit within about a minute of the 30 minutes aimed
+at (see doc/failures.rst).
 
 | Figure | Result | Limit | View | Run |
 |---|---|---|---|---|
@@ -124,7 +126,7 @@ numpy and matplotlib, a Python with the klayout module (given as
 and `signoff`, the project's sign-off command. Two commands cover the work:
 
     make sim     # about 5 minutes: draws both leaves, prints the typical figures
-    make test    # about 31 minutes on 8 cores: unit tests, then sign-off of all three configurations
+    make test    # 29 to 31 minutes on 8 cores: unit tests, then sign-off of all three configurations
 
 `make sim` draws both leaves and runs the benches `whole`, `supply`, `ratio`,
 `psrr`, `noise`, `loop` and `pins` at tt on their extractions. `make test`
