@@ -250,9 +250,11 @@ Supply rejection
 Supply rejection is the ratio of ripple on VDDA to ripple across the lane's
 diode. It is held at 40 dB or more at every frequency from 10 kHz to 1 MHz
 (row ``psrr_band``) and at 1 MHz (row ``psrr_1mhz``), as the lowest of both
-ranges and of codes 0, +31 and -31. Above 1 MHz it falls to a floor set by
-the capacitance from IOUT to nodes that follow VDDA, against the 0.57 pF of
-the load and its route. The ``psrr`` bench gives, on the extractions of both
+ranges, of codes 0, +31 and -31, and of two enable sets: lane 0 alone
+enabled (EN1 to EN7 low) and all eight lanes enabled. Lane 0 is read in every
+case. Above 1 MHz it falls to a floor set by the capacitance from IOUT to
+nodes that follow VDDA, against the 0.57 pF of the load and its route. With
+all eight lanes enabled, the ``psrr`` bench gives, on the extractions of both
 leaves (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit
 05a3263):
 
@@ -290,8 +292,20 @@ stage's NMOS side adds to the ripple, so these figures lie below those of the
 schematics. See "Rejection trough on the extracted core" in the design
 failures.
 
-The 10 MHz and 100 MHz figures are the lowest of the six cases, always in
-the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
+With lane 0 alone enabled, the gate line holds about a quarter of its
+eight-lane capacitance, so the gate filter passes more ripple. At tt the
+``psrr`` bench then gives 36.97 dB at 1 MHz and 36.13 dB at its lowest, at
+596 kHz, both in the 20 uA range at code +31, against 46.42 dB and 41.93 dB
+for the same case with all eight lanes (``signoff sim signoff/ossira.toml
+psrr --corner tt`` on the working tree after commit 0084927). At slow_lowres
+the same case gives 38.47 dB at 1 MHz and 38.42 dB at 473 kHz with lane 0
+alone, against 47.69 dB and 41.64 dB with all eight lanes. The rows
+``psrr_1mhz``, ``psrr_band``, ``psrr_1mhz_alone`` and ``psrr_band_alone`` are
+therefore open, and ``signoff/pending`` lists them until the gate filter is
+repaired.
+
+The 10 MHz and 100 MHz figures in the table are the lowest of the six
+eight-lane cases, always in the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
 gate of its local mirror with a first-order RC from the diode node: a corner
 at 3.4 MHz or lower holds 40 dB at every frequency up to 100 MHz in every
 case and corner of the run at commit 5337b15, before the lane enables were
@@ -1039,7 +1053,7 @@ The drawn output stage alone, fed by the schematic of the core in the lane:
 .. include:: rows_output_stage.rst
 
 The rows ``range_toggle_*``, ``startup_release_*``, ``vccd_late_*``,
-``vccd_first_*``, ``psrr_band``, ``cosim_*``, ``model_weight_move``,
+``vccd_first_*``, ``psrr_band``, ``psrr_*_alone``, ``cosim_*``, ``model_weight_move``,
 ``output_compliance_*``, ``supply_current_corners*``, ``vccd_current`` and
 the lane rows (``lane_*``, ``lanes_at_once_*``, ``trim_every_lane_*`` and
 ``eight_lane_supply``), the gate line rows (``gate_*``) and
@@ -1224,9 +1238,11 @@ Electrical characteristics.
 
 .. figure:: plots/rejection.png
 
-   Supply rejection against frequency, both ranges at codes 0, +31 and -31
-   (``psrr`` bench). The specification's row is held at 1 MHz, and the row
-   ``psrr_band`` holds 40 dB at every point from 10 kHz to 1 MHz.
+   Supply rejection against frequency, both ranges at codes 0, +31 and -31,
+   with lane 0 alone enabled (upper panels) and all eight lanes enabled
+   (lower panels) (``psrr`` bench). The specification's row is held at
+   1 MHz, and the row ``psrr_band`` holds 40 dB at every point from 10 kHz
+   to 1 MHz.
 
 .. figure:: plots/startup.png
 

@@ -23,10 +23,12 @@ sys.path.insert(0, str(ROOT))
 
 from ossira.measure import (  # noqa: E402
     REJECTION_CODES,
+    REJECTION_LANE_SETS,
     REJECTION_RANGES,
     MeasurementError,
     read_waveforms,
     rejection_cases,
+    rejection_sweep_file,
     run_commit,
 )
 from ossira.spice import SimulationError, parse_figures  # noqa: E402
@@ -52,6 +54,7 @@ KICK_FIGURES = {
 }
 CODE_COLOURS = {0: "C0", 31: "C1", -31: "C3"}
 RANGE_STYLES = {0: "-", 1: "--"}
+SET_TITLES = {1: "lane 0 alone enabled", 8: "all eight lanes enabled"}
 TEMPERATURE_STYLES = ["-", "--", ":"]
 WHERE_SAMPLE = re.compile(r"^(?P<corner>\S+)(?: .*)? sample (?P<sample>\d+)$")
 
@@ -330,7 +333,7 @@ def sweep_at(frequencies, values, frequency, where):
 
 
 def read_rejection(spec, corners):
-    """Rejection sweeps of the six cases at every corner present."""
+    """Rejection sweeps of the twelve cases at every corner present, by corner and enable set."""
     folder = folder_of(spec, "psrr")
     sweeps = {}
     for path, corner, settings in run_folders(folder, corners):
@@ -340,7 +343,7 @@ def read_rejection(spec, corners):
         # Read the case lines that the 1 MHz figures came from
         log = path / "run.log"
         try:
-            cases = {case.name: case for case in rejection_cases(log.read_text())}
+            cases = rejection_cases(log.read_text(), REJECTION_LANE_SETS.values())
         except OSError as error:
             raise PlotError(f"cannot read {log}: {error.strerror}") from None
         except MeasurementError as error:
@@ -348,22 +351,20 @@ def read_rejection(spec, corners):
         print(f"read {log} ({len(cases)} cases)")
 
         # Read each sweep and hold it to its case line
-        sweeps[corner] = {}
-        for rng, range_name in REJECTION_RANGES.items():
-            for code, code_name in REJECTION_CODES.items():
-                record = path / f"rejection_rng{rng}_code{code}.txt"
-                if not record.is_file():
-                    raise PlotError(f"{record} is missing; the psrr bench writes it, so rerun psrr or give --psrr")
-                frequencies, signals = waveforms(record, ["rejection"], scale="frequency")
-                name = f"{range_name}_{code_name}"
-                at_case = sweep_at(frequencies, signals["rejection"], CASE_FREQUENCY, record)
-                if abs(at_case - cases[name].rejection_db) > CASE_AGREEMENT_DB:
-                    raise PlotError(
-                        f"{record} gives {at_case:.4f} dB at 1 MHz, but the log gives "
-                        f"{cases[name].rejection_db:.4f} dB for case {name}"
-                    )
-                sweeps[corner][rng, code] = (np.array(frequencies), np.array(signals["rejection"]))
-                print(f"read {record} ({len(frequencies)} points)")
+        sweeps[corner] = {lanes: {} for lanes in REJECTION_LANE_SETS}
+        for case in cases:
+            record = path / rejection_sweep_file(case.lanes, case.rng, case.code)
+            if not record.is_file():
+                raise PlotError(f"{record} is missing; the psrr bench writes it, so rerun psrr or give --psrr")
+            frequencies, signals = waveforms(record, ["rejection"], scale="frequency")
+            at_case = sweep_at(frequencies, signals["rejection"], CASE_FREQUENCY, record)
+            if abs(at_case - case.rejection_db) > CASE_AGREEMENT_DB:
+                raise PlotError(
+                    f"{record} gives {at_case:.4f} dB at 1 MHz, but the log gives "
+                    f"{case.rejection_db:.4f} dB for case {case.name}"
+                )
+            sweeps[corner][case.lanes][case.rng, case.code] = (np.array(frequencies), np.array(signals["rejection"]))
+            print(f"read {record} ({len(frequencies)} points)")
     return {corner: sweeps[corner] for corner in corners if corner in sweeps}
 
 
@@ -439,17 +440,21 @@ def plot_trim_error(errors, bounds, colours, path, source):
 
 
 def plot_rejection(sweeps, bound, path, source):
-    figure, axes = new_figure(1, len(sweeps), sharey=True, squeeze=False)
-    for axis, (corner, cases) in zip(axes[0], sweeps.items()):
-        for (rng, code), (frequencies, rejection) in cases.items():
-            axis.semilogx(frequencies, rejection, color=CODE_COLOURS[code], linestyle=RANGE_STYLES[rng])
-        axis.plot([CASE_FREQUENCY], [bound], marker="^", color="k", markersize=6, linestyle="none")
-        axis.axhline(bound, color="0.3", linestyle=":", linewidth=0.8)
-        axis.axvline(CASE_FREQUENCY, color="0.3", linestyle=":", linewidth=0.8)
-        axis.set_xlabel("Frequency (Hz)")
-        axis.grid(True, which="both", alpha=0.3)
-        axis.set_title(corner, fontsize=8)
-    axes[0][0].set_ylabel("Supply rejection (dB)")
+    # One row of panels for each enable set, one column for each corner
+    figure, axes = new_figure(len(REJECTION_LANE_SETS), len(sweeps), sharex=True, sharey=True, squeeze=False)
+    for column, (corner, by_set) in enumerate(sweeps.items()):
+        for row, lanes in enumerate(REJECTION_LANE_SETS):
+            axis = axes[row][column]
+            for (rng, code), (frequencies, rejection) in by_set[lanes].items():
+                axis.semilogx(frequencies, rejection, color=CODE_COLOURS[code], linestyle=RANGE_STYLES[rng])
+            axis.plot([CASE_FREQUENCY], [bound], marker="^", color="k", markersize=6, linestyle="none")
+            axis.axhline(bound, color="0.3", linestyle=":", linewidth=0.8)
+            axis.axvline(CASE_FREQUENCY, color="0.3", linestyle=":", linewidth=0.8)
+            axis.grid(True, which="both", alpha=0.3)
+            axis.set_title(f"{corner}, {SET_TITLES[lanes]}", fontsize=8)
+        axes[-1][column].set_xlabel("Frequency (Hz)")
+    for row in axes:
+        row[0].set_ylabel("Supply rejection (dB)")
 
     # Share one legend below the panels
     handles = [

@@ -321,38 +321,83 @@ def agreement_pct(first, second):
 
 
 # Supply rejection cases, as the psrr deck prints them
+# An enable set is named by its lane count: lane 0 alone, or all eight lanes
+REJECTION_LANE_SETS = {1: "alone", 8: "eight"}
 REJECTION_RANGES = {0: "20u", 1: "5u"}
 REJECTION_CODES = {0: "c0", 31: "p31", -31: "m31"}
 OP_TOLERANCE_PCT = 0.1
+
+# Lanes 1 to 7 together must carry lanes-1 times lane 0's current, within
+# half a lane, so that one lane that is on where it should be off fails
+ENABLE_TOLERANCE_LANES = 0.5
 CASE_LINE = re.compile(
-    r"^case rng=(?P<rng>\S+) code=(?P<code>\S+) iout_op=(?P<iout_op>\S+)"
-    r" iout_tran=(?P<iout_tran>\S+) rejection_db=(?P<rejection_db>\S+)\s*$"
+    r"^case lanes=(?P<lanes>\S+) rng=(?P<rng>\S+) code=(?P<code>\S+) iout_op=(?P<iout_op>\S+)"
+    r" iout_tran=(?P<iout_tran>\S+) iout_others=(?P<iout_others>\S+) rejection_db=(?P<rejection_db>\S+)\s*$"
 )
 LADDER = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
 TRANSIENT_OP = "Transient op finished successfully"
 
 
+def rejection_case_name(lanes, rng, code):
+    """Name of one case, such as alone_20u_p31."""
+    return f"{REJECTION_LANE_SETS[lanes]}_{REJECTION_RANGES[rng]}_{REJECTION_CODES[code]}"
+
+
+def rejection_lane_count(lane_set):
+    """Lane count of an enable set given by name."""
+    for lanes, name in REJECTION_LANE_SETS.items():
+        if name == lane_set:
+            return lanes
+    known = ", ".join(REJECTION_LANE_SETS.values())
+    raise MeasurementError(f"unknown enable set {lane_set!r}; the known sets are {known}")
+
+
 @dataclass(frozen=True)
 class RejectionCase:
-    """One range and code of the supply rejection bench."""
+    """One enable set, range and code of the supply rejection bench."""
 
-    name: str
+    lanes: int
+    rng: int
+    code: int
     iout_op: float
     iout_tran: float
+    iout_others: float
     rejection_db: float
+
+    @property
+    def name(self):
+        return rejection_case_name(self.lanes, self.rng, self.code)
+
+    @property
+    def lane_set(self):
+        return REJECTION_LANE_SETS[self.lanes]
 
     @property
     def op_differ_pct(self):
         """Operating point IOUT against the ramp transient's, in percent."""
         return 100.0 * abs(self.iout_op / self.iout_tran - 1.0)
 
+    @property
+    def lanes_on(self):
+        """Current of lanes 1 to 7 in the ramp transient, in units of lane 0's."""
+        return self.iout_others / self.iout_tran
 
-def rejection_cases(text):
-    """Read every range and code case from a psrr log, in the order printed.
 
-    Each of the six cases must appear exactly once, with finite values and
-    positive currents.
+def rejection_cases(text, lane_sets):
+    """Read every case of the named enable sets from a psrr log, in the order printed.
+
+    Each case of those sets, both ranges and codes 0, +31 and -31 must appear
+    exactly once, with finite values and positive lane 0 currents, and no
+    other case may appear. Lanes 1 to 7 must be on or off as the set says.
     """
+    lane_sets = list(lane_sets)
+    if not lane_sets:
+        raise MeasurementError("no enable sets given")
+    if len(set(lane_sets)) != len(lane_sets):
+        raise MeasurementError(f"enable sets {', '.join(map(str, lane_sets))} name one set twice")
+    counts = [rejection_lane_count(lane_set) for lane_set in lane_sets]
+
+    # Read each case line
     cases = {}
     for line in text.splitlines():
         if not line.startswith("case"):
@@ -361,31 +406,49 @@ def rejection_cases(text):
         if not match:
             raise MeasurementError(f"unreadable case line: {line!r}")
         try:
+            lanes = int(match["lanes"])
             rng = int(match["rng"])
             code = int(match["code"])
         except ValueError:
             raise MeasurementError(f"unreadable case line: {line!r}") from None
+        if lanes not in REJECTION_LANE_SETS:
+            raise MeasurementError(f"unknown enable set of {lanes} lanes: {line!r}")
         if rng not in REJECTION_RANGES or code not in REJECTION_CODES:
             raise MeasurementError(f"unknown case: range {rng}, code {code}")
-        name = f"{REJECTION_RANGES[rng]}_{REJECTION_CODES[code]}"
+        name = rejection_case_name(lanes, rng, code)
+        if lanes not in counts:
+            raise MeasurementError(
+                f"case {name} is of enable set {REJECTION_LANE_SETS[lanes]}, which this run does not expect"
+            )
         if name in cases:
             raise MeasurementError(f"case {name} appears twice")
         try:
             values = _finite(
-                [match["iout_op"], match["iout_tran"], match["rejection_db"]],
+                [match[key] for key in ("iout_op", "iout_tran", "iout_others", "rejection_db")],
                 f"values of case {name}",
             )
         except ValueError:
             raise MeasurementError(f"unreadable case line: {line!r}") from None
         if values[0] <= 0 or values[1] <= 0:
-            raise MeasurementError(f"case {name} has a current that is not positive")
-        cases[name] = RejectionCase(name, *values)
-    expected = {
-        f"{rng_name}_{code_name}"
-        for rng_name in REJECTION_RANGES.values()
-        for code_name in REJECTION_CODES.values()
-    }
-    missing = sorted(expected - set(cases))
+            raise MeasurementError(f"case {name} has a lane 0 current that is not positive")
+        case = RejectionCase(lanes, rng, code, *values)
+
+        # Check that the other lanes follow the enable set
+        if abs(case.lanes_on - (lanes - 1)) > ENABLE_TOLERANCE_LANES:
+            raise MeasurementError(
+                f"lanes 1 to 7 of case {name} carry {case.lanes_on:.3f} times lane 0's current, "
+                f"not {lanes - 1}, so the enable set did not take hold"
+            )
+        cases[name] = case
+
+    # Check that no case is missing
+    expected = [
+        rejection_case_name(lanes, rng, code)
+        for lanes in counts
+        for rng in REJECTION_RANGES
+        for code in REJECTION_CODES
+    ]
+    missing = [name for name in expected if name not in cases]
     if missing:
         raise MeasurementError(f"cases missing from the log: {', '.join(missing)}")
     return list(cases.values())
@@ -421,9 +484,9 @@ SWEEP_PER_DECADE = 40
 GRID_TOLERANCE = 1e-5
 
 
-def rejection_sweep_file(rng, code):
+def rejection_sweep_file(lanes, rng, code):
     """File name of one case's sweep, as the psrr deck writes it."""
-    return f"rejection_rng{rng}_code{code}.txt"
+    return f"rejection_lanes{lanes}_rng{rng}_code{code}.txt"
 
 
 def read_rejection_sweep(path):

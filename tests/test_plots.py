@@ -76,8 +76,12 @@ def test_readers_keep_the_values(run):
 
     rejection = plots.read_rejection(run / "spec", corners)
     assert list(rejection) == ["slow_lowres"]
-    frequencies, values = rejection["slow_lowres"][0, -31]
+    assert sorted(rejection["slow_lowres"]) == [1, 8]
+    frequencies, values = rejection["slow_lowres"][8][0, -31]
     assert values[1] == pytest.approx(49.9)
+    frequencies, values = rejection["slow_lowres"][1][0, -31]
+    assert values[1] == pytest.approx(40.9)
+    assert len(rejection["slow_lowres"][1]) == len(rejection["slow_lowres"][8]) == 6
 
 
 @pytest.mark.parametrize(
@@ -96,7 +100,8 @@ def test_run_names_take_the_longest_corner(name, corner):
         "spec/drift/slow/sweep_5u.txt",
         "spec/drift/slow_lowres",
         "spec/psrr/slow_lowres/run.log",
-        "spec/psrr/slow_lowres/rejection_rng1_code-31.txt",
+        "spec/psrr/slow_lowres/rejection_lanes8_rng1_code-31.txt",
+        "spec/psrr/slow_lowres/rejection_lanes1_rng0_code0.txt",
         "spec/psrr",
         "spec/ramp_fast/slow_lowres_temp_105/settle.txt",
         "spec/ramp_fast/slow_temp_-40",
@@ -133,10 +138,14 @@ def test_missing_file_fails(run, tmp_path, capsys, missing):
         ("spec/drift/slow_lowres/sweep_5u.txt", " 3.2500000000e+01", " 3.0000000000e+01"),
         ("spec/ramp_fast/slow_temp_105/settle.txt", "4.2000000000e-02", ""),
         ("spec/ramp_fast/slow_temp_105/settle.txt", " vr2", " vr3"),
-        ("spec/psrr/slow_lowres/rejection_rng0_code31.txt", "5.1800000000e+01", "inf"),
-        ("spec/psrr/slow_lowres/rejection_rng0_code31.txt", "1.0000000000e+06", "1.1000000000e+06"),
+        ("spec/psrr/slow_lowres/rejection_lanes8_rng0_code31.txt", "5.1800000000e+01", "inf"),
+        ("spec/psrr/slow_lowres/rejection_lanes8_rng0_code31.txt", "1.0000000000e+06", "1.1000000000e+06"),
+        ("spec/psrr/slow_lowres/rejection_lanes1_rng1_code-31.txt", "4.3200000000e+01", "4.3300000000e+01"),
         ("spec/psrr/slow_lowres/run.log", "rejection_db=51.8", "rejection_db=51.7"),
         ("spec/psrr/slow_lowres/run.log", "code=-31", "code=-30"),
+        ("spec/psrr/slow_lowres/run.log", "lanes=1 rng=1 code=0", "lanes=2 rng=1 code=0"),
+        ("spec/psrr/slow_lowres/run.log", "lanes=8 rng=0 code=0", "lanes=8 rng=0 code=31"),
+        ("spec/psrr/slow_lowres/run.log", "others=0 rejection_db=45.9", "others=6.37354E-06 rejection_db=45.9"),
         ("limits.toml", "min = 40", "min = forty"),
         ("limits.toml", "samples = 3\ncorners", "samples = 4\ncorners"),
         ("spec/lane_enable/slow/lane_enable.txt", " iout", " lane0"),

@@ -56,9 +56,15 @@ order VDDA VSSA VCCD IOUT0 ... IOUT7 RANGE TRIM5 ... TRIM0 EN7 ... EN0.
 ## Results
 
 Every row reads lane 0 with all eight lanes enabled and loaded, except the
-supply rows, which enable lane 0 alone, and the settling rows, which read
-the later of eight lanes and lane 0 alone. The lane and gate line rows are
-the project's own. No row is open, and `signoff/pending` lists nothing. The
+supply rows, which enable lane 0 alone, the supply rejection rows, which
+take the lower of lane 0 alone and all eight lanes enabled, and the settling
+rows, which read the later of eight lanes and lane 0 alone. The lane and
+gate line rows are the project's own. With lane 0 alone enabled, the gate
+filter passes more supply ripple, and the rejection falls to 36.97 dB at
+1 MHz at tt (20 uA range, code +31). So `psrr_1mhz`, `psrr_band`,
+`psrr_1mhz_alone` and `psrr_band_alone` are open, and `signoff/pending`
+lists them. The supply rejection figures below were taken with all eight
+lanes enabled, before the lane 0 alone cases were added. The
 figures come from the clean-clone CI run at commit 05a3263; the final
 clean-clone CI run at commit 602b07f, after the slow ramp's step change and
 the documents, gave the same figure for every row of all three
@@ -74,8 +80,8 @@ at (see doc/failures.rst).
 | Drift, -40 to 105 C, 20 uA range | 69.25 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
 | Trimmed error at the four corners | -1.2691 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
 | Range ratio 4:1 | -0.51936 % (worst, slow sample 25) | at least -2, at most 2 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Supply rejection at 1 MHz | 45.048 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Supply rejection, 10 kHz to 1 MHz | 41.367 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Supply rejection at 1 MHz, all eight lanes | 45.048 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
+| Supply rejection, 10 kHz to 1 MHz, all eight lanes | 41.367 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
 | Noise, 10 kHz to 10 MHz | 0.17487 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
 | Settling after a 10 us supply ramp, eight lanes and lane 0 alone | 17.761 us (worst, slow temp=105) | at most 20 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
 | VDDA current, lane 0 alone, typical | 107.17 uA (worst, tt) | at most 150 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
