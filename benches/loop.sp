@@ -76,7 +76,8 @@ let gate_r = zgate[0]
 set gate_plot = $curplot
 
 * Output gate line, with lane 0 alone enabled
-* Disabled lanes leave the line, so its capacitance and tau are lower here.
+* Disabled lanes leave the line with their share of the filter resistance,
+* so its capacitance falls and its resistance rises together here.
 alterparam en1=0
 alterparam en2=0
 alterparam en3=0

@@ -53,7 +53,7 @@ BLOCKS = [
     ],
     "XOUT VDDA 0 VCCD stage_pg_p stage_pc_p stage_pg_c stage_pc_c RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
     "+ gate pout pout_c nsum nsum_c s s_n t4 t4_n t3 t3_n t2 t2_n t1 t1_n t0 t0_n range_hv range_hv_n output_stage",
-    "XLANES VDDA 0 VCCD gate pout_c range_hv range_hv_n EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0",
+    "XLANES VDDA 0 VCCD gate pout pout_c range_hv range_hv_n EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0",
     "+ IOUT IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 lane_array",
 ]
 

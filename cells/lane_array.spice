@@ -9,7 +9,7 @@
 * settled, at the gate line's own voltage. The order is set by dly, a starved
 * ramp of a few microseconds: on enable the steering turns on first and the
 * gate follows, on disable the gate leaves first and the steering follows.
-.subckt lane_leg VDDA VSSA VCCD gate pout_c range range_n lane_bias EN IOUT
+.subckt lane_leg VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN IOUT
 
 * Enable level shifter
 * SPICE names ignore case, so the shifted pair must not be called en.
@@ -59,6 +59,18 @@ XTLN gate line lane_gate VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=
 XTLP gate line_n lane_gate VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTPN park_node park_n lane_gate VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTPP park_node park lane_gate VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Gate filter share
+* An enabled lane joins its own share of the gate filter's resistance from
+* pout to the gate line, so that the line's time constant, and with it the
+* supply rejection, moves little with the number of lanes enabled. Eight
+* shares in parallel with Rf come to 13.1 kOhm at tt. The share joins and
+* leaves with the lane's gates, while pout and the line sit at one voltage,
+* so it moves no charge. Its switch sits at pout, whose own charge the pout
+* diode takes up in tens of nanoseconds.
+XSHN pout line share VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSHP pout line_n share VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSH share gate VDDA sky130_fd_pr__res_high_po w=0.35 l=105
 
 * Cascode gate switches
 * The cascodes move about 0.2 pC a lane on pout_c, which reaches the pout
@@ -115,7 +127,7 @@ XS4 IOUT iout_gate steer4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1
 XSD4 VSSA dump_gate steer4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends lane_leg
 
-.subckt lane_array VDDA VSSA VCCD gate pout_c range range_n EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0
+.subckt lane_array VDDA VSSA VCCD gate pout pout_c range range_n EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0
 + IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7
 
 * Lane bias from the gate line
@@ -125,12 +137,12 @@ XBP lane_bias gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=20 ad=1.74 as=1.
 XBN lane_bias lane_bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=6 L=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Legs
-XLANE0 VDDA VSSA VCCD gate pout_c range range_n lane_bias EN0 IOUT0 lane_leg
-XLANE1 VDDA VSSA VCCD gate pout_c range range_n lane_bias EN1 IOUT1 lane_leg
-XLANE2 VDDA VSSA VCCD gate pout_c range range_n lane_bias EN2 IOUT2 lane_leg
-XLANE3 VDDA VSSA VCCD gate pout_c range range_n lane_bias EN3 IOUT3 lane_leg
-XLANE4 VDDA VSSA VCCD gate pout_c range range_n lane_bias EN4 IOUT4 lane_leg
-XLANE5 VDDA VSSA VCCD gate pout_c range range_n lane_bias EN5 IOUT5 lane_leg
-XLANE6 VDDA VSSA VCCD gate pout_c range range_n lane_bias EN6 IOUT6 lane_leg
-XLANE7 VDDA VSSA VCCD gate pout_c range range_n lane_bias EN7 IOUT7 lane_leg
+XLANE0 VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN0 IOUT0 lane_leg
+XLANE1 VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN1 IOUT1 lane_leg
+XLANE2 VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN2 IOUT2 lane_leg
+XLANE3 VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN3 IOUT3 lane_leg
+XLANE4 VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN4 IOUT4 lane_leg
+XLANE5 VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN5 IOUT5 lane_leg
+XLANE6 VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN6 IOUT6 lane_leg
+XLANE7 VDDA VSSA VCCD gate pout pout_c range range_n lane_bias EN7 IOUT7 lane_leg
 .ends lane_array

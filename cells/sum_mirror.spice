@@ -2,13 +2,15 @@
 .subckt sum_mirror VDDA VSSA pg_p pc_p pg_c pc_c nsum nsum_c pout pout_c gate
 
 * Core gate line filters
-* Each core's gate line reaches its copies through 400 kOhm, and the copies'
-* own Cgs (about 0.9 pF, to VDDA) holds the far end to VDDA at 1 MHz. A MIM
-* there slowed the PTAT start-up by 4 us at slow, so none is added.
+* Each core's gate line reaches its copies through a long poly resistor, and
+* the copies' own Cgs (about 0.9 pF, to VDDA) holds the far end to VDDA at
+* 1 MHz. A MIM there slowed the PTAT start-up by 4 us at slow, so none is
+* added. The CTAT line, whose copies carry most of the ripple near 400 kHz,
+* takes 800 kOhm; the PTAT line gains nothing past 400 kOhm.
 * The body terminals go to VDDA because the resistors sit over an n-well
 * tied to VDDA, which keeps their parasitic capacitance off VSSA.
 XRGP pg_p pg_p_filtered VDDA sky130_fd_pr__res_high_po w=0.35 l=400
-XRGC pg_c pg_c_filtered VDDA sky130_fd_pr__res_high_po w=0.35 l=400
+XRGC pg_c pg_c_filtered VDDA sky130_fd_pr__res_high_po w=0.35 l=800
 
 * PTAT weight a1, in quarters of a core device
 XMP1 ptat_mid pg_p_filtered VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -79,14 +81,15 @@ XRP5 pout_bias4 pout_bias5 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 XRP6 pout_bias5 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 
 * Output gate line filter
-* Rf plus the pout diode's 1/gm (12 to 16 kOhm) must stay above VSG / (3.5
-* Isum), 27.2 kOhm at slow, or the line slews at start-up. With Cf the line
-* holds about 30.6 pF at slow, so tau stays within 0.9 us up to 29.4 kOhm.
-* Cf is 3 pF, which leaves that window 8% wide. Rf (13.1 kOhm at tt, 14.3
-* kOhm at slow) puts the line at 28.0 kOhm, below the middle, because more
-* load on the lanes' side lowers only the upper end. Cf also keeps a linear
-* capacitor on the line, however many lanes are enabled.
-XRF pout gate VDDA sky130_fd_pr__res_high_po w=0.69 l=26.7
-XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+* Each enabled lane brings its own share of the filter resistance (in
+* lane_array) along with its units' gate load, so Rf here is only the part
+* that holds the line with no lane enabled, about 0.85 MOhm in 34 units.
+* With all eight shares in parallel the line sees 13.1 kOhm plus the pout
+* diode's 1/gm (12 to 16 kOhm), which must stay above VSG / (3.5 Isum),
+* 27.2 kOhm at slow, or the line slews at start-up. Cf sets the time
+* constant with few lanes: 3.8 pF puts lane 0 alone near 0.8 us at tt,
+* while eight lanes (about 31 pF in all) stay within 0.9 us at slow.
+XRF pout gate VDDA sky130_fd_pr__res_high_po w=0.35 l=850
+XCF gate VDDA sky130_fd_pr__cap_mim_m3_1 w=41 l=41
 
 .ends sum_mirror

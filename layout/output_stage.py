@@ -27,9 +27,9 @@ PORTS = ["VDDA", "VSSA", "VCCD", "pg_p", "pc_p", "pg_c", "pc_c", "RANGE", "TRIM5
          "TRIM1", "TRIM0", "gate", "pout", "pout_c", "nsum", "nsum_c", "s", "s_n", "t4", "t4_n", "t3", "t3_n",
          "t2", "t2_n", "t1", "t1_n", "t0", "t0_n", "range_hv", "range_hv_n"]
 
-# Gate line filter: Rf, res_high_po w = 0.69, and Cf, a square cap_mim_m3_1
-RF_LENGTH = 26.7
-CF_SIDE = 38.5
+# Gate line filter: Rf, a string of res_high_po units of w = 0.35 and l = 25, and Cf, a square cap_mim_m3_1
+RF_UNITS = 34
+CF_SIDE = 41.0
 
 draw = Drawing("output_stage")
 
@@ -37,10 +37,7 @@ draw = Drawing("output_stage")
 # Spines and tracks
 
 def finish(field_left, order):
-    """Draw the tracks and the spines that join each net's channels, left to right in order.
-
-    None in order leaves a spine's pitch empty.
-    """
+    """Draw the tracks and the spines that join each net's channels, left to right in order (None leaves a gap)."""
     ordered = sorted(draw.channels, key=lambda channel: channel.bottom)
     for below, above in zip(ordered, ordered[1:]):
         if above.bottom < below.top:
@@ -96,9 +93,11 @@ def device(x, y, width, lengths, bottoms, tops, gates, gap=1.0):
         draw.stub(channel, net, pad, centre, (pad - 1.2, pad) if side == "left" else (pad, pad + 1.2))
 
     # Join each group of like fingers at the inner nodes
+    places = {}
     first = 0
     for n in range(1, count + 1):
         if n == count or (bottoms[n], tops[n]) != (bottoms[first], tops[first]):
+            places.setdefault((bottoms[first], tops[first]), []).append(starts[first] + width / 2)
             if n - first > 1:
                 for k in range(1, len(lengths)):
                     draw.rect("met1", starts[first] + 0.1, nodes[0][k] - 0.115, starts[n - 1] + width - 0.1,
@@ -106,12 +105,6 @@ def device(x, y, width, lengths, bottoms, tops, gates, gap=1.0):
             first = n
 
     # Link the separate groups of one pair on met2 over the gate below each inner node
-    places = {}
-    first = 0
-    for n in range(1, count + 1):
-        if n == count or (bottoms[n], tops[n]) != (bottoms[first], tops[first]):
-            places.setdefault((bottoms[first], tops[first]), []).append(starts[first] + width / 2)
-            first = n
     split = [centres for centres in places.values() if len(centres) > 1]
     for step, centres in enumerate(split, 1):
         for k in range(1, len(lengths)):
@@ -193,22 +186,32 @@ def unit_array(x, y, width, length, counts, kind, gate_net, rail, legs, flip=Fal
     return end
 
 
+def resistor_string(x, y, pitch, count, width, length, first, last, channel):
+    """Units in series under shared implant, rpm and npc, the ends stubbed to the channel above or below."""
+    units = draw.resistor_array(x, y, pitch, count, width, length)
+    near = 2 if channel.bottom > y else 1
+    for n in range(count - 1):
+        head = 3 - near if n % 2 == 0 else near
+        draw.rect("met1", units[n][0], units[n][head] - 0.3, units[n + 1][0], units[n][head] + 0.3)
+    draw.stub(channel, first, units[0][0], units[0][near])
+
+    # Take an odd string's far end round the right side, clear of the last unit's own body
+    end_x, end_y = units[-1][0], units[-1][near if count % 2 == 0 else 3 - near]
+    if count % 2:
+        draw.rect("met1", end_x, end_y - 0.3, end_x + 1.0, end_y + 0.3)
+        end_x += 1.0
+    draw.stub(channel, last, end_x, end_y)
+    return units[-1][0] + width / 2
+
+
+def row_above(channel):
+    return channel.top + ROW_GAP
+
+
 # Plan, bottom up: resistors, NMOS rows, PMOS band, level shifters, capacitors
 FIELD = 1.0
 X0 = 60.0
 print("output_stage: drawing the resistors")
-
-
-def resistor_string(x, y, pitch, count, width, length, first, last, channel):
-    """An even count of units in series under shared implant, rpm and npc, both ends to the channel above."""
-    units = draw.resistor_array(x, y, pitch, count, width, length)
-    for n in range(count - 1):
-        head = 1 if n % 2 == 0 else 2
-        draw.rect("met1", units[n][0], units[n][head] - 0.3, units[n + 1][0], units[n][head] + 0.3)
-    draw.stub(channel, first, units[0][0], units[0][2])
-    draw.stub(channel, last, units[-1][0], units[-1][2])
-    return units[-1][0] + width / 2
-
 
 R_Y = 3.0
 # Keep an empty lane between the tracks that follow VDDA and those that follow VSSA
@@ -226,11 +229,6 @@ width_used = x
 
 print("output_stage: drawing the NMOS rows")
 
-
-def row_above(channel):
-    return channel.top + ROW_GAP
-
-
 # nsum, leg and pref feeder stacks, W = 25 fingers, L = 16 under L = 2, in a common centroid
 Y = row_above(heads)
 N1_LENGTHS = [16, 2]
@@ -238,8 +236,7 @@ above = draw.channel(Y + height(N1_LENGTHS) + ROW_GAP, ["pout_c", "pref_c", "gap
 x = X0 + ROW_START
 draw.tap("p", X0, Y, Y + height(N1_LENGTHS), (heads, "VSSA"))
 x = dummy(x, Y, 25, N1_LENGTHS, (heads, "VSSA"), "left") + DEVICE_GAP
-tops = [(above, net) for net in ("nsum", "nsum", "pout_c", "pout_c", "pref_c", "pref_c", "pout_c", "pout_c", "nsum",
-                                  "nsum")]
+tops = [(above, net) for net in ("nsum", "pout_c", "pref_c", "pout_c", "nsum") for _ in range(2)]
 x = device(x, Y, 25, N1_LENGTHS, (heads, "VSSA"), tops, [(heads, "nsum", "left"), (above, "nsum_c", "left")])
 x = dummy(x + DEVICE_GAP, Y, 25, N1_LENGTHS, (heads, "VSSA"), "right")
 draw.implant("n", X0 + ROW_START, Y, x, Y + height(N1_LENGTHS))
@@ -370,10 +367,10 @@ for tag, count, lower, upper_lane in (("p", 7, copies_lane, ctat_lane), ("c", 8,
 # wiring to VSSA lowers the supply rejection.
 print("output_stage: drawing the filters")
 
-# Draw Rf as one unit, because each unit of a string extracts with its own heads (about 0.5 kOhm)
-(rf_x, rf_bottom, rf_top), = draw.resistor_array(mirror_right + 8.0, copies_lane.top + 3.08, 0, 1, 0.69, RF_LENGTH)
-draw.stub(copies_lane, "pout", rf_x, rf_bottom)
-stack_x = draw.stub(copies_lane, "gate", rf_x, rf_top, (rf_x + 0.8, rf_x + 2.0)) + 1.0
+# Stand Rf on the copies' channel, pout at its first unit and the gate line at its last
+rf_right = resistor_string(mirror_right + 8.0, copies_lane.top + 3.08, 1.0, RF_UNITS, 0.35, 25, "pout", "gate",
+                           copies_lane)
+stack_x = rf_right + 1.8
 
 # Place Cf beside it, the top plate on the gate track and the bottom plate on VDDA
 # The via stack to the top plate stays 1.75 um clear of the capm edge (capm.2b_a asks 1.34).
@@ -393,7 +390,7 @@ x = cf_x + CF_SIDE + 4.0
 x = max(x, units_right + 3.0)
 x = resistor_string(x, copies_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_p", "pg_p_filtered",
                     copies_lane) + 3.0
-x = resistor_string(x, ctat_lane.bottom - 1.0 - 2.08 - 25, 1.0, 16, 0.35, 25, "pg_c", "pg_c_filtered",
+x = resistor_string(x, ctat_lane.bottom - 1.0 - 2.08 - 25, 1.0, 32, 0.35, 25, "pg_c", "pg_c_filtered",
                     ctat_lane)
 width_used = max(width_used, x + 3.0)
 draw.rect("nwell", X0 - 3, well_bottom, width_used + 3, well_top)
