@@ -64,7 +64,7 @@ XTPP park_node park lane_gate VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.5
 * An enabled lane joins its own share of the gate filter's resistance from
 * pout to the gate line, so that the line's time constant, and with it the
 * supply rejection, moves little with the number of lanes enabled. Eight
-* shares in parallel with Rf come to 13.1 kOhm at tt. The share joins and
+* shares in parallel with Rf come to about 13 kOhm at tt. The share joins and
 * leaves with the lane's gates, while pout and the line sit at one voltage,
 * so it moves no charge. Its switch sits at pout, whose own charge the pout
 * diode takes up in tens of nanoseconds.

@@ -84,7 +84,7 @@ XRP6 pout_bias5 pout_c VSSA sky130_fd_pr__res_high_po w=1.41 l=20
 * Each enabled lane brings its own share of the filter resistance (in
 * lane_array) along with its units' gate load, so Rf here is only the part
 * that holds the line with no lane enabled, about 0.85 MOhm in 34 units.
-* With all eight shares in parallel the line sees 13.1 kOhm plus the pout
+* With all eight shares in parallel the line sees about 13 kOhm plus the pout
 * diode's 1/gm (12 to 16 kOhm), which must stay above VSG / (3.5 Isum),
 * 27.2 kOhm at slow, or the line slews at start-up. Cf sets the time
 * constant with few lanes: 3.8 pF puts lane 0 alone near 0.8 us at tt,

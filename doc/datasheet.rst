@@ -7,8 +7,8 @@ eight receive lanes of a serial-link chip on SKY130. It sources 20 uA, or
 and each lane has its own enable pin. It runs from a 3.0 to 3.6 V analog
 supply over -40 to 105 C. After one trim at 27 C and 3.3 V, the 20 uA output
 of lane 0, on 30 mismatch samples at each of tt, slow and fast, with all
-eight lanes enabled and loaded, is within 0.70% (-0.62% to +0.69%) there (row
-``trim_error_20u``), and every lane is within 0.73% (row
+eight lanes enabled and loaded, is within 0.68% (-0.61% to +0.67%) there (row
+``trim_error_20u``), and every lane is within 0.83% (row
 ``trim_every_lane_20u``), with the one code found on the mean of the eight
 lanes. A trimmed typical part stays within 1.27% (-1.27% at fast) at
 the four sign-off corners (row ``function_corners``), which pair each
@@ -25,8 +25,10 @@ resistor's temperature coefficient enters both terms, and the weights
 (a1 = 1.75, a2 = 2.00 in quarters of a core mirror device, R2/R1 = 16 units)
 make the slope of the sum zero near 27 C. A 6-bit sign-magnitude DAC adds or
 removes steps of 1% of the untrimmed sum at the pout diode, which is one
-lane's four output units wide. Its gate line, through Rf, drives eight legs
-of four cascoded output units, one leg a lane. RANGE steers three of each
+lane's four output units wide. Its gate line drives eight legs of four
+cascoded output units, one leg a lane, and each enabled leg joins its own
+share of the gate filter's resistance from pout, so that the filter keeps
+its time constant however many lanes are enabled. RANGE steers three of each
 lane's four units to VSSA, which gives the 4:1 ratio, and one trim code
 serves both ranges and every lane.
 
@@ -37,7 +39,7 @@ serves both ranges and every lane.
   startup (two legs)                        |   -> pout diode -> Rf -> gate  |
      v kick_c            +---> a2 copies -->|                                |
   ctat_core --pg_c,pc_c--+                  +---------------+----------------+
-                     nsum, nsum_c, pout  ^                  | gate, pout_c
+                     nsum, nsum_c, pout  ^                  | gate, pout, pout_c
   TRIM[5:0] -> level_shifter x6 -> trim_dac                 v
                                             +-- lane_array ------------------+
   RANGE -> level_shifter -> range_hv, _n -->| leg k: 4 cascoded units -----------> IOUTk
@@ -138,11 +140,11 @@ the pins, IOUT rises by 24.00 to 24.01 steps (row ``vccd_first_steps``, 23 to
 25), so every shifter takes its pin's state. Each core has its own start-up
 leg, which injects until the core's current passes a quarter to a half of
 its running value (rows ``startup_release_*``) and then turns off. On a 10 us
-supply ramp lane 0 is within 1% of its final value 17.8 us after the ramp
-starts at the slowest corner with all eight lanes enabled, and 15.3 us with
+supply ramp lane 0 is within 1% of its final value 18.5 us after the ramp
+starts at the slowest corner with all eight lanes enabled, and 18.0 us with
 lane 0 alone (slow, 105 C, row ``settle_fast_ramp``). On a 1 ms ramp it is
-within 1% by the end of the ramp. These figures come from the clean-clone CI
-run of ``signoff run signoff/ossira.toml`` at commit 05a3263.
+within 1% by the end of the ramp. These figures come from ``signoff run
+signoff/ossira.toml`` in the ``make signoff`` run at commit 5bf33aa.
 
 RANGE may be changed while the reference runs. IOUT is back within 1% of its
 new value in well under 1 us (row ``range_toggle_back``), because the output
@@ -166,9 +168,8 @@ The ``pins`` bench ramps lane 0's IOUT pin from 0 V towards VDDA in each
 range, with all eight lanes enabled and loaded, and ramps TRIM4 and RANGE up
 and back at 9 mV/us. The ``supply`` bench reads both supplies at code 000000
 in each range with lane 0 alone enabled, as a reference that serves one
-lane, and then with all eight (see Lanes). The figures below come from the
-clean-clone CI run of ``signoff run signoff/ossira.toml`` at commit 05a3263,
-at each corner.
+lane, and then with all eight (see Lanes). The figures below come from
+the ``make signoff`` run at commit 5bf33aa, at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -189,15 +190,15 @@ at each corner.
      - 0.00 to 2.84
      - 0.00 to 2.39
    * - Output resistance, 20 uA range (GOhm)
-     - 9.1
+     - 10.8
      - 14.0
      - 5.1
-     - 10.7
+     - 11.8
    * - Output resistance, 5 uA range (GOhm)
-     - 30.8
+     - 32.1
      - 37.8
-     - 18.4
-     - 29.9
+     - 18.0
+     - 31.7
    * - VDDA current, lane 0 alone, 20 uA range (uA)
      - 107.2
      - 93.6
@@ -215,7 +216,7 @@ at each corner.
      - 0.024 / 0.024
    * - TRIM4 threshold, rising / falling (V)
      - 1.017 / 0.834
-     - 1.099 / 0.690
+     - 1.098 / 0.690
      - 0.930 / 0.920
      - 1.099 / 0.690
    * - RANGE threshold, rising / falling (V)
@@ -253,59 +254,71 @@ diode. It is held at 40 dB or more at every frequency from 10 kHz to 1 MHz
 ranges, of codes 0, +31 and -31, and of two enable sets: lane 0 alone
 enabled (EN1 to EN7 low) and all eight lanes enabled. Lane 0 is read in every
 case. Above 1 MHz it falls to a floor set by the capacitance from IOUT to
-nodes that follow VDDA, against the 0.57 pF of the load and its route. With
-all eight lanes enabled, the ``psrr`` bench gives, on the extractions of both
-leaves (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit
-05a3263):
+nodes that follow VDDA, against the 0.57 pF of the load and its route. The
+``psrr`` bench gives, on the extractions of both leaves (the ``make
+signoff`` run at commit 5bf33aa):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Lowest, 10 kHz to 1 MHz
-     - 1 MHz
+     - Lane 0 alone, lowest from 10 kHz to 1 MHz
+     - Lane 0 alone, 1 MHz
+     - Eight lanes, lowest from 10 kHz to 1 MHz
+     - Eight lanes, 1 MHz
      - 10 MHz
      - 100 MHz
    * - tt
-     - 41.9 dB at 355 kHz (20 uA, code +31)
-     - 45.8 dB
+     - 41.9 dB at 316 kHz
+     - 46.1 dB
+     - 42.2 dB at 299 kHz
+     - 46.4 dB
      - 30.8 dB
-     - 20.4 dB
+     - 19.4 dB
    * - slow
-     - 43.7 dB at 335 kHz (20 uA, code +31)
-     - 47.8 dB
+     - 43.6 dB at 266 kHz
+     - 48.1 dB
+     - 43.6 dB at 266 kHz
+     - 48.4 dB
      - 31.2 dB
-     - 20.1 dB
+     - 19.1 dB
    * - fast
-     - 41.4 dB at 355 kHz (20 uA, code +31)
+     - 40.9 dB at 316 kHz
      - 45.0 dB
-     - 30.6 dB
-     - 20.7 dB
+     - 41.5 dB at 316 kHz
+     - 45.6 dB
+     - 30.5 dB
+     - 19.8 dB
    * - slow_lowres
-     - 41.6 dB at 224 kHz (20 uA, code +31)
-     - 47.7 dB
-     - 33.0 dB
-     - 20.1 dB
+     - 40.8 dB at 200 kHz
+     - 46.8 dB
+     - 41.2 dB at 200 kHz
+     - 47.9 dB
+     - 32.9 dB
+     - 19.0 dB
+
+Every lowest point from 10 kHz to 1 MHz lies in the 20 uA range at code +31,
+and every lowest 1 MHz figure in the 20 uA range, at code -31 or +31. The
+gate filter keeps its time constant with any number of lanes enabled,
+because each enabled lane joins its own share of the filter resistance (see
+Gate line). Between one and eight lanes the figures lie near those of the
+two sets: in the 20 uA range at code +31, scratch runs of the same case at
+fast with two to seven lanes enabled gave 40.6 to 41.3 dB at the lowest
+point and 45.3 to 46.1 dB at 1 MHz, and at tt 41.4 to 42.0 dB and 46.1 to
+46.8 dB (ngspice on signoff's fast and tt headers with both leaves extracted
+at commit 5bf33aa). Two or three lanes give the lowest points, about 0.5 dB
+below lane 0 alone at tt and 0.4 dB at fast.
 
 The extracted wiring from nets that follow VDDA to VSSA and to the output
 stage's NMOS side adds to the ripple, so these figures lie below those of the
-schematics. See "Rejection trough on the extracted core" in the design
-failures.
+schematics. See "Rejection trough on the extracted core" and "Supply
+rejection with lane 0 alone" in the design failures. The gate line and pout
+must reach lane_array over a VDDA shield: with few lanes the line is a high
+impedance, and 20 fF from each of them to VSSA costs about 1 dB at the
+lowest point with lane 0 alone.
 
-With lane 0 alone enabled, the gate line holds about a quarter of its
-eight-lane capacitance, so the gate filter passes more ripple. At tt the
-``psrr`` bench then gives 36.97 dB at 1 MHz and 36.13 dB at its lowest, at
-596 kHz, both in the 20 uA range at code +31, against 46.42 dB and 41.93 dB
-for the same case with all eight lanes (``signoff sim signoff/ossira.toml
-psrr --corner tt`` on the working tree after commit 0084927). At slow_lowres
-the same case gives 38.47 dB at 1 MHz and 38.42 dB at 473 kHz with lane 0
-alone, against 47.69 dB and 41.64 dB with all eight lanes. The rows
-``psrr_1mhz``, ``psrr_band``, ``psrr_1mhz_alone`` and ``psrr_band_alone`` are
-therefore open, and ``signoff/pending`` lists them until the gate filter is
-repaired.
-
-The 10 MHz and 100 MHz figures in the table are the lowest of the six
-eight-lane cases, always in the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
+The 10 MHz and 100 MHz figures are the lowest of the twelve cases, always in
+the 20 uA range. If your lane needs 40 dB above 1 MHz as well, filter the
 gate of its local mirror with a first-order RC from the diode node: a corner
 at 3.4 MHz or lower holds 40 dB at every frequency up to 100 MHz in every
 case and corner of the run at commit 5337b15, before the lane enables were
@@ -331,7 +344,10 @@ finds one code for their mean, and that code serves every lane.
 An enabled lane's unit gates and cascode gates sit on the shared gate line
 and on pout_c. A disabled lane's sit on a park leg of its own, a 6 um PMOS
 diode at the units' current density with a poly string below it that copies
-pout_c, so a disabled lane adds no load to the gate line. A lane's units
+pout_c, so a disabled lane adds no load to the gate line. An enabled lane
+also joins its own share of the gate filter's resistance, about 105 kOhm of
+res_high_po from pout to the gate line, which switches with its gates. The
+line's resistance thus rises as its load falls (see Gate line). A lane's units
 move about 0.86 pC of gate charge as their steering turns on or off, and
 that charge is always taken from the park leg: on an EN rising edge the
 steering turns on first and the gates move to the gate line about 4 us
@@ -353,7 +369,7 @@ below 1 nA once its steering is off.
 Lane 0's peak move and its time back within 1%, with lane 7 alone, lanes 6
 and 7, lanes 4 to 7 and lanes 1 to 7 disabled and enabled again together,
 the worse of both edges, and lane 7's turn-on time (``lane_enable`` and
-``lanes_at_once`` benches, clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263):
+``lanes_at_once`` benches, the ``make signoff`` run at commit 5bf33aa):
 
 .. list-table::
    :header-rows: 1
@@ -365,34 +381,34 @@ the worse of both edges, and lane 7's turn-on time (``lane_enable`` and
      - Seven lanes (%, us)
      - Turn-on to 0.5% (us)
    * - tt
-     - 0.16 / 0.00
-     - 0.32 / 0.00
-     - 0.64 / 0.00
-     - 1.88 / 3.49
+     - 0.13 / 0.00
+     - 0.27 / 0.00
+     - 0.56 / 0.00
+     - 1.95 / 3.36
      - 3.38
    * - slow
-     - 0.12 / 0.00
-     - 0.26 / 0.00
-     - 0.71 / 0.00
-     - 2.29 / 0.00
-     - 4.20
+     - 0.11 / 0.00
+     - 0.25 / 0.00
+     - 0.70 / 0.00
+     - 2.38 / 0.33
+     - 4.21
    * - fast
-     - 0.37 / 0.00
-     - 0.73 / 0.00
-     - 1.48 / 3.11
-     - 2.65 / 3.60
+     - 0.34 / 0.00
+     - 0.69 / 0.00
+     - 1.39 / 3.08
+     - 2.51 / 3.60
      - 2.78
    * - slow_lowres
-     - 0.11 / 0.00
-     - 0.23 / 0.00
-     - 0.62 / 0.00
-     - 1.99 / 0.00
+     - 0.09 / 0.00
+     - 0.21 / 0.00
+     - 0.60 / 0.00
+     - 2.01 / 0.24
      - 3.31
 
 .. figure:: plots/lanes_at_once.png
 
    Lane 0's peak move against the number of lanes disabled or enabled at
-   once, at every corner (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263). The dotted line is the rows' 5% limit.
+   once, at every corner (the ``make signoff`` run at commit 5bf33aa). The dotted line is the rows' 5% limit.
 
 At power-up each lane comes up in the state of its EN pin. Without VCCD
 every enable shifter rests at 0, so every lane stays disabled until the chip
@@ -405,7 +421,7 @@ and nothing for an enabled one, which the supply table below includes.
 Settling to within 1% from the start of the 10 us ramp and from the end of
 the 1 ms ramp, and the largest IOUT of a disabled lane during and after the
 10 us ramp with lane 0 alone (``ramp_fast`` and ``ramp_slow`` benches,
-clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263):
+the ``make signoff`` run at commit 5bf33aa):
 
 .. list-table::
    :header-rows: 1
@@ -419,60 +435,60 @@ clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263):
      - Disabled lane at power-up (nA)
    * - tt
      - -40
-     - 15.30
-     - 12.53
+     - 16.04
+     - 15.50
      - 0.00
      - 0.00
-     - 20.4
+     - 20.1
    * - tt
      - 105
-     - 15.78
-     - 13.40
+     - 16.45
+     - 15.80
      - 0.00
      - 0.00
-     - 17.9
+     - 17.8
    * - slow
      - -40
-     - 17.32
-     - 14.39
+     - 18.10
+     - 17.71
      - 0.00
      - 0.00
-     - 53.3
+     - 23.9
    * - slow
      - 105
-     - 17.76
-     - 15.29
+     - 18.51
+     - 18.03
      - 0.00
      - 0.00
-     - 23.3
+     - 23.4
    * - fast
      - -40
-     - 13.50
-     - 11.11
+     - 14.15
+     - 13.51
      - 0.00
      - 0.00
-     - 14.2
+     - 19.7
    * - fast
      - 105
-     - 14.04
-     - 11.94
+     - 14.60
+     - 13.82
      - 0.00
      - 0.00
-     - 10.9
+     - 6.6
    * - slow_lowres
      - -40
-     - 15.08
-     - 12.27
+     - 15.63
+     - 14.81
      - 0.00
      - 0.00
-     - 15.1
+     - 17.1
    * - slow_lowres
      - 105
-     - 15.58
-     - 13.21
+     - 16.06
+     - 15.11
      - 0.00
      - 0.00
-     - 17.7
+     - 23.4
 
 Output unit
 ~~~~~~~~~~~
@@ -548,17 +564,26 @@ load: W = 20 um, L = 20 um is the smallest unit at that floor, and its
 overdrive lies near the 0.55 V that the gate line's window asks for. The
 table's sigma is one unit's; a lane of four units has half of it.
 
-The gate line carries Cf, a 3 pF MIM to VDDA (w = l = 38.5 um), and Rf, one
-res_high_po unit of w = 0.69 um and l = 26.7 um (13.1 kOhm at tt). Rf and the
-pout diode's 1/gm must stay above VSG / (3.5 Isum), 27.2 kOhm at slow, or
-the line slews at start-up, and with about 30.6 pF on the line at slow, tau
-stays within 0.9 us up to 29.4 kOhm. Rf puts the line near 28 kOhm, a little
-below the middle of that window, because more load on the lanes' side lowers
-only its upper end. Cf keeps a linear capacitor on the line that output_stage
-holds itself, however many lanes are enabled. The ``loop`` bench reads the
-gate line's pole as its impedance from a probe current, with all eight lanes
+Gate line
+~~~~~~~~~
+
+The gate line carries Cf, a MIM to VDDA of 3.4 pF (w = l = 41 um), and is
+fed from pout by Rf and by one share for each enabled lane. Rf is a
+res_high_po string of 850 kOhm (34 units of w = 0.35 um and l = 25 um) that
+holds the line when no lane is enabled. Each share is a res_high_po of
+w = 0.35 um and l = 105 um (about 105 kOhm at tt) in lane_array, joined at
+pout through a switch pair that follows the lane's gates. With all eight
+lanes enabled, the shares and Rf come to about 13 kOhm at tt. That and the
+pout diode's 1/gm must stay above VSG / (3.5 Isum),
+27.2 kOhm at slow, or the line slews at start-up, and with about 31 pF on the
+line at slow, tau stays within 0.9 us. With fewer lanes the resistance rises
+as the load falls, so tau with lane 0 alone stays near the eight-lane figure
+at slow and falls to about 0.7 us at fast and 0.6 us at slow_lowres, where
+the poly's and the MIM's low corners meet. Cf keeps a linear capacitor on
+the line that output_stage holds itself. The ``loop`` bench reads the gate
+line's pole as its impedance from a probe current, with all eight lanes
 enabled and with lane 0 alone, whose disabled lanes sit on park and off the
-line (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263):
+line with their shares (the ``make signoff`` run at commit 5bf33aa):
 
 .. list-table::
    :header-rows: 1
@@ -566,48 +591,53 @@ line (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263)
    * - Corner
      - tau (us)
      - C_gate (pF)
-     - Rf + pout diode (kOhm)
+     - Rf, shares and pout diode (kOhm)
      - VSG (V)
      - Isum, lane 0 (uA)
      - C_gate VSG / (3.5 Isum tau)
      - tau, lane 0 alone (us)
      - C_gate, lane 0 alone (pF)
+     - Slew ratio, lane 0 alone
    * - tt
-     - 0.850
-     - 30.29
-     - 28.1
+     - 0.871
+     - 30.73
+     - 28.3
      - 1.562
      - 19.46
-     - 0.82
-     - 0.209
-     - 7.46
+     - 0.81
+     - 0.788
+     - 7.06
+     - 0.21
    * - slow
-     - 0.857
-     - 30.64
+     - 0.872
+     - 31.15
      - 28.0
      - 1.620
      - 17.04
      - 0.97
-     - 0.216
-     - 7.72
+     - 0.875
+     - 7.47
+     - 0.23
    * - fast
-     - 0.836
-     - 29.99
-     - 27.9
+     - 0.862
+     - 30.37
+     - 28.4
      - 1.503
      - 22.44
-     - 0.69
-     - 0.202
-     - 7.23
+     - 0.67
+     - 0.703
+     - 6.67
+     - 0.18
    * - slow_lowres
-     - 0.693
-     - 30.54
+     - 0.704
+     - 30.95
      - 22.7
      - 1.692
      - 22.70
      - 0.94
-     - 0.164
-     - 7.22
+     - 0.605
+     - 6.75
+     - 0.24
 
 tau stays within 0.9 us and C_gate VSG below 3.5 Isum tau at every corner,
 with eight lanes and with lane 0 alone (slew ratio under 1), so the line
@@ -629,7 +659,7 @@ edge until lane 7 is within 0.5% of its final current. Lane off is a
 disabled lane's IOUT in either range, and lane off at power-up the largest
 IOUT of a disabled lane during and after the 10 us ramp. The rows are the
 project's own, in ``signoff/ossira.toml``; the figures are the worst over
-each row's corners and samples (clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263).
+each row's corners and samples (the ``make signoff`` run at commit 5bf33aa).
 
 .. list-table::
    :header-rows: 1
@@ -643,26 +673,26 @@ each row's corners and samples (clean-clone CI run of ``signoff run signoff/ossi
    * - ``lane_match_20u``
      - at most 0.5 %
      - 0.3%
-     - 0.2546 %
-     - fast temp=27 vdd=3.3 sample 27
+     - 0.35 %
+     - fast temp=27 vdd=3.3 sample 29
      - met on the schematic
    * - ``lane_match_5u``
      - at most 1 %
      - 0.6%
-     - 0.5164 %
-     - fast temp=27 vdd=3.3 sample 14
+     - 0.5996 %
+     - fast temp=27 vdd=3.3 sample 28
      - met on the schematic
    * - ``trim_every_lane_20u``
      - at most 1 %
      - -
-     - 0.7301 %
-     - fast temp=27 vdd=3.3 sample 7
+     - 0.8298 %
+     - fast temp=27 vdd=3.3 sample 16
      - met on the schematic
    * - ``trim_every_lane_5u``
      - at most 2.5 %
      - -
-     - 0.9787 %
-     - fast temp=27 vdd=3.3 sample 7
+     - 1.0647 %
+     - slow temp=27 vdd=3.3 sample 14
      - met on the schematic
    * - ``lane_isolation``
      - at least 40 dB
@@ -679,7 +709,7 @@ each row's corners and samples (clean-clone CI run of ``signoff run signoff/ossi
    * - ``lane_enable_peak``
      - at most 5 %
      - -
-     - 0.366 %
+     - 0.3415 %
      - fast
      - met on the schematic
    * - ``lane_enable_back``
@@ -691,37 +721,37 @@ each row's corners and samples (clean-clone CI run of ``signoff run signoff/ossi
    * - ``lanes_at_once_peak``
      - at most 5 %
      - -
-     - 2.6475 %
+     - 2.5103 %
      - fast
      - met on the schematic
    * - ``lanes_at_once_back``
      - at most 30 us
      - -
-     - 3.5965 us
+     - 3.5968 us
      - fast
      - met on the schematic
    * - ``lane_turn_on``
      - at most 15 us
      - -
-     - 4.2036 us
+     - 4.2052 us
      - slow
      - met on the schematic
    * - ``lane_off_power_up``
      - at most 0.1 uA
      - -
-     - 0.05329 uA
+     - 0.023856 uA
      - slow temp=-40
      - met on the schematic
    * - ``lane_off_20u``
      - at most 1 nA
      - -
-     - 0.024406 nA
+     - 0.024409 nA
      - fast
      - met on the schematic
    * - ``lane_off_5u``
      - at most 1 nA
      - -
-     - 0.024358 nA
+     - 0.024359 nA
      - fast
      - met on the schematic
    * - ``eight_lane_supply``
@@ -733,7 +763,7 @@ each row's corners and samples (clean-clone CI run of ``signoff run signoff/ossi
    * - ``vccd_late_lane_off``
      - at most 1 nA
      - -
-     - 0.02398 nA
+     - 0.023991 nA
      - fast
      - met on the schematic
 
@@ -741,14 +771,14 @@ each row's corners and samples (clean-clone CI run of ``signoff run signoff/ossi
 
    EN7 and lane 0 while lane 7 is disabled at 40 us and enabled again at
    70 us, all other lanes running (``lane_enable`` bench, every corner,
-   clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263).
+   the ``make signoff`` run at commit 5bf33aa).
 
 Supply with one and eight lanes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 VDDA current at code 000000, load currents included, with lane 0 alone
 enabled and with all eight lanes enabled and loaded (``supply`` bench,
-clean-clone CI run of ``signoff run signoff/ossira.toml``, commit 05a3263). The overhead is the VDDA current less the eight IOUT currents. In the
+the ``make signoff`` run at commit 5bf33aa). The overhead is the VDDA current less the eight IOUT currents. In the
 5 uA range each enabled lane steers 15 uA to VSSA, so the supply is the same
 in both ranges and the 5 uA overhead includes the steered current. With lane
 0 alone the seven park legs draw about 10 uA of it.
@@ -973,7 +1003,8 @@ and prints the largest difference as ``model.error_pct``.
 
 The bench also prints how far the weights move between half and full
 current, as IOUT with both cores on over the sum of the two halves, less one
-(row ``model_weight_move``, at most 0.1%). It is 0.071% at tt, 0.062% at slow, 0.086% at fast, 0.069% at slow_lowres. The pout
+(row ``model_weight_move``, at most 0.1%). It is 0.072% at tt, 0.063% at slow, 0.087% at fast and 0.070% at slow_lowres
+(the ``make signoff`` run at commit 5bf33aa). The pout
 diode and the lane units have 0.81 V across them at tt and 0.72 V at slow
 (code 0), about 0.2 V clear of triode, because the
 resistor string that biases their cascodes is six units long; with four
@@ -1013,12 +1044,12 @@ The typical card, ``model/ossira_typical.lib``:
      - 1.4e-10 S, 1.0029 V
      - output conductance in the 20 uA range, and the pin voltage it refers to
    * - kvdd, vdd0
-     - 0.416 %/V, 3.3 V
+     - 0.417 %/V, 3.3 V
      - relative change of IOUT per volt of VDDA, and the supply it refers to
 
 The largest difference of model and transistors over -40 to 105 C, codes 0,
 +31 and -31 and both ranges, is 0.080% at tt, 0.071% at slow, 0.091% at
-fast and 0.082% at slow_lowres, against the specification's 1%. A DAC leg
+fast and 0.082% at slow_lowres in the same run, against the specification's 1%. A DAC leg
 of the wrong size (``tests/faults/dac_bit3_sink_units.patch`` gives the bit 3
 sink leg sixteen units instead of eight) escapes the fit, because neither the
 block runs nor the single points drive that leg. It is caught on the
@@ -1092,28 +1123,27 @@ three codes with the bound:
      - Code -31, .noise / bound / both
      - Row figure
    * - tt
-     - 0.0261%
-     - 0.0323% / 0.1587% / 0.1620%
-     - 0.0206% / 0.0443% / 0.0489%
-     - 0.1620%
+     - 0.0274%
+     - 0.0340% / 0.1587% / 0.1623%
+     - 0.0213% / 0.0443% / 0.0492%
+     - 0.1623%
    * - slow
-     - 0.0239%
-     - 0.0295% / 0.1583% / 0.1610%
-     - 0.0188% / 0.0152% / 0.0242%
-     - 0.1610%
+     - 0.0253%
+     - 0.0316% / 0.1583% / 0.1614%
+     - 0.0197% / 0.0152% / 0.0249%
+     - 0.1614%
    * - fast
-     - 0.0286%
-     - 0.0354% / 0.1604% / 0.1642%
-     - 0.0226% / 0.0616% / 0.0657%
-     - 0.1642%
+     - 0.0296%
+     - 0.0367% / 0.1604% / 0.1645%
+     - 0.0232% / 0.0616% / 0.0658%
+     - 0.1645%
    * - slow_lowres
-     - 0.0271%
-     - 0.0338% / 0.1716% / 0.1749%
-     - 0.0210% / 0.0097% / 0.0232%
-     - 0.1749%
+     - 0.0286%
+     - 0.0362% / 0.1716% / 0.1753%
+     - 0.0220% / 0.0097% / 0.0241%
+     - 0.1753%
 
-Each figure is in percent of 20 uA, rms over 10 kHz to 10 MHz (clean-clone CI
-run of ``signoff run signoff/ossira.toml``, commit 05a3263).
+Each figure is in percent of 20 uA, rms over 10 kHz to 10 MHz (the ``make signoff`` run at commit 5bf33aa).
 
 Each planted fault of ``signoff/ossira.toml``, ``signoff/bias_core.toml`` and
 ``signoff/output_stage.toml``
@@ -1204,7 +1234,9 @@ distribution of process between the corners. The untrimmed currents (16.691
 to 23.345 uA) lie well inside the span of 15.27 to 28.99 uA, which is why no
 sample is rejected. One part in 10,000 at fast has a lane at 1.015% after
 trim, the tail of the lane spread on top of half a step. The transistor
-runs of row ``trim_every_lane_20u`` (90 samples) reach 0.73%.
+runs of row ``trim_every_lane_20u`` (90 samples) reached 0.73% in that run
+and 0.83% in the ``make signoff`` run at commit 5bf33aa. ``make steps`` and
+``make yield`` were not run again at that commit.
 
 .. figure:: plots/trim_yield.png
 
@@ -1310,9 +1342,11 @@ along both sides, which keeps every diffusion within 15 um of a tap.
 
 .. image:: plots/output_stage_layout.png
 
-``signoff run signoff/output_stage.toml`` finds no DRC error in either rule
-deck, matches 289 devices and the 33 ports of the schematic, and extracts
-7552 fF of wiring capacitance. The cell is 432.85 um wide and 274.18 um high
+``signoff run signoff/output_stage.toml`` (``make signoff`` at commit
+5bf33aa) finds no DRC error in either rule deck, matches 290 devices and the
+33 ports of the schematic, and extracts 7605 fF of wiring capacitance. Rf is
+a string of 34 units of w = 0.35 um and l = 25 um, and the CTAT line filter
+one of 32 units, each merged into one device by LVS. The cell is 432.85 um wide and 274.18 um high
 (118,679 um2); it keeps the floorplan that it had with the output units, so
 much of it is empty, and its compact redraw is the next piece of layout
 work (design review, E4). lane_array is not drawn, so it has no size yet.

@@ -512,6 +512,12 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
        an enabled one, and lane_bias draws 1.5 uA.
      - ``supply`` (``eight_lane_supply`` at tt, ``supply_current_corners``
        with lane 0 alone at every corner).
+   * - H1
+     - Lane 0 alone left the gate line a quarter of its load, so rejection
+       fell to 36.4 dB at 1 MHz.
+     - serious
+     - Each enabled lane adds its own share of the filter resistance.
+     - ``psrr`` with both enable sets.
 
 Crossing corners
 ----------------

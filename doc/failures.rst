@@ -743,3 +743,68 @@ and the NMOS gates' 3 V swing, no longer cancelled by a PMOS beside it,
 coupled through their overlap capacitance onto it. The switches are pairs
 again, and the delay node drives the lane's gates directly in place of two
 sharpening inverters.
+
+Supply rejection with lane 0 alone
+----------------------------------
+
+A disabled lane parks its unit gates off the gate line, so with lane 0 alone
+enabled the line held about a quarter of its eight-lane capacitance behind
+the same Rf, and its time constant fell from 0.85 us to 0.21 us at tt. The
+gate filter then passed the ripple that the cores' copies put into pout. With
+lane 0 alone, 20 uA range and code +31, the ``psrr`` bench gave 36.98 dB at
+1 MHz and 36.13 dB at 596 kHz at tt, and 38.47 dB and 38.42 dB at
+slow_lowres, against 46.42 dB and 41.93 dB with all eight lanes at tt
+(``signoff sim signoff/ossira.toml psrr``, commit 8397985). The bench had
+enabled all eight lanes in every case, so it never saw this. It now runs
+lane 0 alone as well.
+
+The attempts below were scratch ngspice runs of that case on signoff's
+headers, with both leaves extracted at commit 0084927 and the circuit edited
+in the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Lane 0 alone, fast: 1 MHz / band minimum (dB)
+     - Result
+   * - none (the circuit as it was)
+     - 36.44 / 35.62
+     - tau 0.20 us
+   * - a share of the filter resistance in each lane, switched with its
+       gates, Rf 0.43 MOhm as a keeper, Cf 3 pF
+     - 43.03 / 39.40
+     - tau 0.62 us at fast, 0.69 us at tt; the band is short at fast
+   * - the same with a 0.87 MOhm keeper and Cf 4.2 pF
+     - 45.02 / 40.81
+     - dropped, tau at slow 0.99 us with lane 0 alone and 0.90 us with
+       eight lanes
+   * - a 1 pF MIM from each copies' filtered line to VDDA
+     - +1.1 dB in the band
+     - dropped, settling at slow and 105 C 19.6 us against 17.8 us, because
+       the PTAT start-up slowed from 12.7 to 14.6 us (schematic)
+   * - the CTAT line filter from 400 to 800 kOhm
+     - +0.3 dB in the band
+     - kept, 0.5 us more settling at slow; the PTAT line gained nothing
+   * - the estimated routes of the gate line and pout into lane_array over
+       VDDA instead of VSSA
+     - +1.0 dB in the band, +2.0 dB at 1 MHz
+     - kept
+
+With few lanes the gate line is a high impedance, so its own wiring to VSSA
+counts for more than with eight. The time constant with lane 0 alone moves
+about 1.25 to 1 between slow and fast, with the poly and the MIM corners,
+while with eight lanes the pout diode's 1/gm and the poly move the other way
+and cancel. So it cannot be raised at fast without passing 0.9 us at slow,
+and the band minimum at fast with lane 0 alone stays about 1 dB below the
+eight-lane figure.
+
+Each enabled lane now joins its own share of the filter resistance, so the
+line's resistance rises as its load falls. With the CTAT line at 800 kOhm
+and the two routes over VDDA, the ``make signoff`` run at commit 5bf33aa
+gives, with lane 0 alone, 44.96 dB at 1 MHz (fast) and 40.78 dB at its
+lowest (slow_lowres, 200 kHz), against 45.59 dB and 41.19 dB with all eight
+lanes. tau is 0.87 us at slow with either set, and settling after the 10 us
+ramp takes 18.5 us at slow and 105 C with eight lanes and 18.0 us with lane
+0 alone.

@@ -54,7 +54,7 @@ KICK_FIGURES = {
 }
 CODE_COLOURS = {0: "C0", 31: "C1", -31: "C3"}
 RANGE_STYLES = {0: "-", 1: "--"}
-SET_TITLES = {1: "lane 0 alone enabled", 8: "all eight lanes enabled"}
+SET_TITLES = {1: "lane 0 alone", 8: "eight lanes"}
 TEMPERATURE_STYLES = ["-", "--", ":"]
 WHERE_SAMPLE = re.compile(r"^(?P<corner>\S+)(?: .*)? sample (?P<sample>\d+)$")
 
@@ -451,7 +451,7 @@ def plot_rejection(sweeps, bound, path, source):
             axis.axhline(bound, color="0.3", linestyle=":", linewidth=0.8)
             axis.axvline(CASE_FREQUENCY, color="0.3", linestyle=":", linewidth=0.8)
             axis.grid(True, which="both", alpha=0.3)
-            axis.set_title(f"{corner}, {SET_TITLES[lanes]}", fontsize=8)
+            axis.set_title(f"{corner}, {SET_TITLES[lanes]}", fontsize=7)
         axes[-1][column].set_xlabel("Frequency (Hz)")
     for row in axes:
         row[0].set_ylabel("Supply rejection (dB)")

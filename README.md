@@ -17,24 +17,25 @@ level shifters) are drawn; lane_array (the eight lane legs, each with its
 enable shifter, steering and park leg) is a schematic leaf, not drawn yet.
 
 ```
-          +------------------ bias_core ------------------+
-  VDDA -->| ptat_core   startup (two legs)   ctat_core    |
-          +--pg_p, pc_p---------------------pg_c, pc_c----+
-                 |                               |
-          +------v---------- output_stage -------v--------+
-          | a1 copies + a2 copies -> nsum diode -> pout   |
-          | trim_dac (+/-31 steps of 1%) joins at pout    |
-          | pout diode (one lane's four units) -> Rf      |
-          | 7 level shifters, VCCD -> VDDA                |
-          +-----^-----------------^-----+-----+------+----+
-           TRIM[5:0] (VCCD)   RANGE     gate  pout_c range_hv, range_hv_n
-                                          |     |      |
-          +-------------------------------v-----v------v--+
-          | lane_array: eight legs of four cascoded units |---> IOUT0 (lane 0 diode)
-          | leg k: EN[k] shifter, steering gates at VDDA, |---> IOUT1
-          | RANGE steers units 2 to 4 to VSSA             |     ...
-          | EN[k] low: every steering gate at VDDA, off   |---> IOUT7 (lane 7 diode)
-          +-----------------------^-----------------------+
+          +------------------- bias_core -------------------+
+  VDDA -->| ptat_core   startup (two legs)   ctat_core      |
+          +--pg_p, pc_p-----------------------pg_c, pc_c----+
+                 |                                 |
+          +------v----------- output_stage --------v--------+
+          | a1 copies + a2 copies -> nsum diode -> pout     |
+          | trim_dac (+/-31 steps of 1%) joins at pout      |
+          | pout diode (one lane's four units), Rf, Cf      |
+          | 7 level shifters, VCCD -> VDDA                  |
+          +-----^--------------^------+-----+-----+------+--+
+           TRIM[5:0] (VCCD)   RANGE  gate  pout  pout_c range_hv, range_hv_n
+                                      |     |     |      |
+          +---------------------------v-----v-----v------v--+
+          | lane_array: eight legs of four cascoded units   |---> IOUT0 (lane 0 diode)
+          | leg k: EN[k] shifter, steering gates at VDDA,   |---> IOUT1
+          | its share of the gate filter from pout          |
+          | RANGE steers units 2 to 4 to VSSA               |     ...
+          | EN[k] low: every steering gate at VDDA, off     |---> IOUT7 (lane 7 diode)
+          +------------------------^------------------------+
                             EN[7:0] (VCCD logic)
 ```
 
@@ -59,55 +60,45 @@ Every row reads lane 0 with all eight lanes enabled and loaded, except the
 supply rows, which enable lane 0 alone, the supply rejection rows, which
 take the lower of lane 0 alone and all eight lanes enabled, and the settling
 rows, which read the later of eight lanes and lane 0 alone. The lane and
-gate line rows are the project's own. With lane 0 alone enabled, the gate
-filter passes more supply ripple, and the rejection falls to 36.97 dB at
-1 MHz at tt (20 uA range, code +31). So `psrr_1mhz`, `psrr_band`,
-`psrr_1mhz_alone` and `psrr_band_alone` are open, and `signoff/pending`
-lists them. The supply rejection figures below were taken with all eight
-lanes enabled, before the lane 0 alone cases were added. The
-figures come from the clean-clone CI run at commit 05a3263; the final
-clean-clone CI run at commit 602b07f, after the slow ramp's step change and
-the documents, gave the same figure for every row of all three
-configurations and took 31.2 minutes with an empty HOME. The last one, at
-commit 78a510d, gave the same figures again in 29.3 minutes; the same
-circuit and benches thus sit within about a minute of the 30 minutes aimed
-at (see doc/failures.rst).
+gate line rows are the project's own. No row is open, and `signoff/pending`
+lists nothing. The figures come from `make signoff` at commit 5bf33aa, run
+in the working tree, which signed off all three configurations.
 
 | Figure | Result | Limit | View | Run |
 |---|---|---|---|---|
-| Error after trim, 20 uA range, lane 0 | 0.6915 % (worst, fast temp=27 vdd=3.3 sample 30) | at least -1, at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Error after trim, 5 uA range, lane 0 | 0.9258 % (worst, fast temp=27 vdd=3.3 sample 30) | at least -2.5, at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Drift, -40 to 105 C, 20 uA range | 69.25 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Trimmed error at the four corners | -1.2691 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Range ratio 4:1 | -0.51936 % (worst, slow sample 25) | at least -2, at most 2 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Supply rejection at 1 MHz, all eight lanes | 45.048 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Supply rejection, 10 kHz to 1 MHz, all eight lanes | 41.367 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Noise, 10 kHz to 10 MHz | 0.17487 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Settling after a 10 us supply ramp, eight lanes and lane 0 alone | 17.761 us (worst, slow temp=105) | at most 20 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| VDDA current, lane 0 alone, typical | 107.17 uA (worst, tt) | at most 150 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Model against transistors | 0.0912 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Weight move, half to full current | 0.0867 % (worst, fast) | at most 0.1 | block runs, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Gate line tau, eight lanes | 0.85707 us (worst, slow) | at most 0.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Gate line tau, lane 0 alone | 0.21588 us (worst, slow) | at most 0.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Gate line slew ratio, eight lanes | 0.97085 (worst, slow) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Gate line slew ratio, lane 0 alone | 0.97083 (worst, slow) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lane match, 20 uA range | 0.2546 % (worst, fast temp=27 vdd=3.3 sample 27) | at most 0.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lane match, 5 uA range | 0.5164 % (worst, fast temp=27 vdd=3.3 sample 14) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Every lane after trim on the lanes' mean, 20 uA range | 0.7301 % (worst, fast temp=27 vdd=3.3 sample 7) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Every lane after trim on the lanes' mean, 5 uA range | 0.9787 % (worst, fast temp=27 vdd=3.3 sample 7) | at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lane isolation, 10 kHz to 100 MHz | 58.442 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lane fault, IOUT0 shorted or open | 0.00022025 % (worst, slow_lowres) | at most 0.1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lane 7 switched, peak move of lane 0 | 0.366 % (worst, fast) | at most 5 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lane 7 switched, lane 0 back within 1% | 0 us (worst, tt) | at most 10 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lanes 1 to 7 switched at once, peak move of lane 0 | 2.6475 % (worst, fast) | at most 5 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lanes 1 to 7 switched at once, lane 0 back within 1% | 3.5965 us (worst, fast) | at most 30 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Lane turn-on to within 0.5% | 4.2036 us (worst, slow) | at most 15 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Disabled lane during the 10 us supply ramp | 0.05329 uA (worst, slow temp=-40) | at most 0.1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Disabled lane, 20 uA range | 0.024406 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Disabled lane, 5 uA range | 0.024358 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Eight-lane supply less the lane currents | 77.292 uA (worst, tt) | at most 80 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, commit 05a3263 |
-| Output stage rejection at 1 MHz | 44.544 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, commit 05a3263 |
-| Core start-up | 13.286 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, commit 05a3263 |
+| Error after trim, 20 uA range, lane 0 | 0.6703 % (worst, fast temp=27 vdd=3.3 sample 4) | at least -1, at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Error after trim, 5 uA range, lane 0 | 0.9209 % (worst, fast temp=27 vdd=3.3 sample 4) | at least -2.5, at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Drift, -40 to 105 C, 20 uA range | 69.26 ppm/C (worst, slow_lowres) | at most 200 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Trimmed error at the four corners | -1.2688 % (worst, fast) | at least -3.9, at most 3.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Range ratio 4:1 | -0.425 % (worst, slow sample 15) | at least -2, at most 2 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Supply rejection at 1 MHz, lane 0 alone and all eight lanes | 44.955 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Supply rejection, 10 kHz to 1 MHz, lane 0 alone and all eight lanes | 40.776 dB (worst, slow_lowres) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Noise, 10 kHz to 10 MHz | 0.17534 % of 20 uA (worst, slow_lowres) | at most 0.25 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Settling after a 10 us supply ramp, eight lanes and lane 0 alone | 18.509 us (worst, slow temp=105) | at most 20 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| VDDA current, lane 0 alone, typical | 107.17 uA (worst, tt) | at most 150 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Model against transistors | 0.0913 % (worst, fast) | at most 1 | Verilog-A model against transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Weight move, half to full current | 0.0869 % (worst, fast) | at most 0.1 | block runs, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Gate line tau, eight lanes | 0.87197 us (worst, slow) | at most 0.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Gate line tau, lane 0 alone | 0.87456 us (worst, slow) | at most 0.9 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Gate line slew ratio, eight lanes | 0.97015 (worst, slow) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Gate line slew ratio, lane 0 alone | 0.23763 (worst, slow_lowres) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lane match, 20 uA range | 0.35 % (worst, fast temp=27 vdd=3.3 sample 29) | at most 0.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lane match, 5 uA range | 0.5996 % (worst, fast temp=27 vdd=3.3 sample 28) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Every lane after trim on the lanes' mean, 20 uA range | 0.8298 % (worst, fast temp=27 vdd=3.3 sample 16) | at most 1 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Every lane after trim on the lanes' mean, 5 uA range | 1.0647 % (worst, slow temp=27 vdd=3.3 sample 14) | at most 2.5 | transistors, both leaves extracted, lane_array schematic, 30 mismatch samples at tt, slow, fast | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lane isolation, 10 kHz to 100 MHz | 58.442 dB (worst, fast) | at least 40 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lane fault, IOUT0 shorted or open | 0.00022025 % (worst, slow_lowres) | at most 0.1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lane 7 switched, peak move of lane 0 | 0.3415 % (worst, fast) | at most 5 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lane 7 switched, lane 0 back within 1% | 0 us (worst, tt) | at most 10 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lanes 1 to 7 switched at once, peak move of lane 0 | 2.5103 % (worst, fast) | at most 5 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lanes 1 to 7 switched at once, lane 0 back within 1% | 3.5968 us (worst, fast) | at most 30 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Lane turn-on to within 0.5% | 4.2052 us (worst, slow) | at most 15 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Disabled lane during the 10 us supply ramp | 0.023856 uA (worst, slow temp=-40) | at most 0.1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Disabled lane, 20 uA range | 0.024409 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Disabled lane, 5 uA range | 0.024359 nA (worst, fast) | at most 1 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Eight-lane supply less the lane currents | 77.292 uA (worst, tt) | at most 80 | transistors, both leaves extracted, lane_array schematic | `signoff run signoff/ossira.toml`, `make signoff` at commit 5bf33aa |
+| Output stage rejection at 1 MHz | 45.137 dB (worst, fast) | at least 40 | transistors, output_stage extracted, bias_core schematic | `signoff run signoff/output_stage.toml`, `make signoff` at commit 5bf33aa |
+| Core start-up | 13.387 us (worst, slow temp=105) | at most 20 | transistors, bias_core extracted | `signoff run signoff/bias_core.toml`, `make signoff` at commit 5bf33aa |
 
 The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating
 conditions, supply order, connection, supply rejection, the lanes (the
@@ -131,7 +122,7 @@ numpy and matplotlib, a Python with the klayout module (given as
 `PYTHON_EXE`), OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD,
 and `signoff`, the project's sign-off command. Two commands cover the work:
 
-    make sim     # about 5 minutes: draws both leaves, prints the typical figures
+    make sim     # draws both leaves, prints the typical figures
     make test    # 29 to 31 minutes on 8 cores: unit tests, then sign-off of all three configurations
 
 `make sim` draws both leaves and runs the benches `whole`, `supply`, `ratio`,
