@@ -358,9 +358,13 @@ own charge, whichever lanes are switched together.
 Enabling and disabling lanes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-You can enable or disable any set of lanes at any time, with one write of
-the EN bus or several. The running lanes move by at most the ``lanes_at_once``
-figure below and are back within 1% well inside its limit. An enabled lane
+You can enable or disable any set of lanes, with one write of the EN bus or
+several, if each EN level is held for at least 6 us (the park delay) before
+it is reversed. The running lanes then move by at most the ``lanes_at_once``
+figure below and are back within 1% well inside its limit. A shorter EN
+pulse reverses a lane's gates between park and the gate line before its
+park sequence has finished, and moves the running lanes by more than that
+figure. An enabled lane
 carries its current from its park leg within a few microseconds of its EN
 edge and from the gate line after the delay, and it is within 0.5% of its
 final current by the ``lane_turn_on`` figure. A disabled lane's IOUT falls
