@@ -187,20 +187,14 @@ def unit_array(x, y, width, length, counts, kind, gate_net, rail, legs, flip=Fal
 
 
 def resistor_string(x, y, pitch, count, width, length, first, last, channel):
-    """Units in series under shared implant, rpm and npc, the ends stubbed to the channel above or below."""
+    """An even count of units in series under shared implant, rpm and npc, both ends to the channel above or below."""
     units = draw.resistor_array(x, y, pitch, count, width, length)
     near = 2 if channel.bottom > y else 1
     for n in range(count - 1):
         head = 3 - near if n % 2 == 0 else near
         draw.rect("met1", units[n][0], units[n][head] - 0.3, units[n + 1][0], units[n][head] + 0.3)
     draw.stub(channel, first, units[0][0], units[0][near])
-
-    # Take an odd string's far end round the right side, clear of the last unit's own body
-    end_x, end_y = units[-1][0], units[-1][near if count % 2 == 0 else 3 - near]
-    if count % 2:
-        draw.rect("met1", end_x, end_y - 0.3, end_x + 1.0, end_y + 0.3)
-        end_x += 1.0
-    draw.stub(channel, last, end_x, end_y)
+    draw.stub(channel, last, units[-1][0], units[-1][near])
     return units[-1][0] + width / 2
 
 
