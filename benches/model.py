@@ -3,6 +3,7 @@
 import pathlib
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -163,12 +164,29 @@ def write_model_deck(settings, parameters):
     return deck
 
 
+def whole_sweeps(reference, folder, vdd):
+    """Sweep the whole reference at every code and range, IOUT by code and range."""
+    measured = {}
+    for code in CODES:
+        for rng, records in transistor_sweeps(reference, folder, code, vdd, {"iout": "i(vlane)"}).items():
+            measured[code, rng] = records["iout"]
+    return measured
+
+
 def bench(reference, settings):
     folder = settings["folder"]
     vdd = settings["vdd"]
 
+    # Sweep the whole reference while the block runs are taken
+    # The sweeps run in the whole reference's own ngspice process and the block
+    # runs in a second one, and neither reads the other, so the bench takes the
+    # longer of the two instead of their sum. None of the sweeps enters the fit.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweeps = pool.submit(whole_sweeps, reference, folder, vdd)
+        runs = block_runs(settings)
+        measured = sweeps.result()
+
     # Fit the model from the block runs
-    runs = block_runs(settings)
     parameters = fit(runs)
     print(f"weight_move_pct = {weight_move_pct(runs):.4f}")
     for name, value in fit_residuals_pct(parameters, runs).items():
@@ -176,12 +194,6 @@ def bench(reference, settings):
     for name in ("a1", "a2", "ln_n", "step_gain", "ratio"):
         print(f"{name} = {parameters[name]:.5f}")
 
-    # Sweep the whole reference at every code and range
-    # None of these sweeps enters the fit above.
-    measured = {}
-    for code in CODES:
-        for rng, records in transistor_sweeps(reference, folder, code, vdd, {"iout": "i(vlane)"}).items():
-            measured[code, rng] = records["iout"]
     print(f"note: compared with {len(measured)} sweeps of the whole reference, transistors_*.txt")
 
     # Sweep the model at the same codes and ranges

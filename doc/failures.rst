@@ -759,8 +759,9 @@ enabled all eight lanes in every case, so it never saw this. It now runs
 lane 0 alone as well.
 
 The attempts below were scratch ngspice runs of that case on signoff's
-headers, with both leaves extracted at commit 0084927 and the circuit edited
-in the netlist.
+headers with both leaves extracted and the circuit edited in the netlist.
+Every row after the second keeps the lane shares. The first five rows ran
+on the extraction of commit 0084927, the last on that of commit 5bf33aa.
 
 .. list-table::
    :header-rows: 1
@@ -797,8 +798,8 @@ counts for more than with eight. The time constant with lane 0 alone moves
 about 1.25 to 1 between slow and fast, with the poly and the MIM corners,
 while with eight lanes the pout diode's 1/gm and the poly move the other way
 and cancel. So it cannot be raised at fast without passing 0.9 us at slow,
-and the band minimum at fast with lane 0 alone stays about 1 dB below the
-eight-lane figure.
+and the band minimum with lane 0 alone stays about 0.5 dB below the
+eight-lane figure at fast and slow_lowres.
 
 Each enabled lane now joins its own share of the filter resistance, so the
 line's resistance rises as its load falls. With the CTAT line at 800 kOhm
@@ -807,4 +808,28 @@ gives, with lane 0 alone, 44.96 dB at 1 MHz (fast) and 40.78 dB at its
 lowest (slow_lowres, 200 kHz), against 45.59 dB and 41.19 dB with all eight
 lanes. tau is 0.87 us at slow with either set, and settling after the 10 us
 ramp takes 18.5 us at slow and 105 C with eight lanes and 18.0 us with lane
-0 alone.
+0 alone. At the crossing of slow transistors with low-resistance passives,
+3.0 V and 105 C, a scratch run of the 20 uA range at codes +31 and -31
+(ngspice on signoff's slow_lowres header at 105 C, both leaves extracted at
+commit 5bf33aa) gives 44.5 dB at 1 MHz and 40.4 dB at the lowest point with
+lane 0 alone, and 45.6 dB and 41.3 dB with all eight lanes.
+
+CI time with lane 0 alone in the rejection bench
+-------------------------------------------------
+
+The clean-clone CI run at commit b3588c2 took 40.1 min on 8 cores with an
+empty HOME. The same run at commit 569b96a, before the lane 0 alone cases and
+the lane shares, took 36.1 min on the same machine that day, against the
+29.3 min that the same circuit and benches took at commit 78a510d in an
+earlier session, so most of the distance from the 30 minutes aimed at lies
+with the machine. The bench runs
+added up to 17,300 s against 15,600 s. The psrr bench runs twelve cases in
+place of six (1414 s against 992 s), although each case now reads the ac
+sweep's own operating point and runs its ramp at a 500 ns step, which saves
+about a third of a case. The rest comes from every simulation of the whole
+reference, which the shares, their switches and the longer resistor strings
+make about 5% slower (ramp_fast at tt and -40 C, four runs at once: 55.7 s
+against 52.8 s) and more under the load of a full run.
+The model bench now takes its block runs beside the whole reference's sweeps,
+in two ngspice processes, because it starts late in signoff's order of rows
+and its four runs were the last to finish.
