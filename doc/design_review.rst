@@ -454,11 +454,9 @@ row name, and rows of the project's own are those in ``signoff/ossira.toml``.
        Each fault now runs a bench of about 20 to 30 s a corner, and the
        fault stage takes 108 s. The noise bench also prints the full-code
        steps from transients it already runs (row ``full_code_steps``).
-     - The clean-clone CI time in the README: 31.2 min at commit 602b07f
-       and 29.3 min at 78a510d, with the same circuit and figures, so at
-       the 30 minutes aimed at, because the park legs made every
-       whole-reference run dearer (design failures, "CI past 30 minutes
-       with the park legs").
+     - The clean-clone CI time in the README, over the 30 minutes aimed
+       at (design failures, "CI past 30 minutes with the park legs" and
+       "CI time with lane 0 alone in the rejection bench").
    * - F5
      - The 5 uA range saves no current, because each enabled lane steers
        15 uA to VSSA.

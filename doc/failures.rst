@@ -832,4 +832,5 @@ make about 5% slower (ramp_fast at tt and -40 C, four runs at once: 55.7 s
 against 52.8 s) and more under the load of a full run.
 The model bench now takes its block runs beside the whole reference's sweeps,
 in two ngspice processes, because it starts late in signoff's order of rows
-and its four runs were the last to finish.
+and its four runs were the last to finish. The clean-clone CI run at commit
+9c72343 then took 38.0 min with the same figures.

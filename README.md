@@ -62,7 +62,11 @@ take the lower of lane 0 alone and all eight lanes enabled, and the settling
 rows, which read the later of eight lanes and lane 0 alone. The lane and
 gate line rows are the project's own. No row is open, and `signoff/pending`
 lists nothing. The figures come from `make signoff` at commit 5bf33aa, run
-in the working tree, which signed off all three configurations.
+in the working tree, which signed off all three configurations. The
+clean-clone CI runs at commits b3588c2 (40.1 minutes) and 9c72343 (38.0
+minutes, with the model bench's two halves side by side) gave the same
+figures with an empty HOME. Both are over the 30 minutes aimed at (see
+doc/failures.rst).
 
 | Figure | Result | Limit | View | Run |
 |---|---|---|---|---|
@@ -123,7 +127,7 @@ numpy and matplotlib, a Python with the klayout module (given as
 and `signoff`, the project's sign-off command. Two commands cover the work:
 
     make sim     # draws both leaves, prints the typical figures
-    make test    # 29 to 31 minutes on 8 cores: unit tests, then sign-off of all three configurations
+    make test    # about 38 minutes on 8 cores: unit tests, then sign-off of all three configurations
 
 `make sim` draws both leaves and runs the benches `whole`, `supply`, `ratio`,
 `psrr`, `noise`, `loop` and `pins` at tt on their extractions. `make test`
